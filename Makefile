@@ -1,9 +1,9 @@
 # HOLSI: testbenches through signoff, product-code tests and generated files
 CONFIG := signoff/holsi.toml
 CORNER ?= tt
-BENCHES := trim column ripple step power loop startup whole noise
+BENCHES := trim linearity column ripple step power loop startup whole noise
 
-.PHONY: all main test pytest signoff pending env retarget linearity-record block $(BENCHES)
+.PHONY: all main test pytest signoff pending env retarget block $(BENCHES)
 
 all: test
 
@@ -16,11 +16,6 @@ $(BENCHES):
 # settling after CODE, GAIN, TRIM and SEL changes, outside the sign-off run
 retarget:
 	python3 tools/run_deck.py benches/retarget.sp --corner $(CORNER)
-
-# full linearity on the schematic, outside the sign-off run (20 to 60 min a corner)
-linearity-record:
-	python3 tools/run_deck.py benches/linearity.sp --corner $(CORNER)
-	python3 model/linearity.py build/decks/linearity_$(CORNER)/linearity.txt
 
 pytest:
 	python3 -m pytest -q tests

@@ -1,44 +1,78 @@
-HOLSI linearity: front-end current at the last pixel over all 256 codes
-* The code comes from a swept source; each bit is taken from it and driven through 1 kohm.
-* model/linearity.py reads linearity.txt and gives INL and DNL by endpoint fit.
+HOLSI linearity: front-end current of the last pixel at all 256 codes
+* The code counts up once, one code every 20 us, and each code's current is read at the end of
+* its slot, where everything has settled to its DC value (a DC sweep of the whole circuit stalls
+* Newton whenever a bit driver toggles with the regulation loops closed). model/linearity.py
+* reads linearity.txt and prints INL and DNL by endpoint fit.
+* Only the last pixel is measured, so the first pixel is its column-facing devices here.
 
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/dac_array.spice
 .include $ROOT/spice/pixel.spice
 .include $ROOT/benches/lib/fe_cascode.spice
 .include $ROOT/benches/lib/pixel_idle.spice
-.include $ROOT/benches/lib/column.inc
+.include $ROOT/benches/lib/column_last_only.inc
 .include $ROOT/benches/lib/loop_closed.inc
 
-* supplies and inputs
+* supplies
+* A transfer curve is a DC figure, so VDD keeps its supply resistance but not the noise source.
 vsupply vdd_clean 0 {vdd}
-.include $ROOT/benches/lib/vdd_noise.inc
+rsupply vdd_clean vdd 1
 .include $ROOT/benches/lib/supplies.inc
 .include $ROOT/benches/lib/input_drive.inc
 .include $ROOT/benches/lib/trim_drive.inc
 .param trim=16
-vsweep sweep 0 0
-bcode0 code0_drive 0 v = {vdd} * (floor((v(sweep) + 0.25) / 1) - 2 * floor((v(sweep) + 0.25) / 2))
-bcode1 code1_drive 0 v = {vdd} * (floor((v(sweep) + 0.25) / 2) - 2 * floor((v(sweep) + 0.25) / 4))
-bcode2 code2_drive 0 v = {vdd} * (floor((v(sweep) + 0.25) / 4) - 2 * floor((v(sweep) + 0.25) / 8))
-bcode3 code3_drive 0 v = {vdd} * (floor((v(sweep) + 0.25) / 8) - 2 * floor((v(sweep) + 0.25) / 16))
-bcode4 code4_drive 0 v = {vdd} * (floor((v(sweep) + 0.25) / 16) - 2 * floor((v(sweep) + 0.25) / 32))
-bcode5 code5_drive 0 v = {vdd} * (floor((v(sweep) + 0.25) / 32) - 2 * floor((v(sweep) + 0.25) / 64))
-bcode6 code6_drive 0 v = {vdd} * (floor((v(sweep) + 0.25) / 64) - 2 * floor((v(sweep) + 0.25) / 128))
-bcode7 code7_drive 0 v = {vdd} * (floor((v(sweep) + 0.25) / 128) - 2 * floor((v(sweep) + 0.25) / 256))
+
+* binary counter on the code inputs, 1 ns edges at the slot boundaries
+.param slot=20u edge=1n
+vcode0 code0_drive 0 pulse(0 {vdd} {slot} {edge} {edge} {slot - edge} {2 * slot})
+vcode1 code1_drive 0 pulse(0 {vdd} {2 * slot} {edge} {edge} {2 * slot - edge} {4 * slot})
+vcode2 code2_drive 0 pulse(0 {vdd} {4 * slot} {edge} {edge} {4 * slot - edge} {8 * slot})
+vcode3 code3_drive 0 pulse(0 {vdd} {8 * slot} {edge} {edge} {8 * slot - edge} {16 * slot})
+vcode4 code4_drive 0 pulse(0 {vdd} {16 * slot} {edge} {edge} {16 * slot - edge} {32 * slot})
+vcode5 code5_drive 0 pulse(0 {vdd} {32 * slot} {edge} {edge} {32 * slot - edge} {64 * slot})
+vcode6 code6_drive 0 pulse(0 {vdd} {64 * slot} {edge} {edge} {64 * slot - edge} {128 * slot})
+vcode7 code7_drive 0 pulse(0 {vdd} {128 * slot} {edge} {edge} {128 * slot - edge} {256 * slot})
 vgain gain_drive 0 {vdd}
 vsel_first sel_first_drive 0 0
 vsel_last sel_last_drive 0 {vdd}
 vinj inj_drive 0 {vdd}
 
-* Points that Newton misses in 60 iterations fall back to source stepping, which is about
-* twice as fast as gmin stepping on this netlist; KLU is faster than Sparse here.
-.option itl2=60 reltol=1e-4 gminsteps=0 klu
+* Only settled values are read, so the step control may be loose. KLU is faster here.
+.option reltol=1e-4 trtol=50 chgtol=1e-12 klu
 
 .control
 set num_threads=1
-save i(vfe_last)
-dc vsweep 0 255 1
-wrdata linearity.txt i(vfe_last)
+save i(vfe_last) v(xperiphery.x) v(xperiphery.dump) v(col_foot) v(xperiphery.xarray.xu7_0.src) v(xperiphery.xarray.xu7_0.cas)
+save v(xpixel_last.mid) v(xpixel_last.xmirror.b)
+save @m.xperiphery.xarray.xu7_0.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+* read each code at the end of its slot, the time point where the next edge starts
+let slot = 20u
+let first = slot
+let last = 256 * slot
+let longest = slot / 4
+tran $&slot $&last $&first $&longest
+linearize
+let code = floor((time - first) / slot + 0.5)
+let current = i(vfe_last)
+let points = length(current)
+echo "points = $&points"
+setscale code
+wrdata linearity.txt current
+
+* headroom at code 255, the last point
+let full = points - 1
+let m2_margin = v(xperiphery.xarray.xu7_0.src)[full] - v(xperiphery.xarray.xu7_0.cas)[full] - abs(@m.xperiphery.xarray.xu7_0.xm2.msky130_fd_pr__pfet_01v8[vdsat][full])
+let m3_drop = 1e3 * (v(xperiphery.xarray.xu7_0.cas)[full] - v(xperiphery.x)[full])
+let mc_margin = v(xperiphery.x)[full] - v(col_foot)[full] - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat][full])
+let cascode_margin = v(xpixel_last.mid)[full] - v(xpixel_last.xmirror.b)[full] - abs(@m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat][full])
+let x_move = 1e3 * (vecmax(v(xperiphery.x)) - vecmin(v(xperiphery.x)))
+let dump_offset = 1e3 * (v(xperiphery.dump)[full] - v(xperiphery.x)[full])
+echo "m2_margin_v = $&m2_margin"
+echo "m3_drop_mv = $&m3_drop"
+echo "mc_margin_v = $&mc_margin"
+echo "pixel_cascode_margin_v = $&cascode_margin"
+echo "x_move_mv = $&x_move"
+echo "dump_offset_mv = $&dump_offset"
 .endc
 .end

@@ -88,7 +88,22 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - The ``step`` bench judges the rising edge against a second run with the same seeded noise and INJ high from the start (13.0 to 13.6 ns over the corners). ``startup`` and ``retarget`` average the current over a sliding 100 ns window. The supply sensitivity of the pixel current at these frequencies is an open design item.
      - ``step``, ``startup``, ``make retarget``
    * - D5
-     - The DC sweep of the whole circuit falls back to source stepping on most codes when the regulation loop is closed, about 4 to 20 s a code, which makes ``linearity`` the longest bench.
+     - The DC sweep of the whole circuit falls back to gmin stepping at almost every code once the regulation loops are closed, about 4 to 20 s a code, so ``linearity`` could not run in the sign-off run.
      - medium
-     - Multi-finger devices and HSPICE compatibility mode were removed (both made it worse); the remaining cause is not found. The bench runs outside the sign-off run (``make linearity-record``), and rows dnl and inl stand in the pending list.
-     - ``make linearity-record``
+     - Reduced decks found that a step of one code from a converged point never converges in Newton (1,000 iterations tried) when the bit drivers are kit cells and either regulation loop is closed, and converges at every code without a fallback with the loops open or with ideal drivers in a test deck. No ngspice option helped. The bench now counts the code up in a transient, 20 us a code, and reads each code at the end of its slot (0.19 pA from the DC point at code 127, 1.7 pA at most between 20 and 40 us slots). It runs in the sign-off run with its 5 samples at every corner.
+     - ``linearity`` at every corner, 5 samples
+   * - D6
+     - The clamp device of each of the 62 idle pixels sits on at about 1 nV with 0.6 pA through it. With a regulation loop closed, Newton did not reconverge on an unchanged DC point.
+     - low
+     - The bench model of an idle pixel ties the select device's source to VSSL directly (``benches/lib/pixel_idle.spice``). The column sees the same leakage (``column`` reads 0.105 nA of idle leakage at tt, as before).
+     - ``column``, ``linearity``
+   * - D7
+     - At code 255 no unit is dumped, so MD carried leakage alone and the dump regulator sat against its rail. DUMP had no DC path at that code.
+     - high
+     - A keep-alive unit stack in ``spice/periphery.spice`` is steered to DUMP for good. MD carries one unit current at every code.
+     - ``linearity`` prints DUMP less X at code 255 (``dump_offset_mv``), ``whole``
+   * - D8
+     - INL is a smooth bow of up to 0.70 LSB at tt and 0.82 LSB at ss_cold (sample 3), against 1 LSB, while the DNL stays under 0.2 LSB. Unit mismatch alone predicts about 0.05 LSB. In a scratch deck (not committed), the pixel alone, fed an ideal column current from 1 to 256 uA, gave 0.34 to 0.58 LSB of the same bow over six mismatch seeds, with its gain error moving alongside (-1.2 to +2.0 %). The likely cause is VT mismatch between matched mirror devices, whose effect on the ratio changes with the current, because the pixel mirrors run in weak inversion at low codes and in strong inversion at full scale. It was not separated device by device.
+     - high
+     - None yet. The mirror's matched devices need a ratio that holds from 0.1 to 25.5 uA, which the in-pixel area budget must also allow.
+     - ``linearity`` at every corner, 5 samples

@@ -81,10 +81,13 @@ def read_sweep(path: str, codes: int = CODES):
     return parse_sweep(text, codes, path)
 
 
-def endpoint_fit(currents) -> Linearity:
+def endpoint_fit(currents, codes: int = CODES) -> Linearity:
     currents = np.asarray(currents, dtype=float)
-    if currents.ndim != 1 or currents.size < 3:
-        raise SweepError("a transfer curve needs at least three codes")
+    if currents.ndim != 1 or currents.size != codes:
+        raise SweepError(f"a transfer curve needs {codes} codes, got shape {currents.shape}")
+    bad = np.flatnonzero(~np.isfinite(currents))
+    if bad.size:
+        raise SweepError(f"current at code {bad[0]} is not finite ({currents[bad[0]]})")
     steps = currents.size - 1
     lsb = (currents[-1] - currents[0]) / steps
     if not lsb > 0:
@@ -107,7 +110,7 @@ def main(argv=None) -> int:
             return 2
         args.sweep = os.path.join(os.environ["SIGNOFF_DIR"], "linearity.txt")
     try:
-        result = endpoint_fit(read_sweep(args.sweep, args.codes))
+        result = endpoint_fit(read_sweep(args.sweep, args.codes), args.codes)
     except SweepError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

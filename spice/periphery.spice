@@ -34,4 +34,9 @@ xcascode x dump COL VG vgd VSS cascode
 
 * dump regulation, holds DUMP at VXREF as well
 xota_dump VDD VSS vbn vxref dump vgd ota
+
+* keep-alive for the dump loop
+* One unit stack steered to DUMP for good. At code 255 no array unit is dumped, and without
+* it MD would carry leakage alone and the dump regulator would sit against its rail.
+xkeep VDD vbp vbpc VDD VSS dump dump dac_unit
 .ends periphery

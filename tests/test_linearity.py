@@ -87,6 +87,20 @@ def test_falling_curve_is_rejected():
         endpoint_fit(np.linspace(2e-6, 1e-6, 256))
 
 
+def test_nan_in_curve_is_rejected():
+    currents = np.linspace(0.0, 255e-6, 256)
+    currents[37] = np.nan
+    with pytest.raises(SweepError, match="code 37 is not finite"):
+        endpoint_fit(currents)
+
+
+def test_wrong_code_count_is_rejected():
+    with pytest.raises(SweepError, match="needs 256 codes"):
+        endpoint_fit(np.linspace(0.0, 254e-6, 255))
+    with pytest.raises(SweepError, match="needs 256 codes"):
+        endpoint_fit(np.linspace(0.0, 256e-6, 257))
+
+
 def test_worst_keeps_sign_in_both_orders():
     assert worst([0.2, -0.7, 0.5]) == -0.7
     assert worst([0.7, -0.2, -0.5]) == 0.7

@@ -56,7 +56,7 @@ make main
 bash .ci/run
 ```
 
-`bash .ci/run` installs what the project uses and then calls `make test`. Single benches run as `make BENCH CORNER=ss_cold` (for example `make whole CORNER=ff_hot`). Three runs are too long for the sign-off run and are make targets: `make linearity-record` (all 256 codes in DC), `make retarget` (settling after CODE, GAIN, TRIM and SEL changes) and `make block DECK=ota_tb` for the block decks under `benches/blocks/`. The project needs ngspice, Python 3.11 with NumPy and pytest, and `signoff`.
+`bash .ci/run` installs what the project uses and then calls `make test`. Single benches run as `make BENCH CORNER=ss_cold` (for example `make whole CORNER=ff_hot`). Two runs stay outside the sign-off run and are make targets: `make retarget` (settling after CODE, GAIN, TRIM and SEL changes) and `make block DECK=ota_tb` for the block decks under `benches/blocks/`. The project needs ngspice, Python 3.11 with NumPy and pytest, and `signoff`.
 
 ## Sign-off
 

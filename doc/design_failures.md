@@ -35,5 +35,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Vectors made with `let` vanish after the next `op`**, so the figures came out empty. Figures that span several analyses are carried in string variables.
 - **`>` inside `let` is read as a redirection.** The benches use `gt`.
 - **`step` read 692 ns and `startup` and `retarget` read the end of their windows.** The seeded supply noise (5 mV sigma, a new level every 5 ns) moves the injected current by about 1 % from step to step, so the current never stays inside a 1 % band. `step` now subtracts a second run with the same noise and INJ high from the start (13 ns at tt), and `startup` and `retarget` average over a sliding 100 ns window (2.70 us and 1.14 us at tt).
-- **The linearity DC sweep falls back to source stepping on most codes** once the regulation loops are closed, even after the nf and compatibility-mode fixes above, so a run takes 20 to 60 min. The cause is not found. The bench runs outside the sign-off run (`make linearity-record`).
+- **The linearity DC sweep fell back to gmin stepping at almost every code**, so a run took 20 to 60 min. Reduced decks (the periphery with 16 units, the pixel with an ideal column current) found two causes. The clamp device in each idle pixel sits on at about 1 nV with 0.6 pA through it, and with a regulation loop closed Newton did not even reconverge on an unchanged code until the clamp was folded into the select device's source in `benches/lib/pixel_idle.spice` (the clamp drops 1 nV, so nothing that the column sees changes). The second cause remains: with the bit drivers as kit cells and either regulation loop closed, a step of one code from a converged point did not converge in 1,000 Newton iterations. With both loops held open, or with the drivers replaced by ideal sources in a test deck, the same steps converged at every code without a fallback. reltol, vntol, abstol, gmin, KLU and rshunt down to 1 Gohm did not help (rshunt at 1 Mohm did, at an accuracy no bench can accept). The `linearity` bench now counts the code up in a transient, one code every 20 us, and reads each code at the end of its slot. At code 127 this reads 0.19 pA from the DC point of the same netlist, and 40 us slots move no code from 1 to 255 by more than 1.7 pA (both at tt, mismatch sample 1).
+- **The first transient linearity run read code 0 about 25 % low** at every corner, which made the DNL 0.3 LSB everywhere. The samples were taken 10 ns before each slot ended, with the transient's output starting there too. ngspice stores no point before the output start, so linearize extrapolated code 0 backwards from two points that straddle the first edge. The bench now reads each code at the time point where the next edge starts, which ngspice always computes.
+- **The dump regulator had no DC path at code 255.** With every unit steered to X, MD carried leakage alone and the dump loop sat against its rail. A keep-alive unit stack in the periphery is steered to DUMP for good, so MD carries one unit current at every code.
 - **The fault patch stopped applying** after the pixel mirror went to single-finger devices, which made the first CI run end in SIGNOFF FAIL. The patch was remade against the current netlist.
