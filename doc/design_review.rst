@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - A sink hung on COL is starved at low codes and bends the transfer by about 1.6 LSB at ff_hot.
      - high
      - Nothing hangs on COL.
-     - ``linearity`` and ``whole`` at ff_hot
+     - ``linearity`` and ``whole`` at ff_hot (code 0 reads 0.099 to 0.105 uA, INL at most 0.58 LSB)
    * - R3
      - An uncascoded polarity mirror moves the trimmed current by -1.4 to -2.8 % at ss_cold and +1.5 to +3 % at ff_hot.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - At ss_cold the bottom of the stack needs more than X = 1.0 V leaves, so MC enters triode.
      - high
      - X = VDD - 0.6 V from a replica stack, column line in m3 2 um wide, MC in its own well, pixel input at 0.79 V at ss_cold and 296 uA.
-     - ``column`` prints the margins of a bit-7 cascode (M2), MC and the pixel's output cascode, and the drop of a bit-7 switch (M3), at code 255 on the last pixel. At tt: 0.146 V, 0.318 V, 0.383 V and 10.7 mV.
+     - ``column`` prints the margins of a bit-7 cascode (M2), MC and the pixel's output cascode, and the drop of a bit-7 switch (M3), at code 255 on the last pixel. At tt: 0.146 V, 0.318 V, 0.383 V and 10.7 mV; at ss_cold: 0.100 V, 0.252 V, 0.228 V and 24.7 mV. ``linearity`` prints the same figures for each mismatch sample.
    * - R5
      - lvt select switches of 62 idle pixels leak 1.2 to 3 uA at ff_hot.
      - medium
@@ -50,13 +50,13 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - R8
      - 64 full pixels make the whole bench 20 to 65 min a corner.
      - high
-     - Idle pixels are their select device and clamp, VDD noise has 5 ns steps, linearity is one DC run, the circuit fault is aimed at the ``column`` bench. The ``retarget`` measurement is a make target, outside the sign-off run. CPU times at tt (one process per core): ``whole`` 13.7 min, ``column`` 4.5 min, ``step`` and ``ripple`` about 5 min each, ``power`` 3.2 min, ``loop`` 5.4 min, ``noise`` 1.6 min, ``trim`` 4.6 min. ``linearity`` is the longest and runs outside the sign-off run (D5). Times at ss_cold were not measured one by one; the CI run took the time that its log gives.
+     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5), the circuit fault is aimed at the ``column`` bench. The ``retarget`` measurement is a make target, outside the sign-off run. Wall time of each run at ss_cold in the clean-clone CI run, one ngspice process per core with every core busy: ``whole`` 14.7 min, ``startup`` 13.6 min, ``step`` 10.9 min, ``loop`` 9.2 min, ``ripple`` 5.6 min, ``trim`` 5.2 min, ``column`` 5.1 min, ``linearity`` 4.0 to 4.3 min for each of its 5 samples, ``noise`` 1.8 min; ``power`` runs at tt only (3.1 min). The whole CI run took 42.2 min wall, over the 30 min aim.
      - this table, the CI time of each landing
    * - R9
      - With a unit sigma of 1 %, 15 draws all pass the 0.25 LSB DNL stretch with probability 0.10.
      - medium
      - Unit M1 is W=5 L=12, 0.45 to 0.53 % sigma in a 40-unit fixed-seed Monte Carlo (DAC block deck).
-     - ``linearity`` (dnl_stretch)
+     - ``linearity`` (dnl_stretch met at every corner, worst 0.196 LSB at ss_cold over 5 samples)
    * - C1
      - A tester has no way to read the pixel current that it must trim: it flows only into FE or the pixel's dump node.
      - high

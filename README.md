@@ -27,25 +27,28 @@ The column carries current, not a gate voltage. The ground drop along the column
 | `spice/cascode.spice` | MC from X to the column, MD from DUMP to ground |
 | `spice/pix_mirror.spice` | 10:1 self-cascoded mirror on VSSL with a standard-VT select device |
 | `spice/pulser.spice` | cascoded 1:1 PMOS polarity mirror, switch pair as the cascode, make-before-break drive |
-| `spice/periphery.spice`, `spice/pixel.spice` | levels above the leaves, included by the testbenches |
+| `spice/periphery.spice`, `spice/pixel.spice` | levels above the leaves, included by the testbenches; the periphery also holds the keep-alive unit that keeps MD conducting at code 255 |
 
 The tester reads the pixel current at the DUMPP pin. DUMPP is one column line shared by the pixels, and with INJ low the selected pixel's current flows there, so the production trim (`model/trim.py`) picks its code from the real pixel current, including both in-pixel mirrors.
 
 ## Results
 
-All figures are from the schematic, in the testbench environment of `benches/lib/`, at the three locked corners. No layout exists yet, so nothing is extracted, and the error model is not built. The run that made each figure and the remaining figures are in `doc/results.md`.
+All figures are from the schematic, in the testbench environment of `benches/lib/`, at the three locked corners, and come from the clean-clone CI run of the commit "Linearity in the sign-off run". No layout exists yet, so nothing is extracted, and the error model is not built. Rows with mismatch samples give the worst of their 5 samples. The remaining figures are in `doc/results.md`.
 
-| figure | tt | ss_cold | ff_hot | run |
+| figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| injected full scale, last pixel, high gain, trim 16 (uA) | 25.69 | 25.62 | 25.76 | `whole`, CI run |
-| full scale after the production trim (uA) | 25.44 | 25.38 | 25.50 | `trim`, CI run |
-| worst code error against the endpoint line (LSB) | 0.18 | 0.22 | 0.14 | `whole`, CI run |
-| low gain over high gain | 0.501 | 0.501 | 0.501 | `whole`, CI run |
-| pixel LSB, last pixel against first (%) | -0.008 | -0.009 | -0.007 | `column`, CI run |
-| settling of the injected step (ns) | 13.3 | 13.0 | 13.6 | `step`, CI run |
-| loop phase margin (deg) | 77.6 | 78.5 | 76.5 | `loop`, CI run |
-| start-up to 1 % after a 1 us VDD ramp (us) | 2.70 | 2.75 | 2.74 | `startup`, signoff sim at each corner |
-| power (mW) | 0.76 | | | `power`, CI run |
+| injected full scale, last pixel, high gain, trim 16 (uA) | 25.69 | 25.62 | 25.76 | `whole` |
+| full scale after the production trim (uA) | 25.44 | 25.38 | 25.50 | `trim` |
+| worst code error against the endpoint line, 10 codes (LSB) | 0.19 | 0.23 | 0.15 | `whole` |
+| largest DNL over 256 codes, worst of 5 samples (LSB) | 0.18 | 0.20 | 0.17 | `linearity` |
+| largest INL over 256 codes, worst of 5 samples (LSB) | 0.70 | 0.82 | 0.58 | `linearity` |
+| low gain over high gain | 0.501 | 0.501 | 0.501 | `whole` |
+| pixel LSB, last pixel against first (%) | -0.008 | -0.009 | -0.007 | `column` |
+| settling of the injected step (ns) | 13.3 | 13.0 | 13.6 | `step` |
+| loop phase margin (deg) | 77.6 | 78.5 | 76.5 | `loop` |
+| start-up to 1 % after a 1 us VDD ramp (us) | 2.71 | 2.76 | 2.75 | `startup` |
+| power (mW) | 0.76 | | | `power` |
+| output noise at 1 MHz, stretch row, missed (pA/rtHz) | 6.80 | 6.87 | 6.76 | `noise` |
 
 ## Commands
 

@@ -4,39 +4,51 @@ Every figure below is from the schematic: every analog block as kit transistors 
 
 ## Sign-off run
 
-The figures of the sign-off rows come from one `bash .ci/run` (45.9 min wall, 221 CPU-minutes on 8 cores) in a fresh clone of the commit "Benches: noise-cancelled settling, startup reference run, margins in column; linearity outside the sign-off run", read from the logs of each bench run under `build/signoff/holsi/spec/`. The start-up figures of that run come from the older start-up bench of that commit (a reference run with the supply up from the start); the bench has since been changed to a 100 ns sliding mean, whose figures at each corner are given below. That run ended in SIGNOFF FAIL for one reason: the planted fault's patch no longer applied after the pixel mirror went to single-finger devices. The patch was remade. Its check run alone (`signoff run signoff/holsi.toml --only faults`) starts with a full clean run of the specification, so it was stopped for time; instead the patch was applied to a copy of the tree and `column` was simulated there at tt, giving lsb_err_pct = 19.27 % against -0.008 % unpatched. The faults check itself has not passed yet on this commit. Every row that failed in that run stands in `signoff/pending`.
+The figures come from one `bash .ci/run` with an empty HOME in a fresh clone of the commit "Linearity in the sign-off run: code counted up in a transient, keep-alive unit on DUMP, idle-pixel clamp folded, endpoint fit refuses NaN and wrong lengths", read from the logs of each bench run under `build/signoff/holsi/spec/`. It took 42.2 min wall on 8 cores (spec group 37.2 min, faults group 4.9 min) and ended in SIGNOFF OPEN: every transistor row was met at every corner, the six rows of the model and the logic failed because their parts are not built (they stand in `signoff/pending`), and the planted fault was caught.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.69 | | |
-| function, worst code error against the endpoint line (LSB) | at most 1 | 0.18 | 0.22 | 0.14 |
-| gain_bit, low over high gain | 0.49 to 0.51 | 0.5010 | 0.5010 | 0.5011 |
-| fs_trimmed, after the tester's trim (uA) | 24.99 to 26.01 | 25.44 | 25.38 | 25.50 |
+| function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.686 | | |
+| function, worst code error against the endpoint line (LSB) | at most 1 | 0.190 | 0.226 | 0.149 |
+| gain_bit, low over high gain | 0.49 to 0.51 | 0.5011 | 0.5010 | 0.5012 |
+| fs_trimmed, after the tester's trim (uA) | 24.99 to 26.01 | 25.439 | 25.385 | 25.501 |
 | trim code picked at 27 C and 1.8 V | | 15 | 15 | 15 |
-| lsb_last_vs_first (%) | -1 to 1 | -0.008 | -0.009 | -0.007 |
-| ripple_shift (%) | -0.5 to 0.5 | 0.0025 | 0.0012 | 0.0043 |
+| dnl, 5 samples (LSB) | at most 0.5 | 0.067 to 0.182 | 0.073 to 0.196 | 0.062 to 0.168 |
+| dnl_stretch, same figure | at most 0.25 | met | met | met |
+| inl, 5 samples (LSB) | at most 1 | 0.207 to 0.704 | 0.204 to 0.819 | 0.210 to 0.583 |
+| lsb_last_vs_first (%) | -1 to 1 | -0.0078 | -0.0094 | -0.0070 |
+| ripple_shift (%) | -0.5 to 0.5 | 0.0020 | 0.0007 | 0.0035 |
 | settle, worse INJ edge (ns) | at most 100 | 13.3 | 13.0 | 13.6 |
-| power (mW) | at most 1.6, tt | 0.76 | | |
+| power (mW) | at most 1.6, tt | 0.760 | | |
 | loop_pm, worst of five conditions (deg) | at least 60 | 77.6 | 78.5 | 76.5 |
-| startup, reference-run bench of that commit (us) | at most 10 | 2.63 | 2.70 | 2.67 |
-| noise at 1 MHz, stretch (pA/rtHz) | at most 5 | 6.80 | 6.87 | 6.76 |
+| startup, worse of trim 0 and 16 (us) | at most 10 | 2.71 | 2.76 | 2.75 |
+| noise at 1 MHz, stretch, missed (pA/rtHz) | at most 5 | 6.80 | 6.87 | 6.76 |
 
 The `trim` bench is the production trim: it steps TRIM from 16 and reads the dump pin at 27 C and 1.8 V on the corner's process, then holds the code and measures the injected current at the corner. Two readings were needed at every corner. The untrimmed spread is small here because IBIAS is exact in the testbench and every current is a ratio of it.
+
+The INL is a smooth bow that changes sign from sample to sample (largest at sample 3 of every corner), with steps at codes 64, 128 and 192 from the bit mismatch. The pixel alone, in a scratch deck fed an ideal column current, gives a bow of the same size, so the array is not its main source (row D8 of `doc/design_review.rst`).
 
 ## Other figures of the same run
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
+| current at code 0, 5 samples (uA) | 0.099 to 0.105 | 0.098 to 0.105 | 0.099 to 0.105 | linearity |
+| movement of X over all codes, 5 samples (mV) | 0.052 to 0.053 | 0.064 to 0.067 | 0.073 to 0.074 | linearity |
+| DUMP less X at code 255, 5 samples (mV) | -14.0 to -3.4 | -14.2 to -3.3 | -13.8 to -3.7 | linearity |
 | idle leakage from the column, last pixel selected, full scale (nA) | 0.10 | 0.05 | 2.88 | column |
 | VDS less VDSAT of a bit-7 cascode M2 at code 255 (V) | 0.146 | 0.100 | 0.182 | column |
+| drop across a bit-7 steering switch M3 at code 255 (mV) | 10.7 | 24.7 | 6.5 | column |
 | VSD less VDSAT of MC at code 255 (V) | 0.318 | 0.252 | 0.348 | column |
-| VDS less VDSAT of the last pixel's output cascode (V) | 0.383 | 0.228 | 0.552 | column |
+| VDS less VDSAT of the last pixel's output cascode at code 255 (V) | 0.383 | 0.228 | 0.552 | column |
+
+`linearity` prints the same four headroom figures at code 255 for each mismatch sample. They lie within 5 mV of the `column` figures.
 
 ## Runs outside the sign-off run
 
 | figure | value | run |
 |---|---|---|
-| worst settling after a CODE, GAIN, TRIM or SEL change, 100 ns mean within 1 % | 1.14 us (gain high to low), 1.07 us (code 255 to 1) | `make retarget CORNER=tt` |
-| start-up, worse of trim 0 and 16, with the 100 ns sliding mean of the current bench | 2.70 us (tt), 2.75 us (ss_cold), 2.74 us (ff_hot) | `make startup CORNER=...` (signoff sim) at each corner |
+| worst settling after a CODE, GAIN, TRIM or SEL change, 100 ns mean within 1 % | 1.14 us (gain high to low), 1.07 us (code 255 to 1) | `make retarget CORNER=tt`, before the keep-alive unit was added |
+| linearity read at 20 us against 40 us slots, codes 1 to 255 | 1.7 pA at most | the `linearity` deck of sample 1 at tt with its slot changed, run by hand |
+| linearity at code 127, transient read against a DC point of the same netlist | 0.19 pA | a DC sweep and a transient with the bench's options on a copy of the linearity environment, nominal devices, tt, run by hand |
 
-The linearity bench (`make linearity-record`) was not completed here: its DC sweep falls back to source stepping on most codes, and a run at tt had not finished after 40 min of CPU time. The worst code error of the `whole` bench (0.22 LSB over codes 0, 1, 2, 4 ... 255) is the only linearity figure so far.
+The retarget figures were measured before the keep-alive unit on DUMP was added and have not been run again.
