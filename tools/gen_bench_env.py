@@ -98,8 +98,8 @@ def supply_noise():
 
 def main():
     (LIB / "column.inc").write_text(column())
-    # DC benches that measure the last pixel alone: a deselected complete pixel has
-    # pulser nodes that only leakage sets, which slows Newton from one code to the next
+    # for benches that measure the last pixel alone: a deselected complete pixel only adds
+    # nodes that leakage alone sets (its pulser's IN, GF and B)
     (LIB / "column_last_only.inc").write_text(column(first_complete=False))
     (LIB / "vdd_noise.inc").write_text(supply_noise())
 
