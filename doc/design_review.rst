@@ -100,7 +100,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - D7
      - At code 255 no unit is dumped, so MD carried leakage alone and the dump regulator sat against its rail. DUMP had no DC path at that code.
      - high
-     - A keep-alive unit stack in ``spice/periphery.spice`` is steered to DUMP for good. MD carries one unit current at every code.
+     - A keep-alive unit stack in ``spice/periphery.spice`` is steered to DUMP for good. MD carries one unit current at every code. In the ``whole`` deck at tt, run by hand with its bias nodes saved, VGD now sits near 1.0 V at code 255 instead of railing, and DUMP dips to 0.95 V at the step from code 128 to 255 and is back near 1.18 V about 1.5 us later. The dump loop's phase margin at that current is not measured yet (``loop`` breaks the X loop only).
      - ``linearity`` prints DUMP less X at code 255 (``dump_offset_mv``), ``whole``
    * - D8
      - INL is a smooth bow of up to 0.70 LSB at tt and 0.82 LSB at ss_cold (sample 3), against 1 LSB, while the DNL stays under 0.2 LSB. Unit mismatch alone predicts about 0.05 LSB. In a scratch deck (not committed), the pixel alone, fed an ideal column current from 1 to 256 uA, gave 0.34 to 0.58 LSB of the same bow over six mismatch seeds, with its gain error moving alongside (-1.2 to +2.0 %). The likely cause is VT mismatch between matched mirror devices, whose effect on the ratio changes with the current, because the pixel mirrors run in weak inversion at low codes and in strong inversion at full scale. It was not separated device by device.
