@@ -1,26 +1,36 @@
 # HOLSI: testbenches through signoff, product-code tests and generated files
 CONFIG := signoff/holsi.toml
+ARRAY_CONFIG := signoff/dac_array.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
+GDS := build/gds/dac_array.gds
 BENCHES := trim linearity column ripple step power loop startup whole noise
 
-.PHONY: all main test pytest signoff pending env retarget block $(BENCHES)
+.PHONY: all main test pytest signoff pending env gds retarget block trim-range $(BENCHES)
 
 all: test
 
 # whole circuit at typical: the injected currents over the code sequence
 main: whole
 
-$(BENCHES):
+# the drawn DAC array, which every bench simulates as its extraction
+gds: $(GDS)
+
+$(GDS): layout/dac_array.py
+	$(PYTHON_EXE) layout/dac_array.py
+
+$(BENCHES): $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# settling after CODE, GAIN, TRIM and SEL changes, outside the sign-off run
-retarget:
-	python3 tools/run_deck.py benches/retarget.sp --corner $(CORNER)
+# benches with no row, outside the sign-off run: retarget settling and the block decks
+retarget: $(GDS)
+	signoff sim $(CONFIG) retarget --corner $(CORNER)
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
+	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
 
 pending:
@@ -28,8 +38,9 @@ pending:
 	@cat signoff/pending
 
 # tests, then every check, then the open items; the pending list prints whatever the verdict
-test: pytest
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+test: pytest $(GDS)
+	@status=0; signoff run $(ARRAY_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # generated benches, staircases and netlists
@@ -38,6 +49,6 @@ env:
 	python3 tools/gen_dac_array.py
 	python3 tests/cases/make_staircases.py
 
-# block-level decks, for example make block DECK=ota_tb CORNER=ss_cold
-block:
-	python3 tools/run_deck.py benches/blocks/$(DECK).sp --corner $(CORNER)
+# block decks, for example make block DECK=ota_tb CORNER=ss_cold
+block: $(GDS)
+	signoff sim $(CONFIG) $(DECK) --corner $(CORNER)

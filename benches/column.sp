@@ -20,8 +20,8 @@ vsupply vdd_clean 0 {vdd}
 .control
 set num_threads=1
 save i(vfe_last) i(vfe_first) i(vcol) i(vcol_last) v(gnd_64) v(col_last) v(col_foot)
-save v(xperiphery.x) v(xperiphery.xarray.xu7_0.src) v(xperiphery.xarray.xu7_0.cas) v(xpixel_last.mid) v(xpixel_last.xmirror.b)
-save @m.xperiphery.xarray.xu7_0.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save v(xperiphery.x) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas) v(xpixel_last.mid) v(xpixel_last.xmirror.b)
+save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * Every op starts a new plot, so each figure is kept as a variable.
 
@@ -45,9 +45,11 @@ set col_v = "$&value"
 
 * headroom at full scale (R4): VDS less VDSAT of a bit-7 cascode, MC and the pixel's output
 * cascode, and the drop across the bit-7 steering switch, which works in triode
-let value = v(xperiphery.xarray.xu7_0.src) - v(xperiphery.xarray.xu7_0.cas) - abs(@m.xperiphery.xarray.xu7_0.xm2.msky130_fd_pr__pfet_01v8[vdsat])
+* The array is its extraction, whose devices are renumbered, so the bit-7 cascode's VDSAT is
+* read on the keep-alive unit's cascode, the same device at the same current and gate bias.
+let value = v(xperiphery.xarray.xu7_0_src) - v(xperiphery.xarray.xu7_0_cas) - abs(@m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat])
 set m2_margin = "$&value"
-let value = (v(xperiphery.xarray.xu7_0.cas) - v(xperiphery.x)) * 1e3
+let value = (v(xperiphery.xarray.xu7_0_cas) - v(xperiphery.x)) * 1e3
 set m3_drop = "$&value"
 let value = v(xperiphery.x) - v(col_foot) - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 set mc_margin = "$&value"

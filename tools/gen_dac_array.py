@@ -1,23 +1,13 @@
 #!/usr/bin/env python3
-"""Write spice/dac_array.spice: 255 binary-weighted dac_unit instances plus the pedestal unit."""
+"""Write spice/dac_array.spice: 255 binary-weighted dac_unit instances, the pedestal unit and the dummy ring."""
 
 import argparse
 import pathlib
 
 BITS = 8
 
-# Layout estimate for the wire loads. A unit cell is taken as 12 um x 16 um
-# (M1 is 5 x 12 um, plus cascode, steering pair, well spacing and routing),
-# so the 256-unit array is about 200 um x 250 um. Wires are m2/m3 at about
-# 0.15 fF/um including neighbours.
-CELL_PITCH_UM = 16.0
-CAP_PER_UM_FF = 0.15
-TRUNK_UM = 250.0
-
-
-def wire_cap_ff(units):
-    """One pass over the given number of units plus a trunk across the array."""
-    return (units * CELL_PITCH_UM + TRUNK_UM) * CAP_PER_UM_FF
+# The drawn array has a ring of 18 x 18 - 16 x 16 dummy units with every terminal on VDD.
+DUMMIES = 18 * 18 - 16 * 16
 
 
 def generate():
@@ -42,15 +32,9 @@ def generate():
     lines.append("XPED VDD VBP VBPC VSS VDD X DUMP dac_unit")
     lines.append("")
 
-    total_units = 2 ** BITS
-    lines.append(f"* estimated wire loads: {CELL_PITCH_UM:g} um per unit passed, "
-                 f"{TRUNK_UM:g} um trunk, {CAP_PER_UM_FF:g} fF/um")
-    for net in ("VBP", "VBPC", "X", "DUMP"):
-        lines.append(f"CW{net} {net} VSS {wire_cap_ff(total_units):.0f}f")
-    for bit in range(BITS):
-        cap = wire_cap_ff(2 ** bit)
-        lines.append(f"CWD{bit} D{bit} VSS {cap:.0f}f")
-        lines.append(f"CWDB{bit} DB{bit} VSS {cap:.0f}f")
+    lines.append(f"* dummy ring, {DUMMIES} units tied off to VDD")
+    for index in range(DUMMIES):
+        lines.append(f"XDUMMY{index} VDD VDD VDD VDD VDD VDD VDD dac_unit")
     lines.append("")
     lines.append(".ends dac_array")
     return "\n".join(lines) + "\n"

@@ -1,6 +1,5 @@
 HOLSI DAC array on its reference generator: currents, output node and unit matching
-* Run with python3 tools/run_deck.py benches/blocks/dac_tb.sp --corner tt (or ss_cold, ff_hot), which adds the models.
-* Run: ngspice -b dac_tb.sp (block files are found relative to this deck)
+* Run with make block DECK=dac_tb CORNER=tt (or ss_cold, ff_hot, or a crossing with CONFIG=benches/crossings.toml).
 
 .include $ROOT/spice/dac_unit.spice
 .include $ROOT/spice/dac_array.spice
@@ -214,6 +213,8 @@ let cx = abs(imag(i(vx)))/(2*3.14159265*1e6)*1e12
 echo "cx_pf = $&cx"
 
 * saturation margins of one bit-7 unit at trim 31, high gain, X at VXREF and at VDD - 0.6 V
+* The array may be its extraction, where devices are renumbered, so VDSAT comes from the spare
+* unit xmc0, the same stack at the same current and drain voltage.
 let k = 0
 while k < 5
   alter vt$&k dc = $&vddv
@@ -227,8 +228,8 @@ foreach sel 0 1
     set xname = xref
   end
   op
-  let m1 = v(vdd) - v(xdac.xu7_0.src) - @m.xdac.xu7_0.xm1.msky130_fd_pr__pfet_01v8[vdsat]
-  let m2 = v(xdac.xu7_0.src) - v(xdac.xu7_0.cas) - @m.xdac.xu7_0.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+  let m1 = v(vdd) - v(xdac.xu7_0.src) - @m.xmc0.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+  let m2 = v(xdac.xu7_0.src) - v(xdac.xu7_0.cas) - @m.xmc0.xm2.msky130_fd_pr__pfet_01v8[vdsat]
   let m3 = v(xdac.xu7_0.cas) - v(x)
   let vxv = v(x)
   echo "x_v_{$xname} = $&vxv"

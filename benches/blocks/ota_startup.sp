@@ -1,5 +1,5 @@
 OTA and cascode: start-up from a 1 us VDD ramp at full-scale DAC current
-* Run with python3 tools/run_deck.py benches/blocks/ota_startup.sp --corner tt (or ss_cold, ff_hot), which adds the models.
+* Run with make block DECK=ota_startup CORNER=tt (or ss_cold, ff_hot, or a crossing with CONFIG=benches/crossings.toml).
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/cascode.spice
 

@@ -1,5 +1,5 @@
 OTA and cascode: X and column current after a DAC step from 256 uA to 2 uA and back
-* Run with python3 tools/run_deck.py benches/blocks/ota_step.sp --corner tt (or ss_cold, ff_hot), which adds the models.
+* Run with make block DECK=ota_step CORNER=tt (or ss_cold, ff_hot, or a crossing with CONFIG=benches/crossings.toml).
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/cascode.spice
 

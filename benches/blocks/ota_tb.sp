@@ -1,5 +1,5 @@
 OTA and cascode: loop gain and X regulation over the DAC current range
-* Run with python3 tools/run_deck.py benches/blocks/ota_tb.sp --corner tt (or ss_cold, ff_hot), which adds the models.
+* Run with make block DECK=ota_tb CORNER=tt (or ss_cold, ff_hot, or a crossing with CONFIG=benches/crossings.toml).
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/cascode.spice
 

@@ -1,6 +1,5 @@
 HOLSI reference generator with the DAC array as its load: bias levels, start-up and supply ripple
-* Run with python3 tools/run_deck.py benches/blocks/refgen_tb.sp --corner tt (or ss_cold, ff_hot), which adds the models.
-* Run: ngspice -b refgen_tb.sp (block files are found relative to this deck)
+* Run with make block DECK=refgen_tb CORNER=tt (or ss_cold, ff_hot, or a crossing with CONFIG=benches/crossings.toml).
 
 .include $ROOT/spice/dac_unit.spice
 .include $ROOT/spice/dac_array.spice
