@@ -49,6 +49,13 @@ env:
 	python3 tools/gen_dac_array.py
 	python3 tests/cases/make_staircases.py
 
+# production trim near both ends of its range, IBIAS 13 % low and 17 % high, at the three corners
+trim-range: $(GDS)
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) trim_range_low --corner $$corner --out build/trim_range/low_$$corner || exit 1; \
+	  signoff sim $(CONFIG) trim_range_high --corner $$corner --out build/trim_range/high_$$corner || exit 1; \
+	done
+
 # block decks, for example make block DECK=ota_tb CORNER=ss_cold
 block: $(GDS)
 	signoff sim $(CONFIG) $(DECK) --corner $(CORNER)

@@ -23,14 +23,23 @@ save i(vfe_last) i(vfe_first) i(vcol) i(vcol_last) v(gnd_64) v(col_last) v(col_f
 save v(xperiphery.x) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas) v(xpixel_last.mid) v(xpixel_last.xmirror.b)
 save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
-* Every op starts a new plot, so each figure is kept as a variable.
+* Every op starts a new plot, so each figure is kept as a variable. Inputs change by altering
+* their sources, which costs nothing, where a parameter change would expand the deck again.
 
 * last pixel, codes 0 and 255
 op
 let value = i(vfe_last)
 set last0 = "$&value"
-alterparam code=255
-reset
+let vddv = @vsupply[dc]
+set vdd_level = "$&vddv"
+alter vcode0 dc = $vdd_level
+alter vcode1 dc = $vdd_level
+alter vcode2 dc = $vdd_level
+alter vcode3 dc = $vdd_level
+alter vcode4 dc = $vdd_level
+alter vcode5 dc = $vdd_level
+alter vcode6 dc = $vdd_level
+alter vcode7 dc = $vdd_level
 op
 let value = i(vfe_last)
 set last255 = "$&value"
@@ -57,22 +66,33 @@ let value = v(xpixel_last.mid) - v(xpixel_last.xmirror.b) - abs(@m.xpixel_last.x
 set cascode_margin = "$&value"
 
 * first pixel, codes 255 and 0
-alterparam sel_last=0
-alterparam sel_first=1
-reset
+alter vsel_last dc = 0
+alter vsel_first dc = $vdd_level
 op
 let value = i(vfe_first)
 set first255 = "$&value"
-alterparam code=0
-reset
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = 0
+alter vcode4 dc = 0
+alter vcode5 dc = 0
+alter vcode6 dc = 0
+alter vcode7 dc = 0
 op
 let value = i(vfe_first)
 set first0 = "$&value"
 
 * nothing selected, full scale
-alterparam sel_first=0
-alterparam code=255
-reset
+alter vsel_first dc = 0
+alter vcode0 dc = $vdd_level
+alter vcode1 dc = $vdd_level
+alter vcode2 dc = $vdd_level
+alter vcode3 dc = $vdd_level
+alter vcode4 dc = $vdd_level
+alter vcode5 dc = $vdd_level
+alter vcode6 dc = $vdd_level
+alter vcode7 dc = $vdd_level
 op
 let noselect = i(vcol) * 1e9
 

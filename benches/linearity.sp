@@ -42,28 +42,26 @@ vinj inj_drive 0 {vdd}
 
 .control
 set num_threads=1
-save i(vfe_last) v(xperiphery.x) v(xperiphery.dump) v(col_foot) v(xperiphery.xarray.xu7_0.src) v(xperiphery.xarray.xu7_0.cas)
+save i(vfe_last) v(xperiphery.x) v(xperiphery.dump) v(col_foot) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas)
 save v(xpixel_last.mid) v(xpixel_last.xmirror.b)
-save @m.xperiphery.xarray.xu7_0.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * read each code at the end of its slot, the time point where the next edge starts
+* The output is kept from 0. Kept from the first read on, it started a step inside the first
+* bit edge and read code 0 about 0.5 nA high.
 let slot = 20u
-let first = slot
 let last = 256 * slot
 let longest = slot / 4
-tran $&slot $&last $&first $&longest
+tran $&slot $&last 0 $&longest
 linearize
-let code = floor((time - first) / slot + 0.5)
-let current = i(vfe_last)
+let full = length(time) - 1
+let current = i(vfe_last)[1,full]
 let points = length(current)
 echo "points = $&points"
-setscale code
-wrdata linearity.txt current
 
 * headroom at code 255, the last point
-let full = points - 1
-let m2_margin = v(xperiphery.xarray.xu7_0.src)[full] - v(xperiphery.xarray.xu7_0.cas)[full] - abs(@m.xperiphery.xarray.xu7_0.xm2.msky130_fd_pr__pfet_01v8[vdsat][full])
-let m3_drop = 1e3 * (v(xperiphery.xarray.xu7_0.cas)[full] - v(xperiphery.x)[full])
+let m2_margin = v(xperiphery.xarray.xu7_0_src)[full] - v(xperiphery.xarray.xu7_0_cas)[full] - abs(@m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat][full])
+let m3_drop = 1e3 * (v(xperiphery.xarray.xu7_0_cas)[full] - v(xperiphery.x)[full])
 let mc_margin = v(xperiphery.x)[full] - v(col_foot)[full] - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat][full])
 let cascode_margin = v(xpixel_last.mid)[full] - v(xpixel_last.xmirror.b)[full] - abs(@m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat][full])
 let x_move = 1e3 * (vecmax(v(xperiphery.x)) - vecmin(v(xperiphery.x)))
@@ -74,5 +72,13 @@ echo "mc_margin_v = $&mc_margin"
 echo "pixel_cascode_margin_v = $&cascode_margin"
 echo "x_move_mv = $&x_move"
 echo "dump_offset_mv = $&dump_offset"
+
+* sweep file for model/linearity.py
+set sweep = $curplot
+setplot new
+let current = {$sweep}.current
+let code = vector(length(current))
+setscale code
+wrdata linearity.txt current
 .endc
 .end

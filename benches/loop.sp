@@ -1,8 +1,16 @@
-HOLSI loop: phase margin of the output regulation loop, broken at the OTA output
+HOLSI loop: phase margins of the output and dump regulation loops, each broken at its OTA output
 * Tian's method: a series voltage probe and a shunt current probe at the cascode gates, one
 * AC run each, give the return ratio with the loading in place. With p = i1*vx2 - vx1*i2,
 * where i is the probe current from the OTA side towards the gates, T = -p / (1 + p).
-* Conditions: codes 0, 1, 16 and 255 in high gain at trim 16, code 0 in low gain at trim 0.
+* While one loop is measured the other stays closed through its probes at zero.
+*
+* condition  code  gain  trim  X loop current     dump loop current
+* 1          0     high  16    pedestal           full scale
+* 2          1     high  16    two units
+* 3          16    high  16
+* 4          255   high  16    full scale         keep-alive unit
+* 5          0     low   0     lowest (0.42 uA)   full scale, low gain
+* 6          255   low   0     full scale         lowest (0.42 uA)
 
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/dac_array.spice
@@ -11,9 +19,11 @@ HOLSI loop: phase margin of the output regulation loop, broken at the OTA output
 .include $ROOT/benches/lib/pixel_idle.spice
 .include $ROOT/benches/lib/column.inc
 
-* loop break
-vprobe vg ota_out dc 0 ac 0
-iprobe 0 vg dc 0 ac 0
+* loop breaks
+vprobe_x vg ota_out dc 0 ac 0
+iprobe_x 0 vg dc 0 ac 0
+vprobe_d vgd dump_ota_out dc 0 ac 0
+iprobe_d 0 vgd dc 0 ac 0
 
 * supplies and static inputs
 vsupply vdd_clean 0 {vdd}
@@ -26,163 +36,101 @@ vsupply vdd_clean 0 {vdd}
 
 .control
 set num_threads=1
-save v(ota_out) i(vprobe)
+save v(ota_out) i(vprobe_x) v(dump_ota_out) i(vprobe_d)
 
-* code 0, high gain, trim 16
-alterparam code=0
-alterparam gain=1
-alterparam trim=16
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 20 100 1g
-set voltage_run = $curplot
-let vx1 = v(ota_out)
-let i1 = -i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 100 1g
-let vx2 = v(ota_out)
-let i2 = -i(vprobe)
-let vx1c = {$voltage_run}.vx1
-let i1c = {$voltage_run}.i1
-let p = i1c * vx2 - vx1c * i2
-let loop = -p / (1 + p)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugf0 when loop_db=0 fall=1
-meas ac phase0 find loop_phase at=ugf0
-let margin = 180 + phase0
-let dc = loop_db[0]
-set margin0 = "$&margin"
-set unity0 = "$&ugf0"
-echo "loop code 0 high gain trim 16: dc gain $&dc dB, unity at $&ugf0 Hz, margin $&margin deg"
+compose codes values 0 1 16 255 0 255
+compose gains values 1 1 1 1 0 0
+compose trims values 16 16 16 16 0 0
+set margins_x = ( )
+set margins_d = ( )
+set unities_x = ( )
+set unities_d = ( )
+let condition = 0
+while condition < 6
+  let code = codes[condition]
+  let gain = gains[condition]
+  let trim = trims[condition]
+  let number = condition + 1
+  alterparam code = $&code
+  alterparam gain = $&gain
+  alterparam trim = $&trim
+  reset
 
-* code 1, high gain, trim 16
-alterparam code=1
-alterparam gain=1
-alterparam trim=16
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 20 100 1g
-set voltage_run = $curplot
-let vx1 = v(ota_out)
-let i1 = -i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 100 1g
-let vx2 = v(ota_out)
-let i2 = -i(vprobe)
-let vx1c = {$voltage_run}.vx1
-let i1c = {$voltage_run}.i1
-let p = i1c * vx2 - vx1c * i2
-let loop = -p / (1 + p)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugf1 when loop_db=0 fall=1
-meas ac phase1 find loop_phase at=ugf1
-let margin = 180 + phase1
-let dc = loop_db[0]
-set margin1 = "$&margin"
-set unity1 = "$&ugf1"
-echo "loop code 1 high gain trim 16: dc gain $&dc dB, unity at $&ugf1 Hz, margin $&margin deg"
+  * output loop, broken at the OTA output
+  alter vprobe_x acmag=1
+  alter iprobe_x acmag=0
+  ac dec 20 100 1g
+  set voltage_run = $curplot
+  let vx1 = v(ota_out)
+  let i1 = -i(vprobe_x)
+  alter vprobe_x acmag=0
+  alter iprobe_x acmag=1
+  ac dec 20 100 1g
+  let vx2 = v(ota_out)
+  let i2 = -i(vprobe_x)
+  alter iprobe_x acmag=0
+  let vx1c = {$voltage_run}.vx1
+  let i1c = {$voltage_run}.i1
+  let p = i1c * vx2 - vx1c * i2
+  let return = -p / (1 + p)
+  let return_db = db(return)
+  let return_phase = 180 / pi * cph(return)
+  let unity = 0
+  let phase = -180
+  meas ac unity when return_db=0 fall=1
+  meas ac phase find return_phase at=unity
+  let margin = 180 + phase
+  let dc = return_db[0]
+  echo "output loop, condition $&number (code $&code, gain $&gain, trim $&trim): dc gain $&dc dB, unity at $&unity Hz, margin $&margin deg"
+  set margins_x = ( $margins_x $&margin )
+  set unities_x = ( $unities_x $&unity )
 
-* code 16, high gain, trim 16
-alterparam code=16
-alterparam gain=1
-alterparam trim=16
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 20 100 1g
-set voltage_run = $curplot
-let vx1 = v(ota_out)
-let i1 = -i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 100 1g
-let vx2 = v(ota_out)
-let i2 = -i(vprobe)
-let vx1c = {$voltage_run}.vx1
-let i1c = {$voltage_run}.i1
-let p = i1c * vx2 - vx1c * i2
-let loop = -p / (1 + p)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugf2 when loop_db=0 fall=1
-meas ac phase2 find loop_phase at=ugf2
-let margin = 180 + phase2
-let dc = loop_db[0]
-set margin2 = "$&margin"
-set unity2 = "$&ugf2"
-echo "loop code 16 high gain trim 16: dc gain $&dc dB, unity at $&ugf2 Hz, margin $&margin deg"
+  * dump loop, broken at its OTA output
+  alter vprobe_d acmag=1
+  alter iprobe_d acmag=0
+  ac dec 20 100 1g
+  set voltage_run = $curplot
+  let vx1 = v(dump_ota_out)
+  let i1 = -i(vprobe_d)
+  alter vprobe_d acmag=0
+  alter iprobe_d acmag=1
+  ac dec 20 100 1g
+  let vx2 = v(dump_ota_out)
+  let i2 = -i(vprobe_d)
+  alter iprobe_d acmag=0
+  let vx1c = {$voltage_run}.vx1
+  let i1c = {$voltage_run}.i1
+  let p = i1c * vx2 - vx1c * i2
+  let return = -p / (1 + p)
+  let return_db = db(return)
+  let return_phase = 180 / pi * cph(return)
+  let unity = 0
+  let phase = -180
+  meas ac unity when return_db=0 fall=1
+  meas ac phase find return_phase at=unity
+  let margin = 180 + phase
+  let dc = return_db[0]
+  echo "dump loop, condition $&number (code $&code, gain $&gain, trim $&trim): dc gain $&dc dB, unity at $&unity Hz, margin $&margin deg"
+  set margins_d = ( $margins_d $&margin )
+  set unities_d = ( $unities_d $&unity )
 
-* code 255, high gain, trim 16
-alterparam code=255
-alterparam gain=1
-alterparam trim=16
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 20 100 1g
-set voltage_run = $curplot
-let vx1 = v(ota_out)
-let i1 = -i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 100 1g
-let vx2 = v(ota_out)
-let i2 = -i(vprobe)
-let vx1c = {$voltage_run}.vx1
-let i1c = {$voltage_run}.i1
-let p = i1c * vx2 - vx1c * i2
-let loop = -p / (1 + p)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugf3 when loop_db=0 fall=1
-meas ac phase3 find loop_phase at=ugf3
-let margin = 180 + phase3
-let dc = loop_db[0]
-set margin3 = "$&margin"
-set unity3 = "$&ugf3"
-echo "loop code 255 high gain trim 16: dc gain $&dc dB, unity at $&ugf3 Hz, margin $&margin deg"
+  let condition = condition + 1
+end
 
-* code 0, low gain, trim 0
-alterparam code=0
-alterparam gain=0
-alterparam trim=0
-reset
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 20 100 1g
-set voltage_run = $curplot
-let vx1 = v(ota_out)
-let i1 = -i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 100 1g
-let vx2 = v(ota_out)
-let i2 = -i(vprobe)
-let vx1c = {$voltage_run}.vx1
-let i1c = {$voltage_run}.i1
-let p = i1c * vx2 - vx1c * i2
-let loop = -p / (1 + p)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugf4 when loop_db=0 fall=1
-meas ac phase4 find loop_phase at=ugf4
-let margin = 180 + phase4
-let dc = loop_db[0]
-set margin4 = "$&margin"
-set unity4 = "$&ugf4"
-echo "loop code 0 low gain trim 0: dc gain $&dc dB, unity at $&ugf4 Hz, margin $&margin deg"
-
-compose margins values $margin0 $margin1 $margin2 $margin3 $margin4
-compose crossings values $unity0 $unity1 $unity2 $unity3 $unity4
+compose margins values $margins_x $margins_d
+compose dump_margins values $margins_d
+compose output_margins values $margins_x
+compose output_unities values $unities_x
+compose dump_unities values $unities_d
 let worst = vecmin(margins)
-let slowest = vecmin(crossings) / 1e6
+let worst_x = vecmin(output_margins)
+let worst_d = vecmin(dump_margins)
+let slowest_x = vecmin(output_unities) / 1e6
+let slowest_d = vecmin(dump_unities) / 1e6
 echo "pm_deg = $&worst"
-echo "ugf_min_mhz = $&slowest"
+echo "pm_output_deg = $&worst_x"
+echo "pm_dump_deg = $&worst_d"
+echo "ugf_min_mhz = $&slowest_x"
+echo "ugf_dump_min_mhz = $&slowest_d"
 .endc
 .end

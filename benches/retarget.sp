@@ -1,10 +1,25 @@
 HOLSI retarget: settling of the injected current after CODE, GAIN, TRIM and SEL changes
-* INJ stays high. Events: code 255 to 1 at 1 us, 1 to 255 at 5 us, gain high to low at 9 us,
-* trim 16 to 0 at 13 us, selection last to first pixel at 17 us. The current has settled
-* once it stays within 1 % of its mean over the last 0.5 us of the 4 us window, or within
-* 10 nA (0.1 LSB in high gain) where that is wider. The current is first averaged over a
-* sliding 100 ns window, because the 5 ns supply-noise steps alone move it by about 1 %, and
-* each instant is dated at the end of its window.
+* INJ stays high and one input changes at each event below. The current has settled once it
+* stays within 1 % of its mean over the last 0.5 us of the event's window, or within 10 nA
+* (0.1 LSB in high gain) where that is wider. The current is first averaged over a sliding
+* 100 ns window, because the 5 ns supply-noise steps alone move it by about 1 %, and each
+* instant is dated at the end of its window. The seeded supply noise ends at 40 us.
+*
+* event  at (us)  window (us)  change                      code  gain  trim  pixel read
+*  1      1        4           code 255 to 1                     high  16    last
+*  2      5        4           code 1 to 255                     high  16    last
+*  3      9        4           gain high to low            255         16    last
+*  4     13        4           trim 16 to 0                255   low         last
+*  5     17        4           select last to first        255   low   0     first
+*  6     21        4           gain low to high            255         0     first
+*  7     25        4           code 255 to 1                     high  0     first
+*  8     29        6           select first to last        1     high  0     last
+*  9     35        4           code 1 to 0                       high  0     last
+* 10     39        6           select last to first        0     high  0     first
+* 11     45        6           gain high to low            0           0     first
+* 12     51       10           select first to last        0     low   0     last
+* 13     61        4           code 0 to 1                       low   0     last
+* 14     65       10           select last to first        1     low   0     first
 
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/dac_array.spice
@@ -19,66 +34,93 @@ vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/vdd_noise.inc
 .include $ROOT/benches/lib/supplies.inc
 .include $ROOT/benches/lib/input_drive.inc
-vcode0 code0_drive 0 {vdd}
-vcode1 code1_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
-vcode2 code2_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
-vcode3 code3_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
-vcode4 code4_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
-vcode5 code5_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
-vcode6 code6_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
-vcode7 code7_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd})
-vgain gain_drive 0 pwl(0 {vdd} 9u {vdd} 9.001u 0)
+vcode0 code0_drive 0 pwl(0 {vdd} 35u {vdd} 35.001u 0 61u 0 61.001u {vdd})
+vcode1 code1_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+vcode2 code2_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+vcode3 code3_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+vcode4 code4_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+vcode5 code5_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+vcode6 code6_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+vcode7 code7_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
+vgain gain_drive 0 pwl(0 {vdd} 9u {vdd} 9.001u 0 21u 0 21.001u {vdd} 45u {vdd} 45.001u 0)
 vtrim0 trim0_drive 0 0
 vtrim1 trim1_drive 0 0
 vtrim2 trim2_drive 0 0
 vtrim3 trim3_drive 0 0
 vtrim4 trim4_drive 0 pwl(0 {vdd} 13u {vdd} 13.001u 0)
-vsel_first sel_first_drive 0 pwl(0 0 17u 0 17.001u {vdd})
-vsel_last sel_last_drive 0 pwl(0 {vdd} 17u {vdd} 17.001u 0)
+vsel_last sel_last_drive 0 pwl(0 {vdd} 17u {vdd} 17.001u 0 29u 0 29.001u {vdd} 39u {vdd} 39.001u 0
++ 51u 0 51.001u {vdd} 65u {vdd} 65.001u 0)
+vsel_first sel_first_drive 0 pwl(0 0 17u 0 17.001u {vdd} 29u {vdd} 29.001u 0 39u 0 39.001u {vdd}
++ 51u {vdd} 51.001u 0 65u 0 65.001u {vdd})
 vinj inj_drive 0 {vdd}
 
 .control
 set num_threads=1
 save i(vfe_last) i(vfe_first)
-tran 1n 21u 0 5n
+tran 1n 75u 0 5n
 
 * sliding 100 ns mean on a 1 ns grid
 linearize i(vfe_last) i(vfe_first)
-meas tran final1 avg i(vfe_last) from=4.5u to=5u
-meas tran final2 avg i(vfe_last) from=8.5u to=9u
-meas tran final3 avg i(vfe_last) from=12.5u to=13u
-meas tran final4 avg i(vfe_last) from=16.5u to=17u
-meas tran final5 avg i(vfe_first) from=20.5u to=21u
 let points = length(time)
 let end = points - 1
 let start = points - 101
 let charge_last = integ(i(vfe_last))
 let charge_first = integ(i(vfe_first))
-let last = (charge_last[100,$&end] - charge_last[0,$&start]) / 100n
-let first = (charge_first[100,$&end] - charge_first[0,$&start]) / 100n
+let mean_last = (charge_last[100,$&end] - charge_last[0,$&start]) / 100n
+let mean_first = (charge_first[100,$&end] - charge_first[0,$&start]) / 100n
 let moment = time[100,$&end]
-let band1 = 0.01 * abs(final1) + (10n - 0.01 * abs(final1)) * (0.01 * abs(final1) lt 10n)
-let band2 = 0.01 * abs(final2) + (10n - 0.01 * abs(final2)) * (0.01 * abs(final2) lt 10n)
-let band3 = 0.01 * abs(final3) + (10n - 0.01 * abs(final3)) * (0.01 * abs(final3) lt 10n)
-let band4 = 0.01 * abs(final4) + (10n - 0.01 * abs(final4)) * (0.01 * abs(final4) lt 10n)
-let band5 = 0.01 * abs(final5) + (10n - 0.01 * abs(final5)) * (0.01 * abs(final5) lt 10n)
-let out1 = (abs(last - final1) gt band1) * (moment gt 1u) * (moment lt 5u)
-let out2 = (abs(last - final2) gt band2) * (moment gt 5u) * (moment lt 9u)
-let out3 = (abs(last - final3) gt band3) * (moment gt 9u) * (moment lt 13u)
-let out4 = (abs(last - final4) gt band4) * (moment gt 13u) * (moment lt 17u)
-let out5 = (abs(first - final5) gt band5) * (moment gt 17u) * (moment lt 21u)
-let code_down = vecmax(out1 * (moment - 1u)) * 1e6
-let code_up = vecmax(out2 * (moment - 5u)) * 1e6
-let gain_down = vecmax(out3 * (moment - 9u)) * 1e6
-let trim_down = vecmax(out4 * (moment - 13u)) * 1e6
-let select = vecmax(out5 * (moment - 17u)) * 1e6
-compose events values $&code_down $&code_up $&gain_down $&trim_down $&select
-let worst = vecmax(events)
+
+* events: start, end of window, pixel read (0 last, 1 first), kind (0 configuration, 1 select)
+compose begins values 1u 5u 9u 13u 17u 21u 25u 29u 35u 39u 45u 51u 61u 65u
+compose ends values 5u 9u 13u 17u 21u 25u 29u 35u 39u 45u 51u 61u 65u 75u
+compose pixels values 0 0 0 0 1 1 1 0 0 1 1 0 0 1
+compose kinds values 0 0 0 0 1 0 0 1 0 1 0 1 0 1
+let settles = begins * 0
+let event = 0
+while event < 14
+  let t0 = begins[event]
+  let t1 = ends[event]
+  let read = mean_last * (1 - pixels[event]) + mean_first * pixels[event]
+  let inside = (moment gt t0) * (moment lt t1)
+  let tail = (moment gt t1 - 0.5u) * (moment lt t1)
+  let final = mean(read * tail) / mean(tail)
+  let band = 0.01 * abs(final) + (10n - 0.01 * abs(final)) * (0.01 * abs(final) lt 10n)
+  let outside = (abs(read - final) gt band) * inside
+  let settles[event] = vecmax(outside * (moment - t0)) * 1e6
+  let number = event + 1
+  let settle = settles[event]
+  let level = final * 1e6
+  echo "event $&number: settles in $&settle us to $&level uA"
+  let event = event + 1
+end
+
+let configuration = vecmax(settles * (1 - kinds))
+let selects = vecmax(settles * kinds)
+let worst = vecmax(settles)
 echo "hold_us = $&worst"
+echo "hold_configuration_us = $&configuration"
+echo "hold_select_us = $&selects"
+let code_down = settles[0]
 echo "code_down_us = $&code_down"
+let code_up = settles[1]
 echo "code_up_us = $&code_up"
+let gain_down = settles[2]
 echo "gain_down_us = $&gain_down"
+let trim_down = settles[3]
 echo "trim_down_us = $&trim_down"
+let select = settles[4]
 echo "select_us = $&select"
+let gain_up = settles[5]
+echo "gain_up_us = $&gain_up"
+let select_code1_high = settles[7]
+echo "select_code1_high_us = $&select_code1_high"
+let select_code0_high = settles[9]
+echo "select_code0_high_us = $&select_code0_high"
+let gain_down_code0 = settles[10]
+echo "gain_down_code0_us = $&gain_down_code0"
+let select_code0_low = settles[11]
+echo "select_code0_low_us = $&select_code0_low"
+let select_code1_low = settles[13]
+echo "select_code1_low_us = $&select_code1_low"
 .endc
 .end

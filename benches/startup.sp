@@ -35,12 +35,12 @@ vinj inj_drive 0 pwl(0 0 1u {vdd})
 
 .control
 set num_threads=1
-save i(vfe_last)
+save i(vfe_last) v(vdd_clean)
 
 * trim 0
-alterparam trim=0
-reset
 tran 1n 11u 0 5n
+meas tran supply find v(vdd_clean) at=11u
+set vdd_level = "$&supply"
 linearize i(vfe_last)
 meas tran final0 avg i(vfe_last) from=9.5u to=11u
 let points = length(time)
@@ -55,9 +55,8 @@ let fs = final0 * 1e6
 set settle0 = "$&settle"
 set fs0 = "$&fs"
 
-* trim 16
-alterparam trim=16
-reset
+* trim 16, with TRIM4 held high by its source, which costs no new expansion of the deck
+alter vtrim4 dc = $vdd_level
 tran 1n 11u 0 5n
 linearize i(vfe_last)
 meas tran final16 avg i(vfe_last) from=9.5u to=11u

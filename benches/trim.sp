@@ -19,6 +19,12 @@ vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/static_drive.inc
 .param code=255 gain=1 sel_first=0 sel_last=1
 
+* tester on the dump pin
+* The reading (INJ low) takes the holder off and reads DUMPP through the test switch, with the
+* pin held where FE sits. The held run (INJ high) leaves the holder on, as in use.
+.param dump_test={1 - inj} vdumpp=0.55
+vdumpp dumpp_pin 0 {vdumpp}
+
 .control
 set num_threads=1
 save i(vfe_last) i(vdumpp)

@@ -1,6 +1,8 @@
 HOLSI whole circuit: injected pulses over the code sequence at the last pixel
 * Slot s lasts 2 us: the code changes at its start, INJ is high from 1.2 to 1.8 us, and the
 * injected current is the front-end current in 1.5..1.8 us less that in 0.9..1.2 us.
+* Each pulse's charge, read over 1.19..1.95 us less the same span at the idle current, is also
+* compared with that current times INJ's width at half swing.
 * Slots 0..9 take codes 0 1 2 4 .. 128 255 in high gain, slot 10 code 255 in low gain.
 
 .include $ROOT/spice/periphery.spice
@@ -37,7 +39,7 @@ vinj inj_drive 0 pulse(0 {vdd} 1.2u 1n 1n 0.6u 2u)
 
 .control
 set num_threads=1
-save i(vfe_last)
+save i(vfe_last) v(inj)
 tran 1n 22u 0 5n
 meas tran off0 avg i(vfe_last) from=0.9u to=1.2u
 meas tran on0 avg i(vfe_last) from=1.5u to=1.8u
@@ -93,5 +95,23 @@ echo "gain_ratio = $&ratio"
 echo "code0_ua = $&code0"
 echo "lsb_na = $&lsb_na"
 print pulse
+
+* charge of each pulse against I x T
+set names = ( code0 code1 code2 code4 code8 code16 code32 code64 code128 code255 code255_low )
+foreach slot 0 1 2 3 4 5 6 7 8 9 10
+  let start = 2u * $slot
+  let from = start + 1.19u
+  let to = start + 1.95u
+  let middle = start + 1.5u
+  meas tran inj_high find v(inj) at=$&middle
+  let half = inj_high / 2
+  meas tran inj_rise when v(inj)=$&half rise=1 from=$&from to=$&to
+  meas tran inj_fall when v(inj)=$&half fall=1 from=$&from to=$&to
+  meas tran charge integ i(vfe_last) from=$&from to=$&to
+  let error = ((charge - off$slot * (to - from)) / (pulse[$slot] * (inj_fall - inj_rise)) - 1) * 100
+  let index = $slot + 1
+  set index = "$&index"
+  echo "charge_err_pct_$names[$index] = $&error"
+end
 .endc
 .end

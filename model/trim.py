@@ -89,11 +89,14 @@ def header_at(header: str, temp=None, vdd=None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def simulate(header: str, netlist: str, params: dict, workdir: Path, tag: str) -> dict:
+def simulate(header: str, netlist: str, params: dict, workdir: Path, tag: str, overrides: dict = None) -> dict:
     body = DECK.read_text().replace("$ROOT", str(ROOT))
     title, _, rest = body.partition("\n")
     settings = "".join(f".param {name}={value}\n" for name, value in params.items())
-    deck = f"{title}\n{header}.include {netlist}\n{settings}{rest}"
+    # ngspice keeps the last value of a parameter, so overrides of the deck's defaults go last
+    late = "".join(f".param {name}={value}\n" for name, value in (overrides or {}).items())
+    netlist_part, control, tail = rest.partition(".control")
+    deck = f"{title}\n{header}.include {netlist}\n{settings}{netlist_part}{late}{control}{tail}"
     path = workdir / f"trim_{tag}.sp"
     path.write_text(deck)
     log = workdir / f"trim_{tag}.log"
@@ -110,7 +113,7 @@ def simulate(header: str, netlist: str, params: dict, workdir: Path, tag: str) -
     return figures
 
 
-def run_bench() -> int:
+def run_bench(ibias_scale: float = 1.0) -> int:
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -119,9 +122,10 @@ def run_bench() -> int:
         print(f"trim: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2
     tester = header_at(header, TRIM_TEMP, TRIM_VDD)
+    overrides = {"ibias_scale": ibias_scale}
 
     def measure(code):
-        figures = simulate(tester, netlist, {"trim": code, "inj": 0}, workdir, f"t{code}")
+        figures = simulate(tester, netlist, {"trim": code, "inj": 0}, workdir, f"t{code}", overrides)
         if "idump_ua" not in figures:
             raise TrimError(f"code {code}: the deck printed no idump_ua")
         print(f"trim code {code}: dump pin {figures['idump_ua']:.4f} uA", file=sys.stderr)
@@ -129,13 +133,15 @@ def run_bench() -> int:
 
     try:
         code, readings = search(measure)
-        held = simulate(header, netlist, {"trim": code, "inj": 1}, workdir, "held")
+        held = simulate(header, netlist, {"trim": code, "inj": 1}, workdir, "held", overrides)
     except (TrimError, subprocess.TimeoutExpired) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     if "ife_ua" not in held:
         print("trim: the held run printed no ife_ua", file=sys.stderr)
         return 1
+    if ibias_scale != 1.0:
+        print(f"ibias_scale = {ibias_scale:g}")
     print(f"code = {code}")
     print(f"ifs_tester_ua = {readings[code]:.4f}")
     print(f"ifs_last_ua = {held['ife_ua']:.4f}")
@@ -146,9 +152,11 @@ def run_bench() -> int:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="store_true", help="run as the signoff command bench")
+    parser.add_argument("--ibias-scale", type=float, default=1.0,
+                        help="IBIAS as a multiple of its 10 uA, to show the trim range")
     args = parser.parse_args(argv)
     if args.bench:
-        return run_bench()
+        return run_bench(args.ibias_scale)
     parser.print_help()
     return 2
 

@@ -24,22 +24,22 @@ XIB8 A IN VSSL VSSL sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.
 XIB9 A IN VSSL VSSL sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input units, upper devices
-* W/L=64 and L=1 set the output resistance, 0.5 to 0.7 % over 0.4 V to VDDP-0.5 V at 29.6 uA
-XIT0 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT1 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT2 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT3 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT4 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT5 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT6 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT7 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT8 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XIT9 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* Unmatched, so short. W/L=183 holds the lower devices 45 mV above VDSAT at 29.6 uA, as 64/1 did.
+XIT0 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT1 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT2 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT3 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT4 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT5 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT6 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT7 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT8 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XIT9 IN IN A VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * output unit
 * as XIB, one of eleven for the 1:10 ratio
 XOB B IN VSSL VSSL sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * as XIT
-XOT OUT IN B VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XOT OUT IN B VSSL sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 .ends

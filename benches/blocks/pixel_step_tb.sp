@@ -1,5 +1,5 @@
 HOLSI pixel: full-scale injection step, settling and make-before-break
-* Run with python3 tools/run_deck.py benches/blocks/pixel_step_tb.sp --corner tt (or ss_cold, ff_hot), which adds the models.
+* Run with make block DECK=pixel_step_tb CORNER=tt (or ss_cold, ff_hot, or a crossing with CONFIG=benches/crossings.toml).
 
 .include $ROOT/spice/pix_mirror.spice
 .include $ROOT/spice/pulser.spice
@@ -27,21 +27,17 @@ VDS DUMPP_PIX DUMPP 0
 XPIX VDDP VSSL COL SEL INJ FE_PIX DUMPP_PIX pixel
 XFE VDD VSSL FE fe_cascode
 
-* dump line to the pin, estimates; the pin is held at the front end's idle voltage
+* dump line to its holder, wire estimates; the holder is as in the periphery
 CDUMP DUMPP 0 0.5p
-RDUMP DUMPP DUMP_PIN 200
-VDUMP DUMP_PIN 0 0.5
+RDUMP DUMPP HOLD 200
+XHOLD HOLD HOLD 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1
 
-* front end idle voltage for the dump pin
 op
-let vfe_idle = v(FE)
-set vfe_idle = "$&vfe_idle"
 let vhalf = v(VDDP)/2
 set vhalf = "$&vhalf"
-alter VDUMP dc=$vfe_idle
 
 * Gear integration: with the default trapezoidal rule the port currents showed a 1 uA tail
 * decaying over 200 ns that no device current carried.

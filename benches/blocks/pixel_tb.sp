@@ -1,5 +1,5 @@
 HOLSI pixel: DC transfer, compliance, supply and ground shifts, idle leakage
-* Run with python3 tools/run_deck.py benches/blocks/pixel_tb.sp --corner tt (or ss_cold, ff_hot), which adds the models.
+* Run with make block DECK=pixel_tb CORNER=tt (or ss_cold, ff_hot, or a crossing with CONFIG=benches/crossings.toml).
 
 .include $ROOT/spice/pix_mirror.spice
 .include $ROOT/spice/pulser.spice
