@@ -1,7 +1,7 @@
 HOLSI design review
 ===================
 
-The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic (no layout exists yet). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
+The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, and the faults that a reading of the changed plan found as A rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -105,5 +105,75 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - D8
      - INL is a smooth bow of up to 0.70 LSB at tt and 0.82 LSB at ss_cold (sample 3), against 1 LSB, while the DNL stays under 0.2 LSB. Unit mismatch alone predicts about 0.05 LSB. In a scratch deck (not committed), the pixel alone, fed an ideal column current from 1 to 256 uA, gave 0.34 to 0.58 LSB of the same bow over six mismatch seeds, with its gain error moving alongside (-1.2 to +2.0 %). The likely cause is VT mismatch between matched mirror devices, whose effect on the ratio changes with the current, because the pixel mirrors run in weak inversion at low codes and in strong inversion at full scale. It was not separated device by device.
      - high
-     - None yet. The mirror's matched devices need a ratio that holds from 0.1 to 25.5 uA, which the in-pixel area budget must also allow.
+     - None yet. With the array extracted the mismatch draws of every sample changed, and sample 5 reads 1.50, 1.68 and 1.31 LSB at tt, ss_cold and ff_hot in the clean-clone CI run (full scale 23.95 uA against 25.6 uA at ss_cold). An operating point of that sample at code 255 put the column at 255.6 uA, so the array is right and the pixel's ratio is 6.3 % low. Its output unit XOB sits 2.9 mV above the mean of its input units XIB0 and XIB1 in VT, and XP3 1.4 mV above XP1. The same miss appears with the pixel of the first cut (1.77 LSB). Row inl stands in ``signoff/pending``. The mirror's matched devices need a ratio that holds from 0.1 to 25.5 uA, which the in-pixel area budget must also allow.
      - ``linearity`` at every corner, 5 samples
+   * - D9
+     - The estimated wire load of X was 0.65 pF. The extracted array puts 1.34 pF on X (436 fF of it to DUMP, 345 fF to VBP), so the loop slows and a code change from 255 to 1 takes longer to settle.
+     - medium
+     - None needed for the rows. The worst phase margin at tt fell from 77.6 to 71.8 deg, and the settling after code 255 to 1 rose from 1.07 to 2.17 us at tt, which the controller's hold-off must cover (L4).
+     - ``loop``, ``retarget``
+   * - D10
+     - A true DC sweep of ``linearity`` still cannot converge code to code. Reduced decks (a periphery with 16 units, the last pixel and its load) fall back to gmin stepping at every code change. They converge with the X loop held open (VG fixed), with ideal bit drivers, or with no code change, and the 40 GAIN-switched master stacks turn out to have a path (their nodes sit at VDD through M1 and M2 in triode). The failure comes from the X loop at low column current, where MC is deep in subthreshold, together with the kit bit drivers, whose outputs swing over several limited Newton steps. ngspice falls back to a transient operating point after gmin and source stepping, so no option makes a failed point fatal.
+     - medium
+     - The bench stays a transient that counts the code up. Its output now starts at t = 0, because the first saved point fell inside the first bit edge and read code 0 about 0.5 nA high. A run takes about 7 min of CPU at ss_cold on the extracted array (115 to 150 s of it is ngspice's expansion of the deck), not the 1.5 min of the plan.
+     - ``linearity`` at every corner, 5 samples
+   * - L1
+     - With no unit dumped at code 255, VGD railed and DUMP sagged from 1.2 to 0.9 V in ``whole``. The dump loop's margin was never measured.
+     - high
+     - The keep-alive unit of D7. Both loops now close at the bench level (OTA_OUT to VG, DUMP_OTA_OUT to VGD), and ``loop`` breaks each in turn at six conditions, from the lowest current of each loop (0.42 uA: code 0 in low gain at trim 0 for X, code 255 in low gain at trim 0 for DUMP) to full scale. At tt the worst margins are 72.0 deg (X) and 71.8 deg (DUMP), with unity gain at 0.216 MHz or more.
+     - ``loop`` (pm_deg is the worse of both loops), at every corner in CI
+   * - L2
+     - At code 8 the injected current fell to 75 % just after the INJ rising edge, and the charge of a 600 ns pulse was -6 % against I x T at codes 0 to 2 and -2.9 % at code 8. GF swung from VDDP and its charge was shared into IN when XNF closed.
+     - high
+     - The off switch's gate is parked on A, the source of the diode leg's series device, so at each INJ edge one gate moves from A to IN and the other from IN to A and no charge enters the diode leg. XP2, XSF and XSD went from W=16 to W=8. ``whole`` at tt now reads -0.71, -0.32 and -0.01 % at codes 0, 1 and 2, and -0.01 % at code 8 and 255 (-1.00 % at code 0 at ss_cold). ``step`` reads 14.7 ns at code 8 at tt (206 ns before). The cost is an off switch near VSG = 0: on the ff process at 85 C about 1.8 nA leaves through the off side, 3.5 % of the low-gain code-0 current, and the same current flows into FE while INJ is low (``pixel_tb`` at ff_hot and the crossings).
+     - ``whole`` (``charge_err_pct_code*``, figures with no row), ``step`` (``settle_ns_code8``), ``pixel_tb``
+   * - L3
+     - A floating DUMPP would charge to VDDP in 30 ns and dump about 0.2 pC into FE at the next INJ edge (A5). Every bench held the line with an ideal source.
+     - medium
+     - A diode-connected nfet_01v8_lvt (W=8 L=0.5) at the foot of DUMPP in the periphery sits at 0.60, 0.65 and 0.55 V at 25.5 uA (tt, ss_cold, ff_hot), near FE. DUMP_TEST takes the holder off and connects DUMPP to the pin through an nfet (W=4 L=0.15), and a small pull-down holds the pin low when no tester is on it. Every bench uses the holder except ``trim``, which reads the pin through the switch (25.43 uA at code 15 at tt).
+     - ``step`` and ``whole`` with the holder, ``trim`` through the switch
+   * - L4
+     - The hold-off was taken from a retarget run that changed SEL only at code 255 (A1).
+     - high
+     - ``retarget`` now has 14 events, among them SEL changes at codes 0 and 1 in both gains and a gain change from low to high. Worst settling after a CODE, GAIN or TRIM change: 2.20 us (tt), 2.09 us (ss_cold), 2.32 us (ff_hot), each for code 255 to 1 at trim 0. Worst after a SEL change: 4.04 us (tt), 4.37 us (ss_cold), 3.90 us (ff_hot), each for a reselection at code 0 in low gain at trim 0. The controller must hold a pulse back for longer than these after each kind of change. The controller is not built.
+     - ``make retarget CORNER=...`` (``signoff sim``), pending item ``holsi_ctrl``
+   * - L5
+     - IBIAS is exact in every bench, so the trim never moved more than one code and its range was never shown on transistors.
+     - medium
+     - Benches ``trim_range_low`` and ``trim_range_high`` run the production trim with IBIAS 13 % low and 17 % high. At tt it picks code 30 (25.47 uA) and code 1 (25.55 uA). The other corners are in ``doc/results.md``.
+     - ``make trim-range``
+   * - L6
+     - ``tools/run_deck.py`` built a second copy of the kit's header for the decks outside CI.
+     - low
+     - Removed. ``retarget``, the trim range and the block decks are benches with no row in ``signoff/holsi.toml`` and run with ``signoff sim`` (``make retarget``, ``make block DECK=...``). ``benches/crossings.toml`` adds the crossing corners to the same configuration.
+     - ``make block``, ``make retarget``
+   * - L7
+     - The pixel's mirror and pulser held about 1,170 um2 of gate (A2), over the 750 um2 drawn budget.
+     - medium
+     - The mirror's upper devices need no matching and went from W=64 L=1 to W=64 L=0.35, the shortest that keeps the lower devices 45 mV above VDSAT at 29.6 uA on every corner. Gate area (sum of W x L) of the injection circuit: 1,169 um2 before, 700 um2 after (mirror 429, pulser with its logic 271). With 0.29 um of source and drain on each side of every gate, the drawn estimate is about 1,010 um2, so the 750 um2 drawn budget is not shown to be met; no pixel layout exists. The mirror's output now moves 0.87 % over its range (0.59 % before).
+     - the gate areas above, computed from the netlists
+   * - A1
+     - The hold-off covered SEL only at code 255.
+     - high
+     - L4.
+     - ``make retarget`` at every corner
+   * - A2
+     - Pixel-to-pixel matching and in-pixel area budgets disagreed.
+     - high
+     - L7 for the area. The model's pixel-to-pixel figure is not built (pending item ``error_model``).
+     - L7; pending item ``error_model``
+   * - A3
+     - Fifteen linearity runs at 3 min would not fit into 30 min of CI.
+     - high
+     - D10. Inputs of ``column`` and ``startup`` now change by altering their sources, which costs no new expansion of the deck (``column`` runs its five operating points in one expansion). The CPU time of every bench is recorded in row R8.
+     - R8, the CI time of each landing
+   * - A4
+     - Shifting the kill mask passes each bit through the selected pixel's stage during a pulse.
+     - medium
+     - Not built. The shadow latch and its strobe belong to the pending items ``holsi_ctrl`` and ``kill_mask_column``.
+     - pending items ``holsi_ctrl``, ``kill_mask_column``
+   * - A5
+     - An unheld DUMPP pin charges to VDDP and dumps charge into FE at the next INJ edge.
+     - medium
+     - L3.
+     - ``step``, ``whole``, ``trim``

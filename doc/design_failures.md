@@ -19,6 +19,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Newton did not converge on the regulation loop** with the OTA's multi-finger devices (every DC point of the `linearity` bench fell back to gmin stepping, about 10 s a point). All devices of our own blocks are now single-finger (nf=1) with the same total width.
 - **DUMP on MC's gate rose to within 0.15 V of VDD at code 0.** MD carried 255 dumped units while MC carried one, so the dump-side units sat in triode and DC points failed to converge. MD now has its own gate, driven by a second copy of the OTA that holds DUMP at VXREF.
 - **HSPICE compatibility mode stalled Newton on the loop.** With `ngbehavior=hsa` a small deck of the OTA and cascode took 12,052 iterations over a 52-point sweep; without it, 126, with equal device currents. The configuration sets `ngbehavior=a` through its `[spice] init` key.
+- **The wire load estimated for X was half the drawn one** (0.65 pF against 1.34 pF extracted, mostly coupling to DUMP and VBP). The loop's worst margin at tt fell from 77.6 to 71.8 deg and the settling after code 255 to 1 from 1.07 to 2.17 us. No change was needed for the rows.
 
 ## Pixel
 
@@ -28,6 +29,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **A W=32 L=1 pulser mirror moved the gain by up to 1 % between 10 and 25.6 uA** under mismatch. It is W=64 L=2, which halved the spread and slowed the rising edge from 5.8 to 13 ns.
 - **The first front-end load left its cascode in triode.** It got a larger lvt diode load and a new bias chain.
 - **A 1 uA tail decaying over 200 ns appeared in the step deck** with trapezoidal integration. All benches run with Gear integration.
+
+- **Short pulses lost charge at low codes.** With the off switch's gate parked on VDDP, each INJ edge put about 16 fC into the pulser's input, which the mirror took back from the pulse: -6 % at codes 0 to 2 and -3 % at code 8. The off gate is now parked on A, so the two gates trade places between A and IN. The cost is an off switch near VSG = 0, which leaks about 1.8 nA on the ff process at 85 C (3.5 % of the low-gain code-0 current).
+- **The pixel's INL bow reached 1.31 to 1.68 LSB** in one mismatch sample at every corner once the array was extracted (the extraction changed every sample's draws). The array was right (255.6 uA at code 255); the pixel's output unit sat 2.9 mV above its input units in VT. Not fixed yet; row inl is pending.
 
 ## Testbenches
 
@@ -39,3 +43,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The first transient linearity run read code 0 about 25 % low** at every corner, which made the DNL 0.3 LSB everywhere. The samples were taken 10 ns before each slot ended, with the transient's output starting there too. ngspice stores no point before the output start, so linearize extrapolated code 0 backwards from two points that straddle the first edge. The bench now reads each code at the time point where the next edge starts, which ngspice always computes.
 - **The dump regulator had no DC path at code 255.** With every unit steered to X, MD carried leakage alone and the dump loop sat against its rail. A keep-alive unit stack in the periphery is steered to DUMP for good, so MD carries one unit current at every code.
 - **The fault patch stopped applying** after the pixel mirror went to single-finger devices, which made the first CI run end in SIGNOFF FAIL. The patch was remade against the current netlist.
+- **Every probe into the array broke once it was extracted.** The extraction renumbers devices and joins hierarchical names with underscores, so `@m.xperiphery.xarray.xu7_0.xm2[vdsat]` and `v(xperiphery.xarray.xu7_0.src)` voided the runs. The layout labels the bit-7 unit's inner nodes (`xu7_0_src`, `xu7_0_cas`), and the cascode's VDSAT is read on the keep-alive unit, the same stack at the same current and bias.
+- **The linearity transient read code 0 about 0.5 nA high**, because its first saved point fell inside the first bit edge. The output now starts at t = 0.
+- **The first 14-event retarget run was lost to `sum()`**, which ngspice does not have. The bench uses `mean()`.
+- **Three `signoff sim` runs of one bench at once emptied each other's folder.** Parallel runs of one bench take their own `--out`.

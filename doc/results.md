@@ -45,10 +45,50 @@ The INL is a smooth bow that changes sign from sample to sample (largest at samp
 
 ## Runs outside the sign-off run
 
+### Settling after a change (retarget)
+
+`signoff sim` of `retarget` at each corner on the commit "Pulser off gates parked on the diode leg" (the tt run under `benches/crossings.toml`, which adds corners only). The current is the 100 ns mean of the pixel that is read; it has settled once it stays within 1 % of its final value or within 10 nA.
+
+| event | tt (us) | ss_cold (us) | ff_hot (us) |
+|---|---|---|---|
+| 1, code 255 to 1, trim 16 | 2.17 | 2.07 | 2.23 |
+| 2, code 1 to 255 | 0.72 | 0.86 | 0.65 |
+| 3, gain high to low, code 255 | 1.15 | 1.10 | 1.20 |
+| 4, trim 16 to 0, low gain | 0.88 | 0.84 | 0.91 |
+| 5, select last to first, code 255, low gain | 0.16 | 0.16 | 0.16 |
+| 6, gain low to high, code 255, trim 0 | 2.01 | 1.90 | 2.10 |
+| 7, code 255 to 1, trim 0 | 2.20 | 2.09 | 2.32 |
+| 8, select first to last, code 1, high gain | 1.75 | 1.83 | 1.73 |
+| 9, code 1 to 0, high gain | 0.94 | 0.91 | 0.98 |
+| 10, select last to first, code 0, high gain | 2.60 | 2.77 | 2.53 |
+| 11, gain high to low, code 0 | 1.76 | 1.68 | 1.85 |
+| 12, select first to last, code 0, low gain | 4.04 | 4.37 | 3.90 |
+| 13, code 0 to 1, low gain | 1.20 | 1.17 | 1.27 |
+| 14, select last to first, code 1, low gain | 2.69 | 2.86 | 2.64 |
+| worst after CODE, GAIN or TRIM | 2.20 | 2.09 | 2.32 |
+| worst after SEL | 4.04 | 4.37 | 3.90 |
+
+The controller's hold-off must exceed 2.32 us after a change of CODE, GAIN or TRIM and 4.37 us after a change of SEL, with margin. The seeded supply noise ends at 40 us, so events 10 to 14 run on a clean supply.
+
+### Trim range
+
+`make trim-range` runs the production trim with IBIAS 13 % low (`trim_range_low`) and 17 % high (`trim_range_high`), near both ends of the trim's range, on the same commit.
+
+| corner | IBIAS | code picked | tester reading (uA) | injected at the corner (uA) |
+|---|---|---|---|---|
+| tt | 0.87 x 10 uA | 30 | 25.468 | 25.468 |
+| tt | 1.17 x 10 uA | 1 | 25.554 | 25.553 |
+
+At ss_cold and ff_hot the four runs were stopped before they ended, to free memory for the clean-clone CI run (an ngspice process of one of them had been killed for lack of memory). Their readings up to that point lie on the same lines as at tt: with IBIAS low, codes 16 to 24 read 22.33 to 24.10 uA at ss_cold and 22.36 to 24.14 uA at ff_hot (0.22 uA a code, tt read 24.12 uA at code 24 and reached 25.47 uA at code 30); with IBIAS high, codes 16 down to 8 read 29.99 to 27.61 uA at ss_cold and codes 16 down to 10 read 30.04 to 28.26 uA at ff_hot (0.30 uA a code). The trim range is therefore shown on transistors at tt only, and the item stands in `signoff/pending`.
+
+### Crossings
+
+The block benches at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
+
+### Earlier runs
+
 | figure | value | run |
 |---|---|---|
-| worst settling after a CODE, GAIN, TRIM or SEL change, 100 ns mean within 1 % | 1.14 us (gain high to low), 1.07 us (code 255 to 1) | `make retarget CORNER=tt`, before the keep-alive unit was added |
-| linearity read at 20 us against 40 us slots, codes 1 to 255 | 1.7 pA at most | the `linearity` deck of sample 1 at tt with its slot changed, run by hand |
-| linearity at code 127, transient read against a DC point of the same netlist | 0.19 pA | a DC sweep and a transient with the bench's options on a copy of the linearity environment, nominal devices, tt, run by hand |
-
-The retarget figures were measured before the keep-alive unit on DUMP was added and have not been run again.
+| linearity read at 20 us against 40 us slots, codes 1 to 255 | 1.7 pA at most | the `linearity` deck of sample 1 at tt with its slot changed, run by hand, schematic array |
+| linearity at code 127, transient read against a DC point of the same netlist | 0.19 pA | a DC sweep and a transient with the bench's options on a copy of the linearity environment, nominal devices, tt, run by hand, schematic array |
+| linearity at code 0, transient read against a DC point | 100.7817 nA against 100.7816 nA | nominal devices, tt, extracted array, after the output start moved to t = 0 |
