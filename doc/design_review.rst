@@ -50,7 +50,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - R8
      - 64 full pixels make the whole bench 20 to 65 min a corner.
      - high
-     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5), the circuit fault is aimed at the ``column`` bench. The ``retarget`` measurement is a make target, outside the sign-off run. Wall time of each run at ss_cold in the clean-clone CI run, one ngspice process per core with every core busy: ``whole`` 14.7 min, ``startup`` 13.6 min, ``step`` 10.9 min, ``loop`` 9.2 min, ``ripple`` 5.6 min, ``trim`` 5.2 min, ``column`` 5.1 min, ``linearity`` 4.0 to 4.3 min for each of its 5 samples, ``noise`` 1.8 min; ``power`` runs at tt only (3.1 min). The whole CI run took 42.2 min wall, over the 30 min aim.
+     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5, D10), the circuit fault is aimed at the ``column`` bench, and ``column`` and ``startup`` change inputs by altering sources. The clean-clone CI run of the commit "Crossings recorded" took 61.3 min wall (3,675 s; the spec group 56.1 min, the faults group 3.8 min, the array's own configuration 1 min), against the 30 min aim, so this row is not met. Every bench now simulates the extracted array, ``step`` gained its code-8 pulse (about twice its CPU time) and ``loop`` measures both loops at six conditions. Per-bench CPU times at ss_cold were not collected in this run; the earlier ones (schematic array) are ``whole`` 14.7 min, ``startup`` 13.6 min, ``step`` 10.9 min, ``loop`` 9.2 min, ``ripple`` 5.6 min, ``trim`` 5.2 min, ``column`` 5.1 min, ``linearity`` 4.0 to 4.3 min a sample (now about 7 min on the extracted array), ``noise`` 1.8 min.
      - this table, the CI time of each landing
    * - R9
      - With a unit sigma of 1 %, 15 draws all pass the 0.25 LSB DNL stretch with probability 0.10.

@@ -33,22 +33,27 @@ The tester reads the pixel current at the DUMPP pin. DUMPP is one column line sh
 
 ## Results
 
-All figures are from the schematic, in the testbench environment of `benches/lib/`, at the three locked corners, and come from the clean-clone CI run of the commit "Linearity in the sign-off run". No layout exists yet, so nothing is extracted, and the error model is not built. Rows with mismatch samples give the worst of their 5 samples. The remaining figures are in `doc/results.md`.
+All figures come from the clean-clone CI run of the commit "Crossings recorded, inl at ss_cold on the extracted array pending with its best figure", at the three locked corners. The DAC array is its extraction (capacitance only) and every other block is its schematic, in the testbench environment of `benches/lib/`. The error model is not built. Rows with mismatch samples give the worst of their 5 samples. The remaining figures are in `doc/results.md`.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| injected full scale, last pixel, high gain, trim 16 (uA) | 25.69 | 25.62 | 25.76 | `whole` |
-| full scale after the production trim (uA) | 25.44 | 25.38 | 25.50 | `trim` |
-| worst code error against the endpoint line, 10 codes (LSB) | 0.19 | 0.23 | 0.15 | `whole` |
-| largest DNL over 256 codes, worst of 5 samples (LSB) | 0.18 | 0.20 | 0.17 | `linearity` |
-| largest INL over 256 codes, worst of 5 samples (LSB) | 0.70 | 0.82 | 0.58 | `linearity` |
+| injected full scale, last pixel, high gain, trim 16 (uA) | 25.67 | 25.58 | 25.75 | `whole` |
+| full scale after the production trim (uA) | 25.43 | 25.35 | 25.51 | `trim` |
+| worst code error against the endpoint line, 10 codes (LSB) | 0.18 | 0.24 | 0.12 | `whole` |
+| largest DNL over 256 codes, worst of 5 samples (LSB) | 0.19 | 0.20 | 0.17 | `linearity` |
+| largest INL over 256 codes, worst of 5 samples, missed (LSB) | 1.50 | 1.68 | 1.31 | `linearity` |
 | low gain over high gain | 0.501 | 0.501 | 0.501 | `whole` |
-| pixel LSB, last pixel against first (%) | -0.008 | -0.009 | -0.007 | `column` |
-| settling of the injected step (ns) | 13.3 | 13.0 | 13.6 | `step` |
-| loop phase margin (deg) | 77.6 | 78.5 | 76.5 | `loop` |
-| start-up to 1 % after a 1 us VDD ramp (us) | 2.71 | 2.76 | 2.75 | `startup` |
+| pixel LSB, last pixel against first (%) | -0.012 | -0.016 | -0.009 | `column` |
+| settling of the injected step at full scale (ns) | 6.3 | 10.1 | 3.6 | `step` |
+| settling of the injected step at code 8 (ns) | 14.7 | 40.5 | 12.7 | `step` |
+| pulse charge against I x T at code 0 (%) | -0.71 | -0.99 | -0.56 | `whole` |
+| worse phase margin of the two regulation loops (deg) | 71.8 | 73.2 | 70.2 | `loop` |
+| start-up to 1 % after a 1 us VDD ramp (us) | 2.76 | 2.80 | 2.76 | `startup` |
 | power (mW) | 0.76 | | | `power` |
-| output noise at 1 MHz, stretch row, missed (pA/rtHz) | 6.80 | 6.87 | 6.76 | `noise` |
+| output noise at 1 MHz, stretch row, missed (pA/rtHz) | 6.79 | 6.78 | 6.81 | `noise` |
+| DAC array alone, worst bit weight error (%) | 0.016 | 0.015 | 0.050 | `dac_array` (`signoff/dac_array.toml`) |
+
+Row inl is missed in mismatch sample 5 at every corner (samples 1 to 4 read 0.16 to 0.75 LSB). The bow comes from the last pixel's mirror (row D8 of `doc/design_review.rst`) and the row stands in `signoff/pending`.
 
 ## Commands
 
