@@ -165,7 +165,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - A3
      - Fifteen linearity runs at 3 min would not fit into 30 min of CI.
      - high
-     - D10. Inputs of ``column`` and ``startup`` now change by altering their sources, which costs no new expansion of the deck (``column`` runs its five operating points in one expansion). The CPU time of every bench is recorded in row R8.
+     - D10. Inputs of ``column`` and ``startup`` now change by altering their sources, which costs no new expansion of the deck (``column`` runs its five operating points in one expansion). Row R8 gives the CI time and the earlier per-bench CPU times; those of this run were not collected.
      - R8, the CI time of each landing
    * - A4
      - Shifting the kill mask passes each bit through the selected pixel's stage during a pulse.
