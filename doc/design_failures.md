@@ -29,7 +29,6 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **A W=32 L=1 pulser mirror moved the gain by up to 1 % between 10 and 25.6 uA** under mismatch. It is W=64 L=2, which halved the spread and slowed the rising edge from 5.8 to 13 ns.
 - **The first front-end load left its cascode in triode.** It got a larger lvt diode load and a new bias chain.
 - **A 1 uA tail decaying over 200 ns appeared in the step deck** with trapezoidal integration. All benches run with Gear integration.
-
 - **Short pulses lost charge at low codes.** With the off switch's gate parked on VDDP, each INJ edge put about 16 fC into the pulser's input, which the mirror took back from the pulse: -6 % at codes 0 to 2 and -3 % at code 8. The off gate is now parked on A, so the two gates trade places between A and IN. The cost is an off switch near VSG = 0, which leaks about 1.8 nA on the ff process at 85 C (3.5 % of the low-gain code-0 current).
 - **The pixel's INL bow reached 1.31 to 1.68 LSB** in one mismatch sample at every corner once the array was extracted (the extraction changed every sample's draws). The array was right (255.6 uA at code 255); the pixel's output unit sat 2.9 mV above its input units in VT. Not fixed yet; row inl is pending.
 
