@@ -16,6 +16,7 @@ vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/trim_drive.inc
 .include $ROOT/benches/lib/static_drive.inc
 .param code=0 trim=16 gain=1 sel_first=0 sel_last=1 inj=1
+.option klu
 
 .control
 set num_threads=1

@@ -34,8 +34,12 @@ vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/static_drive.inc
 .param code=0 trim=16 gain=1 sel_first=0 sel_last=1 inj=1
 
+* KLU solves this matrix about twice as fast as the default solver.
+.option klu
+
 .control
 set num_threads=1
+let vdd_level = @vsupply[dc]
 save v(ota_out) i(vprobe_x) v(dump_ota_out) i(vprobe_d)
 
 compose codes values 0 1 16 255 0 255
@@ -47,14 +51,30 @@ set unities_x = ( )
 set unities_d = ( )
 let condition = 0
 while condition < 6
-  let code = codes[condition]
-  let gain = gains[condition]
-  let trim = trims[condition]
+  let code_now = codes[condition]
+  let gain_now = gains[condition]
+  let trim_now = trims[condition]
   let number = condition + 1
-  alterparam code = $&code
-  alterparam gain = $&gain
-  alterparam trim = $&trim
-  reset
+  let level = code_now
+  let bit = 0
+  while bit < 8
+    let high = level - 2 * floor(level / 2)
+    let drive = high * vdd_level
+    alter vcode$&bit dc = $&drive
+    let level = floor(level / 2)
+    let bit = bit + 1
+  end
+  let level = trim_now
+  let bit = 0
+  while bit < 5
+    let high = level - 2 * floor(level / 2)
+    let drive = high * vdd_level
+    alter vtrim$&bit dc = $&drive
+    let level = floor(level / 2)
+    let bit = bit + 1
+  end
+  let drive = gain_now * vdd_level
+  alter vgain dc = $&drive
 
   * output loop, broken at the OTA output
   alter vprobe_x acmag=1
@@ -81,7 +101,7 @@ while condition < 6
   meas ac phase find return_phase at=unity
   let margin = 180 + phase
   let dc = return_db[0]
-  echo "output loop, condition $&number (code $&code, gain $&gain, trim $&trim): dc gain $&dc dB, unity at $&unity Hz, margin $&margin deg"
+  echo "output loop, condition $&number (code $&code_now, gain $&gain_now, trim $&trim_now): dc gain $&dc dB, unity at $&unity Hz, margin $&margin deg"
   set margins_x = ( $margins_x $&margin )
   set unities_x = ( $unities_x $&unity )
 
@@ -110,7 +130,7 @@ while condition < 6
   meas ac phase find return_phase at=unity
   let margin = 180 + phase
   let dc = return_db[0]
-  echo "dump loop, condition $&number (code $&code, gain $&gain, trim $&trim): dc gain $&dc dB, unity at $&unity Hz, margin $&margin deg"
+  echo "dump loop, condition $&number (code $&code_now, gain $&gain_now, trim $&trim_now): dc gain $&dc dB, unity at $&unity Hz, margin $&margin deg"
   set margins_d = ( $margins_d $&margin )
   set unities_d = ( $unities_d $&unity )
 

@@ -15,6 +15,7 @@ vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/input_drive.inc
 .include $ROOT/benches/lib/trim_drive.inc
 .param trim=16
+.option klu
 vcode0 code0_drive 0 {vdd}
 vcode1 code1_drive 0 {vdd}
 vcode2 code2_drive 0 {vdd}

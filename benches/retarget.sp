@@ -34,6 +34,7 @@ vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/vdd_noise.inc
 .include $ROOT/benches/lib/supplies.inc
 .include $ROOT/benches/lib/input_drive.inc
+.option klu
 vcode0 code0_drive 0 pwl(0 {vdd} 35u {vdd} 35.001u 0 61u 0 61.001u {vdd})
 vcode1 code1_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)
 vcode2 code2_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 25u {vdd} 25.001u 0)

@@ -20,6 +20,7 @@ vripple vdd_clean vdd_dc pulse({-ripple / 2} {ripple / 2} 0 1n 1n 49n 100n)
 .include $ROOT/benches/lib/trim_drive.inc
 .include $ROOT/benches/lib/static_drive.inc
 .param code=255 trim=16 gain=1 sel_first=0 sel_last=1 inj=1
+.option klu
 
 .control
 set num_threads=1
@@ -27,8 +28,7 @@ save i(vfe_last)
 tran 0.2n 3u 0 2n
 meas tran quiet avg i(vfe_last) from=1u to=3u
 set quiet_value = "$&quiet"
-alterparam ripple=50m
-reset
+alter @vripple[pulse] = [ -25m 25m 0 1n 1n 49n 100n ]
 tran 0.2n 3u 0 2n
 meas tran rippled avg i(vfe_last) from=1u to=3u
 let shift = 100 * (rippled / $quiet_value - 1)

@@ -20,6 +20,7 @@ vsupply vdd_clean 0 pwl(0 0 1u {vdd})
 .include $ROOT/benches/lib/input_drive.inc
 .include $ROOT/benches/lib/trim_drive.inc
 .param trim=0
+.option klu
 vcode0 code0_drive 0 pwl(0 0 1u {vdd})
 vcode1 code1_drive 0 pwl(0 0 1u {vdd})
 vcode2 code2_drive 0 pwl(0 0 1u {vdd})

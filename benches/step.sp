@@ -42,6 +42,8 @@ vsel_last sel_last_drive 0 {vdd}
 vinj inj_drive 0 pwl(0 {vdd * held} 0.9995u {vdd * held} 1.0005u {vdd} 1.9995u {vdd} 2.0005u 0
 + 2.2995u 0 2.3005u {vdd * held} 3.6995u {vdd * held} 3.7005u {vdd} 4.3595u {vdd}
 + 4.3605u {vdd * (1 - held)} 4.3995u {vdd * (1 - held)} 4.4005u 0)
+* the held=1 waveform is written out below, where the second run alters the source to it
+.option klu
 
 .control
 set num_threads=1
@@ -72,8 +74,9 @@ set step8_ua = "$&step8"
 set band8_a = "$&band8"
 
 * same noise, INJ high from the start
-alterparam held=1
-reset
+let vdd_now = @vsupply[dc]
+set inj_high = "$&vdd_now"
+alter @vinj[pwl] = [ 0 $inj_high 0.9995u $inj_high 1.0005u $inj_high 1.9995u $inj_high 2.0005u 0 2.2995u 0 2.3005u $inj_high 3.6995u $inj_high 3.7005u $inj_high 4.3595u $inj_high 4.3605u 0 4.3995u 0 4.4005u 0 ]
 tran 0.1n 5.1u 0 0.5n
 linearize i(vfe_last)
 let response = {$edge_run}.current - i(vfe_last)

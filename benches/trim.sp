@@ -23,6 +23,7 @@ vsupply vdd_clean 0 {vdd}
 * The reading (INJ low) takes the holder off and reads DUMPP through the test switch, with the
 * pin held where FE sits. The held run (INJ high) leaves the holder on, as in use.
 .param dump_test={1 - inj} vdumpp=0.55
+.option klu
 vdumpp dumpp_pin 0 {vdumpp}
 
 .control

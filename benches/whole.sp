@@ -32,6 +32,7 @@ vcode7 code7_drive 0 pwl(0 0 16u 0 16.001u {vdd})
 
 * high gain until the last slot, trim 16, last pixel selected
 .param trim=16
+.option klu
 vgain gain_drive 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 vsel_first sel_first_drive 0 0
 vsel_last sel_last_drive 0 {vdd}

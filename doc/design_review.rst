@@ -150,8 +150,18 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - L7
      - The pixel's mirror and pulser held about 1,170 um2 of gate (A2), over the 750 um2 drawn budget.
      - medium
-     - The mirror's upper devices need no matching and went from W=64 L=1 to W=64 L=0.35, the shortest that keeps the lower devices 45 mV above VDSAT at 29.6 uA on every corner. Gate area (sum of W x L) of the injection circuit: 1,169 um2 before, 700 um2 after (mirror 429, pulser with its logic 271). With 0.29 um of source and drain on each side of every gate, the drawn estimate is about 1,010 um2, so the 750 um2 drawn budget is not shown to be met; no pixel layout exists. The mirror's output now moves 0.87 % over its range (0.59 % before).
+     - The mirror's upper devices need no matching and went from W=64 L=1 to W=64 L=0.35, the shortest that keeps the lower devices 45 mV above VDSAT at 29.6 uA on every corner. Gate area (sum of W x L) of the injection circuit: 1,169 um2 before, 700 um2 after (mirror 429, pulser with its logic 271). With 0.29 um of source and drain on each side of every gate, the drawn estimate is about 1,010 um2, so the 750 um2 drawn budget is not shown to be met; no pixel layout exists. The mirror's output now moves 0.87 % over its range (0.59 % before). The larger units of L8 bring the gate area to 873 um2 and the drawn estimate to about 1,340 um2.
      - the gate areas above, computed from the netlists
+   * - L8
+     - Row inl missed in mismatch sample 5 at every corner on the extracted array: 1.50, 1.68 and 1.31 LSB (tt, ss_cold, ff_hot). The pixel's output unit sat 2.7 mV above its input units in VT, and XP3 1.4 mV above XP1. A VT offset moves the ratio by about dVT/(n UT) at low codes and by dVT gm/I at full scale, so the transfer curve bows.
+     - high
+     - The mirror's ten input units and its output unit went from W=16 L=1 to W=64 L=0.5, which keeps them near weak inversion up to full scale. In ``pixel_inl_tb`` (the pixel on an ideal column current, 40 seeds, a design exploration) the worst |INL| at ss_cold fell from 1.15 to 0.94 LSB and the untrimmed full-scale sigma stayed at 1.6 to 1.7 %; the gate area rose by 176 um2 and the output's movement over 0.4 to 1.3 V from 0.86 to 1.64 %. Stronger inversion made the bow larger, and shorter upper devices left the lower ones in triode (``doc/design_failures.md``). The sample-5 miss itself went away with the change of ngspice compatibility mode, which moved every draw: on the same draws ``linearity`` at ss_cold reads 0.27 to 0.62 LSB with the old units and 0.08 to 0.42 LSB with the new.
+     - ``linearity`` (rows inl, dnl), ``pixel_inl_tb``
+   * - L9
+     - A deselected pixel keeps injecting while INJ is high. Its pulser's gate node is left charged, so its own front end still receives a current that decays over microseconds: in ``retarget`` at tt, 246 nA 0.2 us and 42 nA 1 us after a deselection at full scale, and 80 nA falling to about 5 nA 5 us after one at code 0 or 1. INJ reaches every pixel of the column, so the next pulse also puts a few fC into the channel that was deselected.
+     - medium
+     - Not fixed. Gating the pulser's steering with SEL in the pixel would send the residue to DUMPP. Listed in ``signoff/pending`` (``deselect_residue``).
+     - ``retarget`` at tt with the front-end currents of both complete pixels saved (a run outside CI)
    * - A1
      - The hold-off covered SEL only at code 255.
      - high
@@ -160,8 +170,8 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - A2
      - Pixel-to-pixel matching and in-pixel area budgets disagreed.
      - high
-     - L7 for the area. The model's pixel-to-pixel figure is not built (pending item ``error_model``).
-     - L7; pending item ``error_model``
+     - L7 for the area. A Monte Carlo of the pixel alone (``pixel_inl_tb``, 40 seeds, a design exploration) gives an untrimmed full-scale sigma of 1.50, 1.64 and 1.36 % (tt, ss_cold, ff_hot) against the plan's 1.1 %, with either mirror size of L8. The plan's 1.05 % assumed about 1 % of current per mV of VT, where these devices give 1.41 %/mV (nfet) and 1.13 %/mV (pfet) at tt. Not met (pending item ``pixel_sigma``). The model's pixel-to-pixel figure is not built (pending item ``error_model``).
+     - L7, L8; pending items ``pixel_sigma``, ``error_model``
    * - A3
      - Fifteen linearity runs at 3 min would not fit into 30 min of CI.
      - high

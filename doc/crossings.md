@@ -41,6 +41,21 @@ Every unit device stays in saturation. The narrowest margin is M1 at ss_cold_rc_
 
 ## Pixel (pixel_tb)
 
+These are the mirror's W=64 L=0.5 units (`signoff sim` of `pixel_tb`, schematic). The second table keeps the W=16 L=1 units for comparison.
+
+| corner | ratio error at 0.42 uA (%) | at 1 uA (%) | at 25.6 uA (%) | at 29.6 uA (%) | leak of the off switch at 0.42 uA (ppm) | FE at full scale (V) |
+|---|---|---|---|---|---|---|
+| tt | +1.42 | +1.21 | +0.04 | -0.00 | 125 | 0.59 |
+| ss_cold | +0.83 | +0.65 | -0.52 | -0.58 | 26 | 0.63 |
+| ff_hot | -2.01 | -0.01 | +0.52 | +0.49 | 42,810 | 0.54 |
+| ff_low_hot | -2.37 | -0.35 | +0.13 | +0.09 | 43,662 | 0.54 |
+| ff_low_cold | +0.73 | +0.59 | -0.29 | -0.33 | 37 | 0.60 |
+| ss_high_hot | +2.77 | +2.39 | +0.60 | +0.55 | 1,148 | 0.57 |
+| ff_hot_rc_high | -2.01 | -0.01 | +0.52 | +0.49 | 42,810 | 0.54 |
+| ss_cold_rc_low | +0.83 | +0.65 | -0.52 | -0.58 | 26 | 0.63 |
+
+With W=16 L=1 units:
+
 | corner | ratio error at 0.42 uA (%) | at 1 uA (%) | at 25.6 uA (%) | at 29.6 uA (%) | leak of the off switch at 0.42 uA (ppm) | FE at full scale (V) |
 |---|---|---|---|---|---|---|
 | tt | +0.48 | +0.42 | -0.06 | -0.09 | 127 | 0.59 |
@@ -52,7 +67,7 @@ Every unit device stays in saturation. The narrowest margin is M1 at ss_cold_rc_
 | ff_hot_rc_high | -3.54 | -1.30 | +0.17 | +0.16 | 43,800 | 0.54 |
 | ss_cold_rc_low | +0.30 | +0.23 | -0.36 | -0.41 | 27 | 0.63 |
 
-The pixel misses no row at the crossings, but fast devices when hot show a weakness of the new pulser. Its off switch now has its gate parked on A, near VSG = 0, so at 85 C on the ff process about 1.8 nA leaves the pulser through the off side: the code-0 current in low gain (0.042 uA) reads 3.5 to 3.7 % low, and the same 1.8 nA flows into FE while INJ is low. In LSB this is 0.02 to 0.04, far inside rows function, dnl and inl, so it is kept as a finding in the review table (row L2) and not as a row.
+The pixel misses no row at the crossings. The shorter units move the ratio by up to 3.3 % between 0.42 uA and full scale (ss_high_hot), against 0.5 % before, which adds about 0.1 LSB of bow on nominal devices and is part of what rows inl and dnl judge. Fast devices when hot show a weakness of the new pulser. Its off switch now has its gate parked on A, near VSG = 0, so at 85 C on the ff process about 1.8 nA leaves the pulser through the off side: the code-0 current in low gain (0.042 uA) reads 2.0 to 2.4 % low (3.5 to 3.7 % with the old units), and the same 1.8 nA flows into FE while INJ is low. In LSB this is 0.02 to 0.04, far inside rows function, dnl and inl, so it is kept as a finding in the review table (row L2) and not as a row.
 
 ## Column (column)
 

@@ -30,7 +30,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The first front-end load left its cascode in triode.** It got a larger lvt diode load and a new bias chain.
 - **A 1 uA tail decaying over 200 ns appeared in the step deck** with trapezoidal integration. All benches run with Gear integration.
 - **Short pulses lost charge at low codes.** With the off switch's gate parked on VDDP, each INJ edge put about 16 fC into the pulser's input, which the mirror took back from the pulse: -6 % at codes 0 to 2 and -3 % at code 8. The off gate is now parked on A, so the two gates trade places between A and IN. The cost is an off switch near VSG = 0, which leaks about 1.8 nA on the ff process at 85 C (3.5 % of the low-gain code-0 current).
-- **The pixel's INL bow reached 1.31 to 1.68 LSB** in one mismatch sample at every corner once the array was extracted (the extraction changed every sample's draws). The array was right (255.6 uA at code 255); the pixel's output unit sat 2.9 mV above its input units in VT. Not fixed yet; row inl is pending.
+- **The pixel's INL bow reached 1.31 to 1.68 LSB** in one mismatch sample at every corner once the array was extracted (the extraction changed every sample's draws). The array was right (255.6 uA at code 255); the pixel's output unit sat 2.7 mV above its input units in VT, and XP3 1.4 mV above XP1. A VT offset changes the mirror's ratio by about dVT/(n UT) at low codes, where the units are in weak inversion, and by dVT gm/I at full scale, so the ratio drifts along the codes. In `pixel_inl_tb` (the pixel alone on an ideal column current, 40 seeds) the bow moved by 0.46 LSB/mV of the nfet offset and 0.41 LSB/mV of the pfet offset at ss_cold.
+- **Stronger inversion in the pixel mirror made the bow worse.** At W/L 8 the bow rose to 0.52 LSB/mV at ss_cold, and IN rose until the select device let COL reach 0.99 V at 296 uA (2.14 V at W/L 4). Upper devices at L=0.15 or 0.25 left the lower devices in triode, because the lvt VT rises at short L.
+- **The mirror's units went to W=64 L=0.5** (W/L 128, twice the gate area). They stay near weak inversion up to full scale, so the ratio moves less between low codes and full scale. In `pixel_inl_tb` the worst |INL| over 40 seeds fell from 1.15 to 0.94 LSB at ss_cold with the untrimmed full-scale sigma unchanged (1.64 to 1.70 %). The costs are 176 um2 more gate and an output that moves 1.64 % instead of 0.86 % over 0.4 to 1.3 V. Units at W=45 L=0.35 with the pulser pair at W=128 L=1 would have cut the worst INL to 0.64 LSB at the old total gate area, but they raised the untrimmed sigma to 2.5 % and the pixel's noise by 20 %, so they were not taken.
 
 ## Testbenches
 
@@ -46,3 +48,6 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The linearity transient read code 0 about 0.5 nA high**, because its first saved point fell inside the first bit edge. The output now starts at t = 0.
 - **The first 14-event retarget run was lost to `sum()`**, which ngspice does not have. The bench uses `mean()`.
 - **Three `signoff sim` runs of one bench at once emptied each other's folder.** Parallel runs of one bench take their own `--out`.
+- **Every ngspice start spent about 90 s expanding the deck** once the array was extracted (about 2,000 kit devices), and `loop` paid it again at each of its six `alterparam` resets. The configuration had set `ngbehavior=a` after an OTA sweep stalled Newton under HSPICE compatibility; with single-finger devices `ota_tb` now converges in under a second under either mode, while signoff's default `hsa` expands the same deck in about 5 s. The init line is gone, `loop`, `ripple` and `step` change their inputs by `alter` on sources, and `column` and `power` read the same figures to the printed digits (tt).
+- **The mismatch draws moved with the compatibility mode.** The expansion order decides which device takes which random number, so every fixed-seed sample is a new draw since the mode changed. With the old pixel mirror, `linearity` at ss_cold now reads INL 0.27 to 0.62 LSB over the five samples, where sample 5 read 1.68 LSB before.
+- **The long transients spent three quarters of their time at supply-noise breakpoints.** Each corner of the PWL noise source is a breakpoint, where ngspice restarts the integration with a small step. The same levels in a behavioural source (`pwl(time, ...)`) took `whole` from 14.5 to 3.9 min and `startup` from 14.1 to 3.0 min at tt, with KLU. The figures moved within the noise's own scatter (`whole` code_err 0.183 to 0.179 LSB, `step` 6.3 to 6.1 ns).
