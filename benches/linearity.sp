@@ -1,8 +1,9 @@
 HOLSI linearity: front-end current of the last pixel at all 256 codes
 * The code counts up once, one code every 20 us, and each code's current is read at the end of
-* its slot, where everything has settled to its DC value (a DC sweep of the whole circuit stalls
-* Newton whenever a bit driver toggles with the regulation loops closed). model/linearity.py
-* reads linearity.txt and prints INL and DNL by endpoint fit.
+* its slot, where everything has settled to its DC value. A DC sweep of the whole circuit is no
+* option, because Newton fails even from the previous code's solution (a 0.1 mV step on GAIN
+* alone falls back to gmin stepping). The pulser of the selected pixel is enough to cause it.
+* model/linearity.py reads linearity.txt and prints INL and DNL by endpoint fit.
 * Only the last pixel is measured, so the first pixel is its column-facing devices here.
 
 .include $ROOT/spice/periphery.spice
@@ -38,7 +39,8 @@ vsel_last sel_last_drive 0 {vdd}
 vinj inj_drive 0 {vdd}
 
 * Only settled values are read, so the step control may be loose. KLU is faster here.
-.option reltol=1e-4 trtol=50 chgtol=1e-12 klu
+* reltol=1e-3 takes 17 % fewer iterations than 1e-4 and moves no code by more than 0.001 LSB.
+.option reltol=1e-3 trtol=50 chgtol=1e-12 klu
 
 .control
 set num_threads=1

@@ -135,12 +135,12 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - L4
      - The hold-off was taken from a retarget run that changed SEL only at code 255 (A1).
      - high
-     - ``retarget`` now has 14 events, among them SEL changes at codes 0 and 1 in both gains and a gain change from low to high. Worst settling after a CODE, GAIN or TRIM change: 2.20 us (tt), 2.09 us (ss_cold), 2.32 us (ff_hot), each for code 255 to 1 at trim 0. Worst after a SEL change: 4.04 us (tt), 4.37 us (ss_cold), 3.90 us (ff_hot), each for a reselection at code 0 in low gain at trim 0. The controller must hold a pulse back for longer than these after each kind of change. The controller is not built.
+     - ``retarget`` now has 14 events, among them SEL changes at codes 0 and 1 in both gains and a gain change from low to high. Worst settling after a CODE, GAIN or TRIM change: 2.21 us (tt), 2.09 us (ss_cold), 2.32 us (ff_hot), each for code 255 to 1 at trim 0. Worst after a SEL change: 4.28 us (tt), 4.76 us (ss_cold), 3.94 us (ff_hot), each for a reselection at code 0 in low gain at trim 0 (4.04, 4.37 and 3.90 us before the mirror's units grew for L8). The controller must hold a pulse back for longer than these after each kind of change. The controller is not built.
      - ``make retarget CORNER=...`` (``signoff sim``), pending item ``holsi_ctrl``
    * - L5
      - IBIAS is exact in every bench, so the trim never moved more than one code and its range was never shown on transistors.
      - medium
-     - Benches ``trim_range_low`` and ``trim_range_high`` run the production trim with IBIAS 13 % low and 17 % high. At tt it picks code 30 (25.47 uA) and code 1 (25.55 uA). The other corners are in ``doc/results.md``.
+     - Benches ``trim_range_low`` and ``trim_range_high`` run the production trim with IBIAS 13 % low and 17 % high. It picks code 30 and code 1 at tt, ss_cold and ff_hot, and every trimmed full scale lies between 25.34 and 25.72 uA (``doc/results.md``).
      - ``make trim-range``
    * - L6
      - ``tools/run_deck.py`` built a second copy of the kit's header for the decks outside CI.

@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with cold, low supply and high passives, and fast devices with hot, high supply and low passives. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (supply 1.7 to 1.9 V, -20 to 85 C), outside the sign-off run. The crossing corners are defined in `benches/crossings.toml`, which includes the sign-off configuration and adds these corners.
+The locked corners pair slow devices with cold, low supply and high passives, and fast devices with hot, high supply and low passives. Each block's shortest bench was also run once at the crossings that the specification's ranges allow (supply 1.7 to 1.9 V, -20 to 85 C), outside the sign-off run. The crossing corners are defined in `benches/crossings.toml`, which includes the sign-off configuration and adds these corners. The OTA and DAC tables come from the commit "Crossings recorded"; `pixel_tb` and `column` were run again with `signoff sim` after the pixel mirror's units changed (commit "Pixel mirror units at W=64 L=0.5 against the INL bow"), and both are schematic with the DAC array extracted where it appears.
 
 | crossing | process | VDD (V) | temp (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -73,12 +73,12 @@ The pixel misses no row at the crossings. The shorter units move the ratio by up
 
 | crossing | lsb_last_vs_first (%) | ground drop (mV) | idle leakage (nA) | M2 margin (V) | M3 drop (mV) | MC margin (V) | pixel cascode margin (V) |
 |---|---|---|---|---|---|---|---|
-| ff_low_hot | -0.011 | 10.0 | 2.89 | 0.167 | 20.0 | 0.142 | 0.361 |
-| ff_low_cold | -0.008 | 7.0 | 0.05 | 0.115 | 18.4 | 0.304 | 0.258 |
-| ss_high_hot | -0.019 | 14.9 | 4.15 | 0.173 | 7.8 | 0.323 | 0.546 |
-| ff_hot_rc_high | -0.014 | 14.9 | 2.89 | 0.182 | 6.5 | 0.334 | 0.553 |
-| ss_cold_rc_low | -0.011 | 7.0 | 0.05 | 0.100 | 24.7 | 0.264 | 0.251 |
+| ff_low_hot | -0.021 | 10.0 | 2.64 | 0.167 | 20.1 | 0.239 | 0.438 |
+| ff_low_cold | -0.014 | 7.0 | 0.04 | 0.115 | 18.5 | 0.377 | 0.316 |
+| ss_high_hot | -0.038 | 14.9 | 3.80 | 0.172 | 7.7 | 0.421 | 0.623 |
+| ff_hot_rc_high | -0.026 | 14.9 | 2.65 | 0.183 | 6.5 | 0.428 | 0.630 |
+| ss_cold_rc_low | -0.020 | 7.0 | 0.04 | 0.100 | 24.6 | 0.357 | 0.309 |
 
-Row lsb_last_vs_first holds at every crossing (limit 1 %). The MC margin is narrowest at ff_low_hot (0.14 V): VXREF tracks M2's saturation edge and sits 0.67 V under a 1.7 V supply, which leaves X at 1.03 V. Nothing stopped working and no row was missed, so no crossing is kept as a row of its own.
+These runs have the mirror's W=64 L=0.5 units. Row lsb_last_vs_first holds at every crossing (limit 1 %). The MC margin is narrowest at ff_low_hot (0.24 V; 0.14 V with the W=16 L=1 units, whose input sat higher and so held COL higher): VXREF tracks M2's saturation edge and sits 0.67 V under a 1.7 V supply, which leaves X at 1.03 V. Nothing stopped working and no row was missed, so no crossing is kept as a row of its own.
 
 Not run at the crossings: `refgen_tb` (its currents and bias levels are covered by `dac_tb`, which runs refgen with the array), `pixel_step_tb`, and the whole-circuit benches other than `column`.

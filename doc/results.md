@@ -49,39 +49,43 @@ The INL is a smooth bow that changes sign from sample to sample (largest at samp
 
 ### Settling after a change (retarget)
 
-`signoff sim` of `retarget` at each corner on the commit "Pulser off gates parked on the diode leg" (the tt run under `benches/crossings.toml`, which adds corners only). The current is the 100 ns mean of the pixel that is read; it has settled once it stays within 1 % of its final value or within 10 nA.
+`retarget` at each corner on the commit "Pixel mirror units at W=64 L=0.5 against the INL bow" (schematic, DAC array extracted). ss_cold and ff_hot are `signoff sim` runs of the bench; tt is a hand run of the deck that `signoff sim` wrote, with a `wrdata` of the column's nodes added for the waveforms of row L9 of `doc/design_review.rst`. The current is the 100 ns mean of the pixel that is read; it has settled once it stays within 1 % of its final value or within 10 nA.
 
 | event | tt (us) | ss_cold (us) | ff_hot (us) |
 |---|---|---|---|
-| 1, code 255 to 1, trim 16 | 2.17 | 2.07 | 2.23 |
-| 2, code 1 to 255 | 0.72 | 0.86 | 0.65 |
+| 1, code 255 to 1, trim 16 | 2.18 | 2.07 | 2.24 |
+| 2, code 1 to 255 | 0.72 | 0.84 | 0.64 |
 | 3, gain high to low, code 255 | 1.15 | 1.10 | 1.20 |
-| 4, trim 16 to 0, low gain | 0.88 | 0.84 | 0.91 |
+| 4, trim 16 to 0, low gain | 0.88 | 0.83 | 0.91 |
 | 5, select last to first, code 255, low gain | 0.16 | 0.16 | 0.16 |
-| 6, gain low to high, code 255, trim 0 | 2.01 | 1.90 | 2.10 |
-| 7, code 255 to 1, trim 0 | 2.20 | 2.09 | 2.32 |
-| 8, select first to last, code 1, high gain | 1.75 | 1.83 | 1.73 |
-| 9, code 1 to 0, high gain | 0.94 | 0.91 | 0.98 |
-| 10, select last to first, code 0, high gain | 2.60 | 2.77 | 2.53 |
-| 11, gain high to low, code 0 | 1.76 | 1.68 | 1.85 |
-| 12, select first to last, code 0, low gain | 4.04 | 4.37 | 3.90 |
-| 13, code 0 to 1, low gain | 1.20 | 1.17 | 1.27 |
-| 14, select last to first, code 1, low gain | 2.69 | 2.86 | 2.64 |
-| worst after CODE, GAIN or TRIM | 2.20 | 2.09 | 2.32 |
-| worst after SEL | 4.04 | 4.37 | 3.90 |
+| 6, gain low to high, code 255, trim 0 | 2.00 | 1.90 | 2.10 |
+| 7, code 255 to 1, trim 0 | 2.21 | 2.09 | 2.32 |
+| 8, select first to last, code 1, high gain | 1.83 | 1.93 | 1.75 |
+| 9, code 1 to 0, high gain | 0.96 | 0.92 | 1.02 |
+| 10, select last to first, code 0, high gain | 2.73 | 2.97 | 2.56 |
+| 11, gain high to low, code 0 | 1.80 | 1.72 | 1.90 |
+| 12, select first to last, code 0, low gain | 4.28 | 4.76 | 3.94 |
+| 13, code 0 to 1, low gain | 1.24 | 1.19 | 1.31 |
+| 14, select last to first, code 1, low gain | 2.82 | 3.06 | 2.67 |
+| worst after CODE, GAIN or TRIM | 2.21 | 2.09 | 2.32 |
+| worst after SEL | 4.28 | 4.76 | 3.94 |
 
-The controller's hold-off must exceed 2.32 us after a change of CODE, GAIN or TRIM and 4.37 us after a change of SEL, with margin. The seeded supply noise ends at 40 us, so events 10 to 14 run on a clean supply.
+The controller's hold-off must exceed 2.32 us after a change of CODE, GAIN or TRIM and 4.76 us after a change of SEL, with margin. The mirror's larger units slowed the reselection at code 0 in low gain, where the newly selected pixel's input charges with 0.04 uA: 4.37 us at ss_cold with the W=16 L=1 units. The seeded supply noise ends at 40 us, so events 10 to 14 run on a clean supply.
 
 ### Trim range
 
-`make trim-range` runs the production trim with IBIAS 13 % low (`trim_range_low`) and 17 % high (`trim_range_high`), near both ends of the trim's range, on the same commit.
+`make trim-range` runs the production trim with IBIAS 13 % low (`trim_range_low`) and 17 % high (`trim_range_high`), near both ends of the trim's range. These are `signoff sim` runs on the commit "Pixel mirror units at W=64 L=0.5 against the INL bow" (schematic). The tester reads the dump pin at 27 C and 1.8 V on the corner's process, and the injected current is then measured at the corner.
 
-| corner | IBIAS | code picked | tester reading (uA) | injected at the corner (uA) |
-|---|---|---|---|---|
-| tt | 0.87 x 10 uA | 30 | 25.468 | 25.468 |
-| tt | 1.17 x 10 uA | 1 | 25.554 | 25.553 |
+| corner | IBIAS | code picked | readings | tester reading (uA) | injected at the corner (uA) |
+|---|---|---|---|---|---|
+| tt | 0.87 x 10 uA | 30 | 16 | 25.491 | 25.490 |
+| tt | 1.17 x 10 uA | 1 | 17 | 25.576 | 25.575 |
+| ss_cold | 0.87 x 10 uA | 30 | 16 | 25.462 | 25.337 |
+| ss_cold | 1.17 x 10 uA | 1 | 17 | 25.551 | 25.413 |
+| ff_hot | 0.87 x 10 uA | 30 | 15 | 25.514 | 25.630 |
+| ff_hot | 1.17 x 10 uA | 1 | 17 | 25.596 | 25.721 |
 
-At ss_cold and ff_hot the four runs were stopped before they ended, to free memory for the clean-clone CI run (an ngspice process of one of them had been killed for lack of memory). Their readings up to that point lie on the same lines as at tt: with IBIAS low, codes 16 to 24 read 22.33 to 24.10 uA at ss_cold and 22.36 to 24.14 uA at ff_hot (0.22 uA a code, tt read 24.12 uA at code 24 and reached 25.47 uA at code 30); with IBIAS high, codes 16 down to 8 read 29.99 to 27.61 uA at ss_cold and codes 16 down to 10 read 30.04 to 28.26 uA at ff_hot (0.30 uA a code). The trim range is therefore shown on transistors at tt only, and the item stands in `signoff/pending`.
+Every trimmed full scale lies within row fs_trimmed's 24.99 to 26.01 uA. Codes 30 and 1 sit one code from each end of the range.
 
 ### Crossings
 
