@@ -50,7 +50,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - R8
      - 64 full pixels make the whole bench 20 to 65 min a corner.
      - high
-     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5, D10), the circuit fault is aimed at the ``column`` bench, and ``column`` and ``startup`` change inputs by altering sources. The clean-clone CI run of the commit "Crossings recorded" took 61.3 min wall (3,675 s; the spec group 56.1 min, the faults group 3.8 min, the array's own configuration 1 min), against the 30 min aim, so this row is not met. Every bench now simulates the extracted array, ``step`` gained its code-8 pulse (about twice its CPU time) and ``loop`` measures both loops at six conditions. Per-bench CPU times at ss_cold were not collected in this run; the earlier ones (schematic array) are ``whole`` 14.7 min, ``startup`` 13.6 min, ``step`` 10.9 min, ``loop`` 9.2 min, ``ripple`` 5.6 min, ``trim`` 5.2 min, ``column`` 5.1 min, ``linearity`` 4.0 to 4.3 min a sample (now about 7 min on the extracted array), ``noise`` 1.8 min.
+     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5, D10), the circuit fault is aimed at the ``column`` bench, and every bench changes its inputs by altering sources. The clean-clone CI run of the commit "Linearity at reltol 1e-3, trim range and retarget at every corner" took 20.1 min wall (1,208 s; the spec group 18.4 min, the faults group 0.8 min), against 61.3 min for the commit "Crossings recorded". Four changes made the difference. signoff's default compatibility mode expands the extracted deck in about 5 s instead of 90 s. KLU halves the transient time. The supply noise is a behavioural source, so its 8,000 corners no longer force time points. Finally, ``reltol`` in ``linearity`` went to 1e-3. Wall time of each run at ss_cold in that CI run, one thread each with 8 runs side by side (taken from the run folders' file times, not from a CPU counter): ``step`` 10.2 min, ``loop`` 4.6 min, ``linearity`` 4.1 to 4.2 min a sample, ``whole`` 3.3 min, ``ripple`` 2.8 min, ``startup`` 2.7 min, ``column`` 0.9 min, ``noise`` 0.6 min (``power`` 1.3 min at tt). The runs add up to 8,000 s.
      - this table, the CI time of each landing
    * - R9
      - With a unit sigma of 1 %, 15 draws all pass the 0.25 LSB DNL stretch with probability 0.10.
@@ -113,9 +113,9 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - None needed for the rows. The worst phase margin at tt fell from 77.6 to 71.8 deg, and the settling after code 255 to 1 rose from 1.07 to 2.17 us at tt, which the controller's hold-off must cover (L4).
      - ``loop``, ``retarget``
    * - D10
-     - A true DC sweep of ``linearity`` still cannot converge code to code. Reduced decks (a periphery with 16 units, the last pixel and its load) fall back to gmin stepping at every code change. They converge with the X loop held open (VG fixed), with ideal bit drivers, or with no code change, and the 40 GAIN-switched master stacks turn out to have a path (their nodes sit at VDD through M1 and M2 in triode). The failure comes from the X loop at low column current, where MC is deep in subthreshold, together with the kit bit drivers, whose outputs swing over several limited Newton steps. ngspice falls back to a transient operating point after gmin and source stepping, so no option makes a failed point fatal.
+     - A true DC sweep of ``linearity`` still cannot converge code to code. Reduced decks (a periphery with 16 units, the last pixel and its load) fall back to gmin stepping at every code change. They converge with the X loop held open (VG fixed), with ideal bit drivers, or with no code change, and the 40 GAIN-switched master stacks turn out to have a path (their nodes sit at VDD through M1 and M2 in triode). The failure comes from the X loop at low column current, where MC is deep in subthreshold, together with the kit bit drivers, whose outputs swing over several limited Newton steps. A later reduced deck, with both loops held open, showed the selected pixel's pulser as a second cause (XSD on the leakage-held DUMPP line, and the switch-gate network). Even a 0.1 mV step on GAIN did not reconverge. ``optran 1 0 0 0 1u 0`` keeps only the first Newton attempt and would make a failed point fatal, which a DC sweep would need.
      - medium
-     - The bench stays a transient that counts the code up. Its output now starts at t = 0, because the first saved point fell inside the first bit edge and read code 0 about 0.5 nA high. A run takes about 7 min of CPU at ss_cold on the extracted array (115 to 150 s of it is ngspice's expansion of the deck), not the 1.5 min of the plan.
+     - The bench stays a transient that counts the code up. Its output now starts at t = 0, because the first saved point fell inside the first bit edge and read code 0 about 0.5 nA high. reltol is 1e-3, which took 18 % off the CPU time and moved no code by more than 0.0007 LSB. A run takes 212 s of CPU at ss_cold (a hand copy timed with ``/usr/bin/time``), not the 1.5 min of the plan. Shorter slots, slower edges, trapezoidal integration and bypass gave no usable gain.
      - ``linearity`` at every corner, 5 samples
    * - L1
      - With no unit dumped at code 255, VGD railed and DUMP sagged from 1.2 to 0.9 V in ``whole``. The dump loop's margin was never measured.
@@ -162,6 +162,11 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - medium
      - Not fixed. Gating the pulser's steering with SEL in the pixel would send the residue to DUMPP. Listed in ``signoff/pending`` (``deselect_residue``).
      - ``retarget`` at tt with the front-end currents of both complete pixels saved (a run outside CI)
+   * - L10
+     - Stretch row noise is missed: 6.8 pA/rtHz at 1 MHz against 5 at every corner.
+     - low
+     - Not fixed; no design change was tried. A ``.noise`` of the pixel alone at full scale (tt, the mirror of L8, run by hand) gives 6.3 pA/rtHz, so the periphery adds about 2.6 pA in quadrature. The pixel's share is the output unit XOB with 5.3 pA (3.3 pA thermal, 4.1 pA flicker at 1 MHz), XP1 and XP3 with 2.1 pA each, and the ten input units with 0.5 pA each. Near weak inversion a device's current noise approaches 2qI, 2.9 pA at 25.6 uA, so two mirrors in series sit near 5 pA before any flicker. Lower gm/I or source degeneration would cut it but make the bow of L8 larger, and halving the flicker takes four times the output unit's area.
+     - ``noise`` (stretch row), pending item ``noise_stretch``
    * - A1
      - The hold-off covered SEL only at code 255.
      - high
@@ -175,7 +180,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - A3
      - Fifteen linearity runs at 3 min would not fit into 30 min of CI.
      - high
-     - D10. Inputs of ``column`` and ``startup`` now change by altering their sources, which costs no new expansion of the deck (``column`` runs its five operating points in one expansion). Row R8 gives the CI time and the earlier per-bench CPU times; those of this run were not collected.
+     - D10. Every bench changes its inputs by altering sources, which costs no new expansion of the deck. A linearity run takes about 4.1 min at ss_cold in CI (212 s of CPU on a hand copy), not the 1.5 min of the plan. Even so, all 15 runs fit, and CI takes 20.1 min (row R8 gives each bench's time at ss_cold).
      - R8, the CI time of each landing
    * - A4
      - Shifting the kill mask passes each bit through the selected pixel's stage during a pulse.

@@ -33,27 +33,28 @@ The tester reads the pixel current at the DUMPP pin. DUMPP is one column line sh
 
 ## Results
 
-All figures come from the clean-clone CI run of the commit "Crossings recorded, inl at ss_cold on the extracted array pending with its best figure", at the three locked corners. The DAC array is its extraction (capacitance only) and every other block is its schematic, in the testbench environment of `benches/lib/`. The error model is not built. Rows with mismatch samples give the worst of their 5 samples. The remaining figures are in `doc/results.md`.
+All figures come from the clean-clone CI run of the commit "Linearity at reltol 1e-3, trim range and retarget at every corner, crossings of the pixel and column with the new mirror, review rows L8 and L9", at the three locked corners. It took 20.1 min wall on 8 cores and ended in SIGNOFF OPEN, with both faults caught and `signoff/dac_array.toml` in SIGNOFF PASS. The DAC array is its extraction (capacitance only), and every other block is schematic. The error model is not built, so no figure here comes from it.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| injected full scale, last pixel, high gain, trim 16 (uA) | 25.67 | 25.58 | 25.75 | `whole` |
-| full scale after the production trim (uA) | 25.43 | 25.35 | 25.51 | `trim` |
-| worst code error against the endpoint line, 10 codes (LSB) | 0.18 | 0.24 | 0.12 | `whole` |
-| largest DNL over 256 codes, worst of 5 samples (LSB) | 0.19 | 0.20 | 0.17 | `linearity` |
-| largest INL over 256 codes, worst of 5 samples, missed (LSB) | 1.50 | 1.68 | 1.31 | `linearity` |
-| low gain over high gain | 0.501 | 0.501 | 0.501 | `whole` |
-| pixel LSB, last pixel against first (%) | -0.012 | -0.016 | -0.009 | `column` |
-| settling of the injected step at full scale (ns) | 6.3 | 10.1 | 3.6 | `step` |
-| settling of the injected step at code 8 (ns) | 14.7 | 40.5 | 12.7 | `step` |
-| pulse charge against I x T at code 0 (%) | -0.71 | -0.99 | -0.56 | `whole` |
+| injected full scale, last pixel, high gain, trim 16 (uA) | 25.70 | 25.53 | 25.84 | `whole` |
+| full scale after the production trim (uA) | 25.45 | 25.30 | 25.59 | `trim` |
+| worst code error against the endpoint line, 10 codes (LSB) | 0.27 | 0.32 | 0.23 | `whole` |
+| largest DNL over 256 codes, worst of 5 samples (LSB) | 0.11 | 0.12 | 0.10 | `linearity` |
+| largest INL over 256 codes, worst of 5 samples (LSB) | 0.32 | 0.42 | 0.28 | `linearity` |
+| low gain over high gain | 0.502 | 0.502 | 0.502 | `whole` |
+| pixel LSB, last pixel against first (%) | -0.022 | -0.029 | -0.018 | `column` |
+| settling of the injected step at full scale (ns) | 6.1 | 10.1 | 3.5 | `step` |
+| settling of the injected step at code 8 (ns) | 14.4 | 40.4 | 12.5 | `step` |
+| pulse charge against I x T at code 0 (%) | -0.74 | -0.89 | -0.58 | `whole` |
 | worse phase margin of the two regulation loops (deg) | 71.8 | 73.2 | 70.2 | `loop` |
-| start-up to 1 % after a 1 us VDD ramp (us) | 2.76 | 2.80 | 2.76 | `startup` |
+| start-up to 1 % after a 1 us VDD ramp (us) | 2.76 | 2.81 | 2.76 | `startup` |
+| shift of the full scale under the 10 MHz ripple (%) | 0.002 | 0.002 | 0.002 | `ripple` |
 | power (mW) | 0.76 | | | `power` |
-| output noise at 1 MHz, stretch row, missed (pA/rtHz) | 6.79 | 6.78 | 6.81 | `noise` |
+| output noise at 1 MHz, stretch row, missed (pA/rtHz) | 6.82 | 6.88 | 6.74 | `noise` |
 | DAC array alone, worst bit weight error (%) | 0.016 | 0.015 | 0.050 | `dac_array` (`signoff/dac_array.toml`) |
 
-Row inl is missed in mismatch sample 5 at every corner (samples 1 to 4 read 0.16 to 0.75 LSB). The bow comes from the last pixel's mirror (row D8 of `doc/design_review.rst`) and the row stands in `signoff/pending`.
+Every specification row that is built is met at every corner. The stretch row noise is missed, and row L10 of `doc/design_review.rst` gives the analysis. The pixel mirror's units are W=64 L=0.5 (row L8), which brought the worst INL of the 15 samples from 1.68 LSB down to 0.42 LSB. Part of that drop comes from new mismatch draws, because the ngspice compatibility mode changed in the same step. The retarget and trim-range records and the crossings are in `doc/results.md` and `doc/crossings.md`.
 
 ## Commands
 

@@ -1,5 +1,7 @@
 # Results
 
+The latest clean-clone CI run (commit "Linearity at reltol 1e-3, trim range and retarget at every corner", DAC array extracted, 20.1 min wall, SIGNOFF OPEN, both faults caught) is summarised in the README's results table. The sign-off section below is the earlier run of the first cut, with the schematic array, kept for comparison.
+
 The latest clean-clone CI run (commit "Crossings recorded", DAC array extracted, 61.3 min wall, SIGNOFF OPEN, both faults caught) is summarised in the README's results table. The section below is the earlier run of the first cut, with the schematic array, kept for comparison.
 
 Every figure below is from the schematic: every analog block as kit transistors with junction areas and estimated wire loads, in the testbench environment of `benches/lib/` (column ground ladder 10 mV up at the last pixel, seeded supply noise, IBIAS from a source with finite resistance, 1 kohm driver resistance on every digital input). No layout exists, so nothing is extracted, and the error model is not built.
