@@ -165,7 +165,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - L10
      - Stretch row noise is missed: 6.8 pA/rtHz at 1 MHz against 5 at every corner.
      - low
-     - Not fixed; no design change was tried. A ``.noise`` of the pixel alone at full scale (tt, the mirror of L8, run by hand) gives 6.3 pA/rtHz, so the periphery adds about 2.6 pA in quadrature. The pixel's share is the output unit XOB with 5.3 pA (3.3 pA thermal, 4.1 pA flicker at 1 MHz), XP1 and XP3 with 2.1 pA each, and the ten input units with 0.5 pA each. Near weak inversion a device's current noise approaches 2qI, 2.9 pA at 25.6 uA, so two mirrors in series sit near 5 pA before any flicker. Lower gm/I or source degeneration would cut it but make the bow of L8 larger, and halving the flicker takes four times the output unit's area.
+     - Not fixed after three attempts. A ``.noise`` of the pixel alone at full scale (tt, the mirror of L8, run by hand) gives 6.3 pA/rtHz, so the periphery adds about 2.6 pA in quadrature. The pixel's share is the output unit XOB with 5.3 pA (3.3 pA thermal, 4.1 pA flicker at 1 MHz), XP1 and XP3 with 2.1 pA each, and the ten input units with 0.5 pA each. Near weak inversion a device's current noise approaches 2qI, 2.9 pA at 25.6 uA, so two mirrors in series sit near 5 pA before any flicker. Three attempts were run by hand on the pixel alone at tt (design exploration, noise of the pixel at 1 MHz against 6.32 pA/rtHz). (1) XP1 and XP3 at L=4 gave 6.12 pA, and MID fell by 77 mV. (2) A 5 kohm source resistor under every mirror unit gave 3.60 pA, about 4.5 pA with the periphery's share, but IN rose by 0.15 V. A 1 mV offset on XOB then moved the worst INL by 0.44 LSB instead of 0.16 LSB, so the bow of L8 would come back about three times larger. (3) Mirror units at W=128 L=1 gave 5.06 pA, about 5.7 pA in all, for 700 um2 more gate. The row stays missed, with 6.74 to 6.88 pA/rtHz as its best figure.
      - ``noise`` (stretch row), pending item ``noise_stretch``
    * - A1
      - The hold-off covered SEL only at code 255.

@@ -34,6 +34,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Stronger inversion in the pixel mirror made the bow worse.** At W/L 8 the bow rose to 0.52 LSB/mV at ss_cold, and IN rose until the select device let COL reach 0.99 V at 296 uA (2.14 V at W/L 4). Upper devices at L=0.15 or 0.25 left the lower devices in triode, because the lvt VT rises at short L.
 - **The mirror's units went to W=64 L=0.5** (W/L 128, twice the gate area). They stay near weak inversion up to full scale, so the ratio moves less between low codes and full scale. In `pixel_inl_tb` the worst |INL| over 40 seeds fell from 1.15 to 0.94 LSB at ss_cold with the untrimmed full-scale sigma unchanged (1.64 to 1.70 %). The costs are 176 um2 more gate and an output that moves 1.64 % instead of 0.86 % over 0.4 to 1.3 V. Units at W=45 L=0.35 with the pulser pair at W=128 L=1 would have cut the worst INL to 0.64 LSB at the old total gate area, but they raised the untrimmed sigma to 2.5 % and the pixel's noise by 20 %, so they were not taken.
 
+- **The output noise stayed near 6.8 pA/rtHz.** The pixel alone gives 6.3 pA/rtHz at 1 MHz, and most of it comes from the output unit XOB (3.3 pA thermal, 4.1 pA flicker). The pulser pair at L=4 took it to 6.1 pA but lowered MID by 77 mV. A 5 kohm source resistor under each mirror unit took it to 3.6 pA but made the INL bow about three times as sensitive to a VT offset (0.44 against 0.16 LSB for 1 mV on XOB). Units at W=128 L=1 took it to 5.1 pA for 700 um2 more gate. None went in.
+
 ## Testbenches
 
 - **A `.meas` on MC's current failed** because of a sign error. `i(vcol)` is positive for current into the column.
