@@ -24,7 +24,7 @@ vripple vdd_clean vdd_dc pulse({-ripple / 2} {ripple / 2} 0 1n 1n 49n 100n)
 
 .control
 set num_threads=1
-save i(vfe_last)
+save i(vfe_last) v(vdd_clean) v(vdd_dc)
 tran 0.2n 3u 0 2n
 meas tran quiet avg i(vfe_last) from=1u to=3u
 set quiet_value = "$&quiet"
@@ -32,6 +32,13 @@ alter @vripple[pulse] = [ -25m 25m 0 1n 1n 49n 100n ]
 tran 0.2n 3u 0 2n
 meas tran rippled avg i(vfe_last) from=1u to=3u
 let shift = 100 * (rippled / $quiet_value - 1)
+
+* A ripple that did not reach VDD would pass with no shift, so it fails the row instead.
+let ripple_wave = v(vdd_clean) - v(vdd_dc)
+let swing = vecmax(ripple_wave) - vecmin(ripple_wave)
+let swing_mv = swing * 1e3
+echo "ripple_swing_mv = $&swing_mv"
+let shift = shift + 100 * (swing lt 45m)
 let fs = $quiet_value * 1e6
 echo "shift_pct = $&shift"
 echo "fs_quiet_ua = $&fs"

@@ -80,6 +80,15 @@ alter @vinj[pwl] = [ 0 $inj_high 0.9995u $inj_high 1.0005u $inj_high 1.9995u $in
 tran 0.1n 5.1u 0 0.5n
 linearize i(vfe_last)
 let response = {$edge_run}.current - i(vfe_last)
+
+* If the alter missed, this run would repeat the first and every response would read zero.
+let early = (time gt 0.5u) * (time lt 0.95u)
+let held_high = mean(i(vfe_last) * early) / mean(early)
+let early8 = (time gt 3.2u) * (time lt 3.65u)
+let held_high8 = mean(i(vfe_last) * early8) / mean(early8)
+let held_missing = (held_high lt 0.5 * {$edge_run}.high) + (held_high8 lt 0.5 * {$edge_run}.high8)
+let held_ua = held_high * 1e6
+echo "held_high_ua = $&held_ua"
 let outside_rise = (abs(response) gt $band_a) * (time gt 1u) * (time lt 1.7u)
 let rise = (vecmax(outside_rise * time) - 1u) * 1e9
 let rise = rise * (rise gt 0)
@@ -92,7 +101,7 @@ let fall8 = fall8 * (fall8 gt 0)
 compose edges values $&rise $fall_ns
 * A pulser that injects less than half of 25.5 uA has no step to settle: report the whole
 * 700 ns window instead of the zero that an empty difference would give.
-let worst = vecmax(edges) + 700 * ($step_ua lt 12.75)
+let worst = vecmax(edges) + 700 * ($step_ua lt 12.75) + 700 * (held_missing gt 0)
 echo "settle_ns = $&worst"
 echo "rise_ns = $&rise"
 echo "fall_ns = $fall_ns"
@@ -101,7 +110,7 @@ echo "step_ua = $step_ua"
 * code 8, the worse edge
 * As above, a code-8 step under half of its 0.9 uA reads as the whole 650 ns window.
 compose edges8 values $&rise8 $&fall8
-let worst8 = vecmax(edges8) + 650 * ($step8_ua lt 0.45)
+let worst8 = vecmax(edges8) + 650 * ($step8_ua lt 0.45) + 650 * (held_missing gt 0)
 echo "settle_ns_code8 = $&worst8"
 echo "rise_ns_code8 = $&rise8"
 echo "fall_ns_code8 = $&fall8"
