@@ -13,8 +13,8 @@ XOFF IN SELB VSSL VSSL sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * which an all low VT stack cannot do (its output moved 1.5 to 6 % over 0.6 to 1.3 V).
 * W/L=128 keeps the units near weak inversion up to full scale. A VT offset between XOB and
 * the input units then changes the ratio less from low codes to full scale, which halves the INL
-* bow it causes (W/L=16 gave 1.68 LSB for a 2.7 mV offset at ss_cold). IN sits at 0.67 V for
-* 29.6 uA a unit at ss_cold.
+* bow it causes (W/L=16 gave 1.68 LSB at ss_cold in a sample with a 2.7 mV offset here and
+* 1.4 mV in the pulser pair). IN sits at 0.67 V for 29.6 uA a unit at ss_cold.
 XIB0 A IN VSSL VSSL sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XIB1 A IN VSSL VSSL sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XIB2 A IN VSSL VSSL sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
