@@ -59,3 +59,48 @@ trim-range: $(GDS)
 # block decks, for example make block DECK=ota_tb CORNER=ss_cold
 block: $(GDS)
 	signoff sim $(CONFIG) $(DECK) --corner $(CORNER)
+
+# error model: nominal parameters at each corner from the model bench (make -j3 model-parameters),
+# then the records drawn from them with a fixed seed and counts, in build/model_records/records.md
+MODEL_RECORDS := build/model_records
+MODEL_CORNERS := tt ss_cold ff_hot
+
+.PHONY: model-parameters model-records $(addprefix model-parameters-,$(MODEL_CORNERS))
+
+model-parameters: $(addprefix model-parameters-,$(MODEL_CORNERS))
+
+$(addprefix model-parameters-,$(MODEL_CORNERS)): model-parameters-%: $(GDS)
+	signoff sim $(CONFIG) model --corner $* --samples 0 -j 1 --out $(MODEL_RECORDS)/$*
+
+model-records:
+	$(PYTHON_EXE) model/holsi_model.py --records $(MODEL_RECORDS) --samples 1000 --seed 1 \
+	  --ibias 0.12 0.15 --pixels 64 > $(MODEL_RECORDS)/records.md
+	@cat $(MODEL_RECORDS)/records.md
+
+# controller: the co-simulated RTL and the prelude of the whole bench, then its Icarus benches and flow
+CTRL_COSIM := build/ctrl/holsi_ctrl_whole.vvp build/ctrl/whole_serial.inc
+
+.PHONY: ctrl-cosim logic reset flow
+
+ctrl-cosim: $(CTRL_COSIM)
+
+build/ctrl/holsi_ctrl_whole.vvp: rtl/holsi_ctrl.sv benches/lib/holsi_ctrl_whole.sv
+	mkdir -p build/ctrl
+	iverilog -g2012 -o $@ benches/lib/holsi_ctrl_whole.sv rtl/holsi_ctrl.sv
+
+build/ctrl/whole_serial.inc: tools/gen_whole_serial.py rtl/holsi_ctrl.sv
+	$(PYTHON_EXE) tools/gen_whole_serial.py --out $@
+
+whole test: $(CTRL_COSIM)
+
+logic reset flow:
+	signoff sim $(CONFIG) $@ --corner tt
+
+# the last pixel's LSB against the column ground drop, at the three corners (no row)
+ground-drop: $(GDS)
+	signoff sim $(CONFIG) ground_drop --corner tt,ss_cold,ff_hot --out build/ground_drop
+
+# the datasheet's plots, from the last signoff run and make ground-drop
+.PHONY: ground-drop plots
+plots:
+	python3 tools/plot_datasheet.py --spec build/signoff/holsi/spec --extra build/ground_drop/spec

@@ -25,6 +25,7 @@ rsense sense 0 1g
 set num_threads=1
 noise v(sense) vsupply dec 10 1k 100meg
 setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 let at_1mhz = (frequency ge 0.999e6) * (frequency le 1.001e6)
 let density_pa = vecmax(at_1mhz * onoise_spectrum) * 1e12
 let found = vecmax(at_1mhz)

@@ -27,10 +27,12 @@ set num_threads=1
 save i(vfe_last) v(vdd_clean) v(vdd_dc)
 tran 0.2n 3u 0 2n
 meas tran quiet avg i(vfe_last) from=1u to=3u
+wrdata ripple_quiet.txt i(vfe_last)
 set quiet_value = "$&quiet"
 alter @vripple[pulse] = [ -25m 25m 0 1n 1n 49n 100n ]
 tran 0.2n 3u 0 2n
 meas tran rippled avg i(vfe_last) from=1u to=3u
+wrdata ripple_rippled.txt i(vfe_last) v(vdd_clean)
 let shift = 100 * (rippled / $quiet_value - 1)
 
 * A ripple that did not reach VDD would pass with no shift, so it fails the row instead.

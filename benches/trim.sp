@@ -3,7 +3,6 @@ HOLSI trim: full-scale current at the dump pin (INJ low) or the front end (INJ h
 * ahead of this text, and replaces ROOT.
 
 .include $ROOT/spice/periphery.spice
-.include $ROOT/spice/dac_array.spice
 .include $ROOT/spice/pixel.spice
 .include $ROOT/benches/lib/fe_cascode.spice
 .include $ROOT/benches/lib/pixel_idle.spice

@@ -1,6 +1,9 @@
 HOLSI whole circuit: injected pulses over the code sequence at the last pixel
-* Slot s lasts 2 us: the code changes at its start, INJ is high from 1.2 to 1.8 us, and the
-* injected current is the front-end current in 1.5..1.8 us less that in 0.9..1.2 us.
+* The controller (d_cosim of rtl/holsi_ctrl.sv in Icarus) leaves reset, takes one frame that
+* selects the last pixel with 0.6 us pulses, and waits out its select hold-off: that prelude
+* ends at {prelude}. Slot s then lasts 2 us: the code changes at its start, the trigger gives
+* INJ high from 1.2 to 1.8 us, and the injected current is the front-end current in 1.5..1.8 us
+* less that in 0.9..1.2 us.
 * Each pulse's charge, read over 1.19..1.95 us less the same span at the idle current, is also
 * compared with that current times INJ's width at half swing.
 * Slots 0..9 take codes 0 1 2 4 .. 128 255 in high gain, slot 10 code 255 in low gain.
@@ -20,64 +23,85 @@ vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/input_drive.inc
 .include $ROOT/benches/lib/trim_drive.inc
 
-* code sequence with 1 ns edges
-vcode0 code0_drive 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 18u 0 18.001u {vdd})
-vcode1 code1_drive 0 pwl(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 18u 0 18.001u {vdd})
-vcode2 code2_drive 0 pwl(0 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0 18u 0 18.001u {vdd})
-vcode3 code3_drive 0 pwl(0 0 8u 0 8.001u {vdd} 10u {vdd} 10.001u 0 18u 0 18.001u {vdd})
-vcode4 code4_drive 0 pwl(0 0 10u 0 10.001u {vdd} 12u {vdd} 12.001u 0 18u 0 18.001u {vdd})
-vcode5 code5_drive 0 pwl(0 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0 18u 0 18.001u {vdd})
-vcode6 code6_drive 0 pwl(0 0 14u 0 14.001u {vdd} 16u {vdd} 16.001u 0 18u 0 18.001u {vdd})
-vcode7 code7_drive 0 pwl(0 0 16u 0 16.001u {vdd})
+* controller: reset, frame and prelude length (make ctrl-cosim)
+.include $ROOT/build/ctrl/whole_serial.inc
+aclock 0 clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[50meg 50meg] duty_cycle=0.5 init_phase=180
++ rise_delay=1p fall_delay=1p
+vtrig trig_drive 0 pulse(0 {vdd} {prelude + 1.2u - 70n} 1n 1n 100n 2u)
+abridge_in [rst_n_drive sck_drive sdi_drive sload_drive trig_drive] [rst_n sck sdi sload trig] to_logic
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+acontroller [clk rst_n sck sdi sload trig] [inj_logic sel_first_logic sel_last_logic] controller
+* Outputs leave 6 ns after their clock edge. A delay longer than the 5 ns step limit lets d_cosim
+* schedule every output at once; a shorter one truncates the step, and a step that ngspice then
+* cuts again lands behind Icarus, which cannot go back (a time reversal error).
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/holsi_ctrl_whole.vvp"]
++ delay=6n
+abridge_out [inj_logic sel_first_logic sel_last_logic] [inj_cell sel_first_cell sel_last_cell] to_cell
+.model to_cell dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
-* high gain until the last slot, trim 16, last pixel selected
+* output cells on the macro supply drive the pixel pins; input_drive.inc's 1 kohm resistors
+* to INJ and SEL are left on unused drive nodes
+xinj_out inj_cell 0 0 vdd vdd inj sky130_fd_sc_hd__buf_2
+xsel_first_out sel_first_cell 0 0 vdd vdd sel_first sky130_fd_sc_hd__buf_2
+xsel_last_out sel_last_cell 0 0 vdd vdd sel_last sky130_fd_sc_hd__buf_2
+
+* CODE, GAIN and TRIM stay on the bench's sources: they do not move during a pulse, and each
+* code step lies 1.2 us before its trigger
+vcode0 code0_drive 0 pwl(0 0 {prelude + 2u} 0 {prelude + 2.001u} {vdd} {prelude + 4u} {vdd} {prelude + 4.001u} 0
++ {prelude + 18u} 0 {prelude + 18.001u} {vdd})
+vcode1 code1_drive 0 pwl(0 0 {prelude + 4u} 0 {prelude + 4.001u} {vdd} {prelude + 6u} {vdd} {prelude + 6.001u} 0
++ {prelude + 18u} 0 {prelude + 18.001u} {vdd})
+vcode2 code2_drive 0 pwl(0 0 {prelude + 6u} 0 {prelude + 6.001u} {vdd} {prelude + 8u} {vdd} {prelude + 8.001u} 0
++ {prelude + 18u} 0 {prelude + 18.001u} {vdd})
+vcode3 code3_drive 0 pwl(0 0 {prelude + 8u} 0 {prelude + 8.001u} {vdd} {prelude + 10u} {vdd} {prelude + 10.001u} 0
++ {prelude + 18u} 0 {prelude + 18.001u} {vdd})
+vcode4 code4_drive 0 pwl(0 0 {prelude + 10u} 0 {prelude + 10.001u} {vdd} {prelude + 12u} {vdd} {prelude + 12.001u} 0
++ {prelude + 18u} 0 {prelude + 18.001u} {vdd})
+vcode5 code5_drive 0 pwl(0 0 {prelude + 12u} 0 {prelude + 12.001u} {vdd} {prelude + 14u} {vdd} {prelude + 14.001u} 0
++ {prelude + 18u} 0 {prelude + 18.001u} {vdd})
+vcode6 code6_drive 0 pwl(0 0 {prelude + 14u} 0 {prelude + 14.001u} {vdd} {prelude + 16u} {vdd} {prelude + 16.001u} 0
++ {prelude + 18u} 0 {prelude + 18.001u} {vdd})
+vcode7 code7_drive 0 pwl(0 0 {prelude + 16u} 0 {prelude + 16.001u} {vdd})
+
+* high gain until the last slot, trim 16
 .param trim=16
 .option klu
-vgain gain_drive 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
-vsel_first sel_first_drive 0 0
-vsel_last sel_last_drive 0 {vdd}
-vinj inj_drive 0 pulse(0 {vdd} 1.2u 1n 1n 0.6u 2u)
+vgain gain_drive 0 pwl(0 {vdd} {prelude + 20u} {vdd} {prelude + 20.001u} 0)
 
 .control
 set num_threads=1
+* XSPICE devices would drop trtol to 1; keep the default 7 of the bench without them
+set xtrtol=7
 save i(vfe_last) v(inj)
-tran 1n 22u 0 5n
-meas tran off0 avg i(vfe_last) from=0.9u to=1.2u
-meas tran on0 avg i(vfe_last) from=1.5u to=1.8u
-meas tran off1 avg i(vfe_last) from=2.9u to=3.2u
-meas tran on1 avg i(vfe_last) from=3.5u to=3.8u
-meas tran off2 avg i(vfe_last) from=4.9u to=5.2u
-meas tran on2 avg i(vfe_last) from=5.5u to=5.8u
-meas tran off3 avg i(vfe_last) from=6.9u to=7.2u
-meas tran on3 avg i(vfe_last) from=7.5u to=7.8u
-meas tran off4 avg i(vfe_last) from=8.9u to=9.2u
-meas tran on4 avg i(vfe_last) from=9.5u to=9.8u
-meas tran off5 avg i(vfe_last) from=10.9u to=11.2u
-meas tran on5 avg i(vfe_last) from=11.5u to=11.8u
-meas tran off6 avg i(vfe_last) from=12.9u to=13.2u
-meas tran on6 avg i(vfe_last) from=13.5u to=13.8u
-meas tran off7 avg i(vfe_last) from=14.9u to=15.2u
-meas tran on7 avg i(vfe_last) from=15.5u to=15.8u
-meas tran off8 avg i(vfe_last) from=16.9u to=17.2u
-meas tran on8 avg i(vfe_last) from=17.5u to=17.8u
-meas tran off9 avg i(vfe_last) from=18.9u to=19.2u
-meas tran on9 avg i(vfe_last) from=19.5u to=19.8u
-meas tran off10 avg i(vfe_last) from=20.9u to=21.2u
-meas tran on10 avg i(vfe_last) from=21.5u to=21.8u
+let stop = prelude + 22u
+tran 1n $&stop 0 5n
+wrdata whole_pulses.txt i(vfe_last) v(inj)
 
-* injected current of each slot
+* Slot 0's INJ must rise where the prelude puts it. If the select count outlasts the
+* prelude, this measure fails and the line after it stops the run.
+let from = prelude + 1.19u
+let to = prelude + 1.22u
+meas tran first_rise when v(inj)=0.9 rise=1 from=$&from to=$&to
+let first_delay = first_rise - prelude
+
+* front-end current of each slot, idle and pulsed
 let pulse = vector(11)
-let pulse[0] = on0 - off0
-let pulse[1] = on1 - off1
-let pulse[2] = on2 - off2
-let pulse[3] = on3 - off3
-let pulse[4] = on4 - off4
-let pulse[5] = on5 - off5
-let pulse[6] = on6 - off6
-let pulse[7] = on7 - off7
-let pulse[8] = on8 - off8
-let pulse[9] = on9 - off9
-let pulse[10] = on10 - off10
+let off = vector(11)
+* A failed meas keeps the last slot's value, so each one first reads 1 A and a miss fails every row.
+foreach slot 0 1 2 3 4 5 6 7 8 9 10
+  let start = prelude + 2u * $slot
+  let from = start + 0.9u
+  let to = start + 1.2u
+  let idle = 1
+  meas tran idle avg i(vfe_last) from=$&from to=$&to
+  let from = start + 1.5u
+  let to = start + 1.8u
+  let on = 1
+  meas tran on avg i(vfe_last) from=$&from to=$&to
+  let off[$slot] = idle
+  let pulse[$slot] = on - idle
+end
 
 * error against the line through codes 0 and 255
 compose codes values 0 1 2 4 8 16 32 64 128 255
@@ -100,19 +124,23 @@ print pulse
 * charge of each pulse against I x T
 set names = ( code0 code1 code2 code4 code8 code16 code32 code64 code128 code255 code255_low )
 foreach slot 0 1 2 3 4 5 6 7 8 9 10
-  let start = 2u * $slot
+  let start = prelude + 2u * $slot
   let from = start + 1.19u
   let to = start + 1.95u
   let middle = start + 1.5u
   meas tran inj_high find v(inj) at=$&middle
   let half = inj_high / 2
+  let inj_rise = 0
+  let inj_fall = 0
   meas tran inj_rise when v(inj)=$&half rise=1 from=$&from to=$&to
   meas tran inj_fall when v(inj)=$&half fall=1 from=$&from to=$&to
   meas tran charge integ i(vfe_last) from=$&from to=$&to
-  let error = ((charge - off$slot * (to - from)) / (pulse[$slot] * (inj_fall - inj_rise)) - 1) * 100
+  let error = ((charge - off[$slot] * (to - from)) / (pulse[$slot] * (inj_fall - inj_rise)) - 1) * 100
   let index = $slot + 1
   set index = "$&index"
   echo "charge_err_pct_$names[$index] = $&error"
+  let start_us = start * 1e6
+  echo "slot_start_us_$names[$index] = $&start_us"
 end
 .endc
 .end

@@ -1,0 +1,202 @@
+// HOLSI injection controller, in the column periphery on one 50 MHz clock (20 ns period).
+// A serial port sampled in the CLK domain shifts frames into a shadow register, and a frame
+// either configures the DAC, the pulse width and the pixel address or loads the 64-bit kill mask.
+// The live registers and the kill latches take a frame only while INJ is low, and a trigger
+// gives one INJ pulse of the loaded width once the hold-off that follows every change has run out.
+`timescale 1ns/1ps
+`default_nettype none
+
+module holsi_ctrl #(
+  // hold-offs in CLK cycles: retarget's worst settling at the three corners plus about 25 %
+  parameter int HOLD_CONFIG = 144,  // 2.30 us x 1.25, CODE 255 to 1 at trim 0, ff_hot
+  parameter int HOLD_SELECT = 592   // 9.46 us x 1.25, un-kill after a 20 us kill, ff_hot
+) (
+  input  wire        CLK,
+  input  wire        RST_N,
+  input  wire        SCK,
+  input  wire        SDI,
+  input  wire        SLOAD,
+  input  wire        TRIG,
+  output logic       INJ,
+  output logic [63:0] SEL,
+  output logic [7:0] CODE,
+  output logic       GAIN,
+  output logic [4:0] TRIM,
+  output logic       BUSY
+);
+
+  localparam logic [7:0] HEADER_CONFIG = 8'hC5;
+  localparam logic [7:0] HEADER_KILL   = 8'h3A;
+  localparam int CONFIG_BITS = 38;
+  localparam int KILL_BITS   = 72;
+  localparam int HOLD_WIDTH  = $clog2(HOLD_SELECT + 1);
+
+  // reset: asserted at once, released on CLK
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // input synchronisers, with one more stage on the strobes for edge detection
+  logic [2:0] sck_sync, sload_sync, trig_sync;
+  logic [1:0] sdi_sync;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      sck_sync   <= '0;
+      sload_sync <= '0;
+      trig_sync  <= '0;
+      sdi_sync   <= '0;
+    end else begin
+      sck_sync   <= {sck_sync[1:0], SCK};
+      sload_sync <= {sload_sync[1:0], SLOAD};
+      trig_sync  <= {trig_sync[1:0], TRIG};
+      sdi_sync   <= {sdi_sync[0], SDI};
+    end
+
+  wire sck_rise   = sck_sync[1] & ~sck_sync[2];
+  wire sload_rise = sload_sync[1] & ~sload_sync[2];
+  wire trig_rise  = trig_sync[1] & ~trig_sync[2];
+
+  // shift register: its 64 low stages are the kill-mask stages
+  logic [KILL_BITS-1:0] shifter;
+  logic [6:0]           bit_count;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      shifter   <= '0;
+      bit_count <= '0;
+    end else if (sload_rise) begin
+      bit_count <= '0;
+    end else if (sck_rise) begin
+      shifter <= {shifter[KILL_BITS-2:0], sdi_sync[1]};
+      if (bit_count != 7'h7f) bit_count <= bit_count + 7'd1;
+    end
+
+  // frame decode; a frame of any other length or header is dropped
+  wire config_frame = sload_rise && bit_count == CONFIG_BITS
+                      && shifter[CONFIG_BITS-1 -: 8] == HEADER_CONFIG;
+  wire kill_frame   = sload_rise && bit_count == KILL_BITS
+                      && shifter[KILL_BITS-1 -: 8] == HEADER_KILL;
+
+  // shadow of the last accepted frames, waiting for INJ low
+  logic [29:0] config_shadow;
+  logic [63:0] kill_shadow;
+  logic        config_pending, kill_pending;
+
+  // live registers
+  logic [9:0]  width;
+  logic [5:0]  address;
+  logic        addressed;
+  logic [63:0] killed;
+
+  // pulse and hold-off state
+  logic [HOLD_WIDTH-1:0] hold;
+  logic [9:0]            remaining;
+  logic                  trigger_pending;
+
+  wire apply = (config_pending || kill_pending) && !INJ;
+
+  // the frame fields as the live registers will hold them
+  wire [7:0]  next_code      = config_pending ? config_shadow[29:22] : CODE;
+  wire        next_gain      = config_pending ? config_shadow[21]    : GAIN;
+  wire [4:0]  next_trim      = config_pending ? config_shadow[20:16] : TRIM;
+  wire [9:0]  next_width     = config_pending ? config_shadow[15:6]  : width;
+  wire [5:0]  next_address   = config_pending ? config_shadow[5:0]   : address;
+  wire        next_addressed = config_pending ? 1'b1                 : addressed;
+  wire [63:0] next_killed    = kill_pending   ? kill_shadow          : killed;
+
+  logic [63:0] next_sel;
+  always_comb begin
+    next_sel = '0;
+    if (next_addressed) next_sel[next_address] = 1'b1;
+    next_sel = next_sel & ~next_killed;
+  end
+
+  // the longer count wins when both apply
+  wire [HOLD_WIDTH-1:0] hold_start =
+      next_sel != SEL ? HOLD_WIDTH'(HOLD_SELECT) :
+      config_pending  ? HOLD_WIDTH'(HOLD_CONFIG) : '0;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      config_shadow  <= '0;
+      kill_shadow    <= '0;
+      config_pending <= 1'b0;
+      kill_pending   <= 1'b0;
+    end else begin
+      if (config_frame) begin
+        config_shadow  <= shifter[29:0];
+        config_pending <= 1'b1;
+      end else if (apply) begin
+        config_pending <= 1'b0;
+      end
+      if (kill_frame) begin
+        kill_shadow  <= shifter[63:0];
+        kill_pending <= 1'b1;
+      end else if (apply) begin
+        kill_pending <= 1'b0;
+      end
+    end
+
+  // live registers and kill latches, changed only while INJ is low
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      CODE      <= '0;
+      GAIN      <= 1'b0;
+      TRIM      <= 5'd16;
+      width     <= '0;
+      address   <= '0;
+      addressed <= 1'b0;
+      killed    <= '0;
+      SEL       <= '0;
+    end else if (apply) begin
+      CODE      <= next_code;
+      GAIN      <= next_gain;
+      TRIM      <= next_trim;
+      width     <= next_width;
+      address   <= next_address;
+      addressed <= next_addressed;
+      killed    <= next_killed;
+      SEL       <= next_sel;
+    end
+
+  // hold-off: leaving reset counts as a SEL change
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n)
+      hold <= HOLD_WIDTH'(HOLD_SELECT);
+    else if (apply && hold_start > hold)
+      hold <= hold_start;
+    else if (hold != 0)
+      hold <= hold - 1'b1;
+
+  // trigger and pulse; a trigger during a pulse is dropped
+  wire fire = trigger_pending && hold == 0 && !config_pending && !kill_pending && !INJ;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      trigger_pending <= 1'b0;
+      INJ             <= 1'b0;
+      remaining       <= '0;
+    end else begin
+      if (trig_rise && !INJ && !fire) trigger_pending <= 1'b1;
+      else if (fire)                  trigger_pending <= 1'b0;
+
+      if (fire && width != 0) begin
+        INJ       <= 1'b1;
+        remaining <= width - 10'd1;
+      end else if (INJ) begin
+        if (remaining == 0) INJ <= 1'b0;
+        else                remaining <= remaining - 10'd1;
+      end
+    end
+
+  assign BUSY = INJ || hold != 0 || config_pending || kill_pending || trigger_pending;
+
+endmodule
+
+`default_nettype wire

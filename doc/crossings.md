@@ -41,7 +41,22 @@ Every unit device stays in saturation. The narrowest margin is M1 at ss_cold_rc_
 
 ## Pixel (pixel_tb)
 
-These are the mirror's W=64 L=0.5 units (`signoff sim` of `pixel_tb`, schematic). The second table keeps the W=16 L=1 units for comparison.
+The pixel as it stands: the pulser gated by SEL with its mirror pair at W=128 L=1, and the mirror's W=64 L=0.5 units (`signoff sim` of `pixel_tb` on `signoff/holsi.toml` and `benches/crossings.toml`, schematic, on the commit "Controller, error model, deselected pixel held off, datasheet").
+
+| corner | ratio error at 0.42 uA (%) | at 1 uA (%) | at 25.6 uA (%) | at 29.6 uA (%) | leak of the off switch at 0.42 uA (ppm) | FE at full scale (V) |
+|---|---|---|---|---|---|---|
+| tt | +1.61 | +1.41 | +0.31 | +0.28 | 172 | 0.59 |
+| ss_cold | +1.02 | +0.84 | -0.25 | -0.30 | 26 | 0.63 |
+| ff_hot | -3.16 | -0.48 | +0.80 | +0.79 | 57,583 | 0.54 |
+| ff_low_hot | -3.54 | -0.84 | +0.43 | +0.40 | 58,600 | 0.54 |
+| ff_low_cold | +0.91 | +0.77 | -0.08 | -0.11 | 29 | 0.60 |
+| ss_high_hot | +2.98 | +2.63 | +1.00 | +0.97 | 1,617 | 0.57 |
+| ff_hot_rc_high | -3.16 | -0.48 | +0.80 | +0.79 | 57,583 | 0.54 |
+| ss_cold_rc_low | +1.02 | +0.84 | -0.25 | -0.30 | 26 | 0.63 |
+
+The wider pulser pair moves every ratio up by about 0.2 to 0.3 % at full scale, which the trim takes up, and lets a little more current leak through the off DUMPP side at 0.42 uA on the fast, hot corners (-3.2 to -3.5 % against -2.0 to -2.4 %). That is 0.03 LSB in low gain. The gate on SEL leaves the selected pixel's ratios unchanged to four digits. No row is missed at the crossings.
+
+The two tables below are the earlier pulser (pair at W=64 L=2, no SEL gate), first with the mirror's W=64 L=0.5 units and then with the W=16 L=1 units.
 
 | corner | ratio error at 0.42 uA (%) | at 1 uA (%) | at 25.6 uA (%) | at 29.6 uA (%) | leak of the off switch at 0.42 uA (ppm) | FE at full scale (V) |
 |---|---|---|---|---|---|---|

@@ -1,0 +1,109 @@
+# HOLSI datasheet
+
+HOLSI is a calibration-injection hard macro for a hybrid pixel readout chip on SKY130. It injects a known current, and by the width of a pulse a known charge, into the front end of any one pixel of a 64-pixel column. An 8-bit current-steering DAC in the column periphery sets the current. The column line carries that current, not a gate voltage, to the one selected pixel, where a 10:1 mirror referred to the pixel's own ground and a current-steering pulser inject it into the channel's front end. The full scale is 25.5 uA in high gain and half that in low gain, held within 2 % at the far end of the column after a 5-bit production trim.
+
+Because both sides of the pixel's mirror sit on the pixel's local ground, the ground drop along the column does not move the injected current. The ground-drop plot below shows what this buys against a gate voltage sent up the column.
+
+## Block diagram
+
+```
+                 periphery                                             pixel k (one of 64)
+ SCK SDI SLOAD -->+------------+ CODE[7:0] GAIN TRIM[4:0]
+ TRIG CLK RST_N ->| holsi_ctrl |-------------------+                   SEL[k] ---+-----------+
+         BUSY <---|            |-- INJ ------------|-------------------------+   |           |
+                  |            |-- SEL[63:0] ------|-------------------------|---+           |
+                  +------------+                   v                         v   v           |
+ IBIAS 10 uA --> refgen --VBP,VBPC--> dac_array (255 units + pedestal) --X--> MC --COL-->  pix_mirror 10:1 on VSSL
+                    |                                   ^                                      |
+                    +--VBN,VXREF--> ota (holds X) ------+                                   pulser (INJ gated by SEL)
+                                    ota (holds DUMP) --> MD                                 |            |
+                                                                                            FE      DUMPP column line
+                                                  DUMPP holder <--+-- test switch <-- DUMP_TEST         |
+                                                   (diode)        +---------------> DUMP_PIN <----------+
+```
+
+The DAC array is drawn common-centroid (plot below). Each unit is a cascoded PMOS source (W=5 L=12) with a PMOS steering pair that sends its current to X or to the dump node. The OTA holds X at VDD less 0.6 V through the cascode MC, so the array's outputs do not move with the code, and a second OTA holds the dump node at the same voltage. One pedestal unit always flows into X, so code 0 injects 0.1 uA and the low-gain ratio is exactly one half.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD, VSS | supply | periphery | 1.7 to 1.9 V |
+| IBIAS | input | analog | reference current, 10 uA into the pin |
+| CLK | input | VDD | controller clock, 50 MHz |
+| RST_N | input | VDD | asynchronous reset, active low, released on CLK |
+| SCK, SDI, SLOAD | input | VDD | serial port; each is synchronised to CLK |
+| TRIG | input | VDD | rising edge starts one injection pulse |
+| BUSY | output | VDD | high while a pulse, a load or a hold-off is in progress |
+| DUMP_TEST | input | VDD | high hands DUMPP to DUMP_PIN for the tester's reading |
+| DUMP_PIN | analog | VDD | tester's access to DUMPP; pulled low while DUMP_TEST is low |
+| VDDP, VSSL | supply | pixel | the pixel's own supply and local ground |
+| FE | output | pixel | injected current into the front end's input node |
+
+COL, INJ, SEL[63:0] and DUMPP are column lines inside the macro. The holder at the foot of DUMPP is a diode-connected nfet_01v8_lvt (W=8 L=0.5) that keeps the dump line near the front end's voltage (0.60, 0.65 and 0.55 V at full scale at tt, ss_cold and ff_hot), so the selected pulser's dump side stays a saturated cascode while INJ is low. With DUMP_TEST high the holder is switched off and DUMPP reaches DUMP_PIN through an nfet (W=4 L=0.15, about 6 mV at full scale).
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD, VDDP | 1.7 | 1.8 | 1.9 | V |
+| temperature | -20 | 27 | 85 | C |
+| IBIAS (trim range covers 0.87 to 1.17 x typ) | 8.7 | 10 | 11.7 | uA |
+| CLK frequency | | 50 | 50 | MHz |
+| column ground drop at the last pixel, full scale | | 10 | 50 | mV |
+
+Every figure below was simulated with FE loaded by a front-end input cascode that sits near 0.5 V, with a column ground line that rises by 10 mV at the last pixel and with supply noise on VDD. The 50 mV of ground drop is covered by the ground-drop plot, not by a row.
+
+## Operation
+
+A pulse starts with a rising edge on TRIG. The controller raises INJ for the loaded width in CLK cycles, and the selected pixel's pulser steers its mirror's current from DUMPP into FE for exactly that time, so the injected charge is I x T. While INJ is low the selected pixel's current flows into DUMPP, so the mirror and the column stay settled between pulses. Every pixel receives INJ, and each gates it with its own SEL in the pulser's drive logic. A deselected pulser holds its FE switch's gate at VDDP and sends whatever is left on its input to DUMPP.
+
+The injected current in high gain is
+
+    I = (code + 1) x 0.1 uA x trim factor,    trim factor = 0.845 + 0.01 x TRIM
+
+and half of that in low gain. The +1 is the pedestal unit. At TRIM 16 the nominal full scale is 25.6 uA.
+
+## Controller
+
+`rtl/holsi_ctrl.sv` runs on CLK. The serial port shifts SDI on each rising edge of SCK, most significant bit first, and a rising edge of SLOAD ends the frame. A frame whose length and header match is kept in a shadow register, and any other frame is dropped. The live registers (CODE, GAIN, TRIM, width, address) and the kill latches take the shadow only while INJ is low, so a load never changes a pulse in flight. After each change the controller waits a hold-off before it lets a trigger through, and a trigger that arrives during a load or a hold-off waits for it to end.
+
+| frame | length | bits, first to last |
+|---|---|---|
+| configuration | 38 | header 0xC5 (8), CODE (8), GAIN (1, high gain = 1), TRIM (5), width (10, CLK cycles), address (6) |
+| kill mask | 72 | header 0x3A (8), kill bits for pixels 63 down to 0 (64, 1 = killed) |
+
+| register | after reset | meaning |
+|---|---|---|
+| CODE | 0 | DAC code |
+| GAIN | 0 | 1 = high gain (0.1 uA per LSB), 0 = low gain |
+| TRIM | 16 | production trim code, written from the pixel table |
+| width | 0 | INJ width in CLK cycles, 1 to 1023 (20 ns to 20.46 us); 0 gives no pulse |
+| address | none | selected pixel; no pixel is selected until the first configuration frame |
+| kill mask | 0 | a killed pixel is never selected |
+
+The kill mask is a 64-stage shift register with a shadow latch per stage. The kill frame's SLOAD is the update strobe, which the controller applies only while INJ is low.
+
+| timing | value |
+|---|---|
+| SCK high, SCK low | at least 2 CLK cycles (40 ns) |
+| SDI stable before and after the SCK rising edge | 2 CLK cycles |
+| SLOAD high, TRIG high | at least 3 CLK cycles |
+| TRIG to INJ | 3 to 4 CLK cycles once no hold-off runs |
+| hold-off after a change of CODE, GAIN or TRIM (HOLD_CONFIG) | @HOLD_CONFIG@ |
+| hold-off after any change of a SEL, by address or by kill strobe, and after reset (HOLD_SELECT) | @HOLD_SELECT@ |
+
+The bench `logic` exercises exactly this timing. Both hold-offs come from the worst settling that `retarget` measured at the three corners, with about 25 % margin (see "Settling after a change" below).
+
+## Production trim
+
+The trim is done once at test, at 27 C and 1.8 V, on the last pixel of a column in high gain at code 255 (`model/trim.py` runs the same procedure on the transistors).
+
+1. Load code 255, high gain, TRIM 16 and the last pixel, with INJ low.
+2. Raise DUMP_TEST and hold DUMP_PIN at 0.55 V, near the front end's voltage. The pin now carries the last pixel's current.
+3. Step TRIM one code at a time towards 25.5 uA and keep the code whose reading lies nearer. A target that lies beyond either end of the range by more than half a step fails the part instead of clamping.
+4. Write the code to the controller's TRIM and leave DUMP_TEST low.
+
+Each step is about 1 % of the current. The range covers an untrimmed full scale from about -13 % to +18 %, which at the nominal IBIAS of 10 uA means IBIAS from 8.7 to 11.7 uA (`make trim-range`).
+
+The same reading at DUMP_PIN with any other pixel selected gives that pixel's own full scale. Because only the last pixel is trimmed, a per-pixel table of these readings is what holds every pixel within 2 % (see "In-pixel area and matching").
