@@ -1,7 +1,7 @@
 HOLSI design review
 ===================
 
-The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, and the faults that a reading of the changed plan found as A rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
+The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - L9
      - A deselected pixel keeps injecting while INJ is high. Its pulser's gate node is left charged, so its own front end still receives a current that decays over microseconds: in ``retarget`` at tt, 246 nA 0.2 us and 42 nA 1 us after a deselection at full scale, and 80 nA falling to about 5 nA 5 us after one at code 0 or 1. INJ reaches every pixel of the column, so the next pulse also puts a few fC into the channel that was deselected.
      - medium
-     - Not fixed. Gating the pulser's steering with SEL in the pixel would send the residue to DUMPP. Listed in ``signoff/pending`` (``deselect_residue``).
-     - ``retarget`` at tt with the front-end currents of both complete pixels saved (a run outside CI)
+     - B5. Each pulser gates INJ with its own SEL, and a deselected pulser sends the residue to DUMPP.
+     - ``pixel_deselect_tb`` (row deselect_charge), ``retarget`` at every corner
    * - L10
      - Stretch row noise is missed: 6.8 pA/rtHz at 1 MHz against 5 at every corner.
      - low
@@ -175,8 +175,8 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - A2
      - Pixel-to-pixel matching and in-pixel area budgets disagreed.
      - high
-     - L7 for the area. A Monte Carlo of the pixel alone (``pixel_inl_tb``, 40 seeds, a design exploration) gives an untrimmed full-scale sigma of 1.50, 1.64 and 1.36 % (tt, ss_cold, ff_hot) against the plan's 1.1 %, with either mirror size of L8. The plan's 1.05 % assumed about 1 % of current per mV of VT, where these devices give 1.41 %/mV (nfet) and 1.13 %/mV (pfet) at tt. Not met (pending item ``pixel_sigma``). The model's pixel-to-pixel figure is not built (pending item ``error_model``).
-     - L7, L8; pending items ``pixel_sigma``, ``error_model``
+     - L7 for the area. A Monte Carlo of the pixel alone (``pixel_inl_tb``, 40 seeds, a design exploration) gives an untrimmed full-scale sigma of 1.50, 1.64 and 1.36 % (tt, ss_cold, ff_hot) against the plan's 1.1 %, with either mirror size of L8. The plan's 1.05 % assumed about 1 % of current per mV of VT, where these devices give 1.41 %/mV (nfet) and 1.13 %/mV (pfet) at tt. The error model's record (``make model-records``, 64 pixels x 1,000 samples, seed 1, parameters from the nominal model runs with the array extracted) gives 1.81, 2.05 and 1.59 % with the pulser pair of B5. The mirror and the pair run near weak inversion (gm/Id 21/V and 16/V at full scale, tt), which row inl needs, so the budget is not met (pending item ``pixel_sigma``). After each pixel's own reading at DUMPP every pixel of every column lies within 2 % (worst 1.53 % at ss_cold, from the drift between 27 C and the corner). The injection circuit holds 880 um2 of gate, and ``tools/pixel_area.py`` estimates 1,452 um2 drawn with the kill stage against 750 um2 (pending item ``pixel_area``).
+     - ``make model-records``, ``tools/pixel_area.py``; pending items ``pixel_sigma``, ``pixel_area``
    * - A3
      - Fifteen linearity runs at 3 min would not fit into 30 min of CI.
      - high
@@ -185,10 +185,35 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - A4
      - Shifting the kill mask passes each bit through the selected pixel's stage during a pulse.
      - medium
-     - Not built. The shadow latch and its strobe belong to the pending items ``holsi_ctrl`` and ``kill_mask_column``.
-     - pending items ``holsi_ctrl``, ``kill_mask_column``
+     - ``rtl/holsi_ctrl.sv`` shifts the 72-bit kill frame through the stages into a shadow, and each stage's latch takes it only while INJ is low, after which the select count starts again. The stages sit in the controller and drive one SEL line a pixel; their place in the pixel is not drawn (pending item ``kill_mask_column``).
+     - ``logic`` (a kill strobe during a pulse waits for INJ low; the addressed pixel killed and un-killed), ``reset``
    * - A5
      - An unheld DUMPP pin charges to VDDP and dumps charge into FE at the next INJ edge.
      - medium
      - L3.
      - ``step``, ``whole``, ``trim``
+   * - B1
+     - Every reselection in ``retarget`` picked a pixel deselected 10 to 14 us earlier. A pixel idle since power-up has its pulser input higher, and reselecting it at code 0, low gain, trim 0 takes about 7 us against a 6 us count.
+     - high
+     - ``retarget`` event 16 reselects a middle pixel never selected before, whose pulser input sits at its idle level (1.39, 1.17 and 1.54 V at tt, ss_cold and ff_hot, flat from 40 us on; the operating point converged). It settles in 6.91, 7.12 and 5.47 us. The select count (below, B2) covers it.
+     - ``retarget`` at every corner (outside CI, ``make retarget``); ``logic`` checks the count
+   * - B2
+     - A kill-mask strobe that kills the addressed pixel leaves no pixel selected, and the un-kill must recover X, COL and the OTA under the shorter count, because the address did not change.
+     - medium
+     - Any change of a SEL, by an address or by a kill strobe, starts the select count. ``retarget`` kills the addressed pixel for 2.5 us (event 17: COL rises by about 0.4 V, X and the OTA hardly move, 0.52 to 1.23 us to settle) and for 20 us (event 18: X and COL reach VDD and the OTA's output ground, 8.81, 8.20 and 9.46 us). HOLD_SELECT is 592 cycles at 50 MHz (11.84 us), the 9.46 us of event 18 at ff_hot with 25 % margin. HOLD_CONFIG is 144 cycles (2.88 us), from 2.30 us after code 255 to 1 at trim 0 (event 7, ff_hot).
+     - ``retarget`` at every corner; ``logic`` (the addressed pixel killed and un-killed, both counts), the fault ``select_holdoff_on_address_only`` caught by row logic_bench
+   * - B3
+     - A configuration load during a pulse changed CODE or the address at once, so one pixel stopped halfway through its pulse and the next one received charge that was never triggered.
+     - medium
+     - The serial port shifts into a shadow register, and the live registers take a frame only while INJ is low, after which the hold-off starts again. A trigger waits while a load or a hold-off is in progress.
+     - ``logic`` (a load during a pulse keeps the pulse's width and applies after it; a trigger during a hold-off waits)
+   * - B4
+     - The model reads bit weights and offsets from the same deck as the transistors, so a planted fault in the array or the pixel moves both sides of row model_inl and only row inl's 15 runs would see it.
+     - medium
+     - The second circuit fault is a slip in ``refgen``'s gain switching (the last low-gain master stack's steering gate on VSS, so it conducts in both gains), caught by gain_bit in ``whole`` (3 runs). In a patched copy at tt, ``whole`` reads 0.5140 against 0.5015, and the model bench moves its gain ratio from 0.5010 to 0.5135 while inl_diff stays at -0.009 LSB. The model bench runs one transient of 257 slots a sample, 2.5 to 3.6 min of CPU.
+     - ``signoff run`` faults group (``gain_stack_always_on``); CI time of the landing
+   * - B5
+     - With INJ gated by SEL, a deselected pulser's FE switch parked on A sits near VSG = 0 and passes about 1.8 nA at ff_hot into a front end that is not being calibrated.
+     - low
+     - Each pulser gates INJ with its own SEL (nand2 and a21oi kit cells). A deselected pulser pulls its FE switch's gate to VDDP through two minimum pfets in series, one on SEL and one on ONF, so a deselection during a pulse still turns the DUMPP side on first. The pair XP1/XP3 went from W=64 L=2 to W=128 L=1 at the same gate area, after 4 of 300 samples of the pixel alone exceeded 1 LSB of INL at ss_cold with the new draws (none of 300 at any corner now, worst 0.87 LSB at ss_cold). ``pixel_deselect_tb`` reads 0.18, 0.15 and 0.27 fC over 100 us after a full-scale deselection (179 to 196 fC before the gate), nearly all of it the front end's own 1 to 2 pA of junction leakage, and 0.002 to 0.004 fC over a later pulse.
+     - ``pixel_deselect_tb`` at every corner in CI (row deselect_charge, our own, 2 fC)

@@ -5,12 +5,13 @@ HOLSI is a calibration-injection hard macro on SKY130 for a hybrid pixel readout
 The column carries current, not a gate voltage. The ground drop along the column only moves the voltage at which the selected pixel's input diode sits, and both sides of that pixel's mirror are referred to the same local ground, so the injected current does not move with the drop.
 
 ```
+ SCK SDI SLOAD TRIG --> holsi_ctrl --> CODE[7:0], GAIN, TRIM[4:0], INJ, SEL[63:0]
  IBIAS 10 uA --> refgen --VBP, VBPC--> dac_array (255 units + 1 pedestal) --X--> MC --COL (m3, 3.5 mm)--+
  TRIM[4:0], GAIN   |                   CODE[7:0] through kit bit drivers      ^                           |
                    +--VBN, VXREF--> ota (holds X at VXREF) --------------------+     selected pixel      v
                                     ota (holds DUMP at VXREF) --> MD                 pix_mirror 10:1 on VSSL
                                                                                           | sink
-                                                          INJ --> pulser: cascoded 1:1 PMOS mirror,
+                                                  INJ, SEL --> pulser: cascoded 1:1 PMOS mirror,
                                                                   switch pair doubling as its cascode
                                                                       |                      |
                                                               front-end node FE      DUMPP column line to a pin
@@ -26,8 +27,11 @@ The column carries current, not a gate voltage. The ground drop along the column
 | `spice/ota.spice` | two-stage Miller OTA, 5 pF MIM compensation |
 | `spice/cascode.spice` | MC from X to the column, MD from DUMP to ground |
 | `spice/pix_mirror.spice` | 10:1 self-cascoded mirror on VSSL (units W=64 L=0.5 under lvt upper devices) with a standard-VT select device |
-| `spice/pulser.spice` | cascoded 1:1 PMOS polarity mirror, switch pair as the cascode, make-before-break drive |
+| `spice/pulser.spice` | cascoded 1:1 PMOS polarity mirror (W=128 L=1 pair), switch pair as the cascode, make-before-break drive gated by the pixel's own SEL; a deselected pulser holds its FE switch off at VDDP |
+| `rtl/holsi_ctrl.sv` | controller: serial port into a shadow register, live CODE, GAIN, TRIM, pulse width and address taken only while INJ is low, one INJ pulse a trigger, hold-offs after every change, 64-stage kill mask with shadow latches |
 | `spice/periphery.spice`, `spice/pixel.spice` | levels above the leaves, included by the testbenches; the periphery also holds the keep-alive unit that keeps MD conducting at code 255, and the DUMPP holder with its test switch to the dump pin |
+
+`doc/datasheet.md` is the datasheet: pins, operating conditions, the controller's frames and timing, the trim procedure, every row with its figures, and the main curves.
 
 The tester reads the pixel current at the DUMPP pin. DUMPP is one column line shared by the pixels, and with INJ low the selected pixel's current flows there, so the production trim (`model/trim.py`) picks its code from the real pixel current, including both in-pixel mirrors.
 
@@ -65,7 +69,7 @@ make main
 bash .ci/run
 ```
 
-`bash .ci/run` installs what the project uses and then calls `make test`, which draws the DAC array (`make gds`), runs the product-code tests and then `signoff run` on `signoff/dac_array.toml` and `signoff/holsi.toml`. Single benches run as `make BENCH CORNER=ss_cold` (for example `make whole CORNER=ff_hot`). Runs outside the sign-off run are make targets: `make retarget` (settling after CODE, GAIN, TRIM and SEL changes), `make trim-range` (the production trim with IBIAS 13 % low and 17 % high) and `make block DECK=ota_tb` for the block decks under `benches/blocks/`. Adding `CONFIG=benches/crossings.toml` runs a block deck at the crossings of the supply and temperature ranges (`doc/crossings.md`). The project needs ngspice, Magic, Netgen, KLayout's Python module (through `PYTHON_EXE`), Python 3.11 with NumPy and pytest, and `signoff`.
+`bash .ci/run` installs what the project uses and then calls `make test`, which draws the DAC array (`make gds`), runs the product-code tests and then `signoff run` on `signoff/dac_array.toml` and `signoff/holsi.toml`. Single benches run as `make BENCH CORNER=ss_cold` (for example `make whole CORNER=ff_hot`). Runs outside the sign-off run are make targets: `make retarget` (settling after CODE, GAIN, TRIM and SEL changes), `make trim-range` (the production trim with IBIAS 13 % low and 17 % high) and `make block DECK=ota_tb` for the block decks under `benches/blocks/`, `make ground-drop` (the last pixel's LSB against the column ground drop, beside a voltage-mode comparison), `make -j3 model-parameters` followed by `make model-records` (the error model's long records: DNL and INL over 1,000 samples, the production trim with IBIAS spread, the pixel-to-pixel spread) and `make plots` (the datasheet's plots from the last `signoff run` and `make ground-drop`). `make logic`, `make reset` and `make flow` run the controller's Icarus benches and its OpenROAD flow alone. Adding `CONFIG=benches/crossings.toml` runs a block deck at the crossings of the supply and temperature ranges (`doc/crossings.md`). The project needs ngspice with its Icarus co-simulation shim (`ivlng`), Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`, Magic, Netgen, KLayout's Python module (through `PYTHON_EXE`), Python 3.11 with NumPy, pytest and matplotlib, and `signoff`.
 
 ## Sign-off
 
@@ -77,8 +81,10 @@ The project is judged by `signoff`, a tool that this project needs and does not 
 |---|---|
 | `spice/` | the blocks |
 | `benches/` | whole-circuit testbenches, `benches/lib/` their shared environment, `benches/blocks/` block-level decks |
-| `model/` | INL and DNL extractor, production trim |
-| `tests/` | tests of the product code, `tests/cases/` synthetic inputs, `tests/faults/` planted faults |
+| `model/` | INL and DNL extractor, production trim, error model |
+| `rtl/` | the controller |
+| `flow/` | the controller's stock OpenROAD flow on sky130hd |
+| `tests/` | tests of the product code, `tests/logic/` the controller's Icarus benches, `tests/cases/` synthetic inputs, `tests/faults/` planted faults |
 | `layout/` | the DAC array's layout script and the script that draws its PNG |
-| `tools/` | generators of the DAC array netlist and the testbench environment |
+| `tools/` | generators of the DAC array netlist, the testbench environment and the whole bench's serial prelude; the datasheet's plots; the pixel's area |
 | `doc/` | design review table, design failures, results, crossings, the array's layout picture |

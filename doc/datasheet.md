@@ -90,8 +90,8 @@ The kill mask is a 64-stage shift register with a shadow latch per stage. The ki
 | SDI stable before and after the SCK rising edge | 2 CLK cycles |
 | SLOAD high, TRIG high | at least 3 CLK cycles |
 | TRIG to INJ | 3 to 4 CLK cycles once no hold-off runs |
-| hold-off after a change of CODE, GAIN or TRIM (HOLD_CONFIG) | @HOLD_CONFIG@ |
-| hold-off after any change of a SEL, by address or by kill strobe, and after reset (HOLD_SELECT) | @HOLD_SELECT@ |
+| hold-off after a change of CODE, GAIN or TRIM (HOLD_CONFIG) | 144 CLK cycles (2.88 us at 50 MHz) |
+| hold-off after any change of a SEL, by address or by kill strobe, and after reset (HOLD_SELECT) | 592 CLK cycles (11.84 us at 50 MHz) |
 
 The bench `logic` exercises exactly this timing. Both hold-offs come from the worst settling that `retarget` measured at the three corners, with about 25 % margin (see "Settling after a change" below).
 
@@ -107,3 +107,51 @@ The trim is done once at test, at 27 C and 1.8 V, on the last pixel of a column 
 Each step is about 1 % of the current. The range covers an untrimmed full scale from about -13 % to +18 %, which at the nominal IBIAS of 10 uA means IBIAS from 8.7 to 11.7 uA (`make trim-range`).
 
 The same reading at DUMP_PIN with any other pixel selected gives that pixel's own full scale. Because only the last pixel is trimmed, a per-pixel table of these readings is what holds every pixel within 2 % (see "In-pixel area and matching").
+
+## Settling after a change
+
+A change of CODE, GAIN or TRIM moves the reference and the column, and the next pulse must wait until the injected current has settled. A change of SEL is slower, because the newly selected pixel's mirror and pulser input must charge from the column current, which is only 0.1 uA at code 0 in high gain and 0.05 uA in low gain. `retarget` runs 18 such events at each corner (schematic, DAC array extracted), and the controller's counts cover the worst of each kind with 25 % margin.
+
+| event | worst | corner | count |
+|---|---|---|---|
+| CODE 255 to 1 at trim 0 | 2.30 us | ff_hot | HOLD_CONFIG = 144 cycles (2.88 us) |
+| address change at code 0, low gain | 4.54 us | ss_cold | HOLD_SELECT |
+| a pixel never selected since power-up, code 0, low gain, trim 0 | 7.12 us | ss_cold | HOLD_SELECT |
+| un-kill of the addressed pixel after 20 us with no pixel selected | 9.46 us | ff_hot | HOLD_SELECT = 592 cycles (11.84 us) |
+
+With no pixel selected X and COL rise to VDD and the OTA's output falls to ground, so a kill of the addressed pixel that lasts longer than a few microseconds costs the longest recovery. Note that the counts assume CLK at 50 MHz; a slower clock only lengthens them.
+
+## Error model
+
+`model/holsi_model.py` predicts the injected current at every code from a few simulated parameters, and is compared with the transistors on the same mismatch sample (row model_inl). The column current is the pedestal plus the measured weight of each bit that is on, corrected for the movement of X through each unit's output conductance gds1 gds2 / gm2:
+
+    I_col(code) = I_ped + sum_k b_k W_k + g_unit x (units on) x dX(I_col)
+
+The pixel's mirror and the pulser pair each turn a threshold offset into a ratio error through the gm/Id that the deck measures at that current, which is exact in weak inversion and right to first order above it:
+
+    I_out / I_in = N_ratio x exp(-dVT_out gm/Id) / mean_i exp(-dVT_in,i gm/Id) x (1 + gds/Id x dV_drain)
+
+Because gm/Id falls from weak inversion at low codes to moderate inversion at full scale, an offset gives a ratio that changes along the codes, which is the INL bow. The model bench (`model`) runs one deck per mismatch sample with the extracted array: the same transient gives the transistors' 256 codes and the model's parameters (each bit alone, code 0, code 255 and the low-gain slot, with each device's threshold, gm, gds and drain voltage). The nominal runs also give the supply and ground sensitivities and the output noise, which sums each device's channel noise through its gain to FE and the periphery's share from `.noise`. The long records (`make model-records`) draw the mismatch from the kit's threshold terms and are in the results.
+
+## In-pixel area and matching
+
+Only the last pixel is trimmed, so every other pixel carries the mismatch of its own mirror and pulser pair. The matched devices run near weak inversion to keep the INL bow small, and there a threshold offset moves the current by gm/Id times the offset (about 2 % per mV). The table below is from `tools/pixel_area.py`, which sums W x L of every device of the pixel's netlists and adds 0.29 um of diffusion to each gate's length for the drawn estimate. Kit cells count with their footprint.
+
+| part | gate area (um2) | drawn estimate (um2) |
+|---|---|---|
+| mirror units, matched (10 inputs and the output, W=64 L=0.5) | 352 | 556 |
+| mirror upper devices (W=64 L=0.35) | 246 | 451 |
+| select device and clamp, select inverter | 6 | 22 |
+| pulser pair, matched (XP1, XP3, W=128 L=1) | 256 | 330 |
+| pulser series device and switches | 13 | 21 |
+| pulser drive logic (kit cells) | 3 | 31 |
+| kill stage (flip-flop, latch and gate, kit cells; not in the netlists) | 4 | 41 |
+| total | 880 | 1,452 |
+| budget | | 750 |
+
+| matching figure (error model, 64 pixels x 1,000 samples) | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| untrimmed pixel-to-pixel sigma of the full scale (%) | 1.81 | 2.05 | 1.59 | 1.1 |
+| worst pixel after its own reading at DUMPP (%) | 0.00 | 1.53 | 1.52 | 2 |
+
+Neither the area nor the untrimmed sigma meets its budget, and both stay open. The per-pixel table holds every pixel of every sampled column within 2 %, so an integrator who needs the 2 % at every pixel reads each pixel's full scale at DUMPP at test (see "Production trim") and scales the code by it.

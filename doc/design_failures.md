@@ -34,6 +34,10 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Stronger inversion in the pixel mirror made the bow worse.** At W/L 8 the bow rose to 0.52 LSB/mV at ss_cold, and IN rose until the select device let COL reach 0.99 V at 296 uA (2.14 V at W/L 4). Upper devices at L=0.15 or 0.25 left the lower devices in triode, because the lvt VT rises at short L.
 - **The mirror's units went to W=64 L=0.5** (W/L 128, twice the gate area). They stay near weak inversion up to full scale, so the ratio moves less between low codes and full scale. In `pixel_inl_tb` the worst |INL| over 40 seeds fell from 1.15 to 0.94 LSB at ss_cold with the untrimmed full-scale sigma unchanged (1.64 to 1.70 %). The costs are 176 um2 more gate and an output that moves 1.64 % instead of 0.86 % over 0.4 to 1.3 V. Units at W=45 L=0.35 with the pulser pair at W=128 L=1 would have cut the worst INL to 0.64 LSB at the old total gate area, but they raised the untrimmed sigma to 2.5 % and the pixel's noise by 20 %, so they were not taken.
 
+- **A deselected pixel kept injecting while INJ was high.** Its pulser's input was left charged, and the current decayed over microseconds into its own front end (246 nA 0.2 us after a deselection at full scale, `retarget` at tt, 179 to 196 fC over 100 us in `pixel_deselect_tb`). Each pulser now gates INJ with its own SEL (nand2 and a21oi kit cells), and a deselected pulser pulls its FE switch's gate to VDDP. The bench reads 0.15 to 0.27 fC, nearly all of it junction leakage.
+- **The first gated pulser cut FE before DUMPP on a deselection during a pulse.** The pull-up to VDDP was gated by SEL alone, so the FE switch opened while the DUMPP switch was still off, B rose by 43 mV at tt and the pull-up fought XNF for about 1 ns. A second minimum pfet gated by ONF sits in series, so GF leaves IN 1.0 ns after GD has reached it.
+- **The pulser pair at W=64 L=2 let 4 of 300 samples of the pixel alone exceed 1 LSB of INL** at ss_cold (worst 1.47 LSB) once the gate changed the draws. At W=128 L=1, the same gate area, none of 300 exceeds it at any corner (worst 0.87 LSB at ss_cold), for an untrimmed full-scale sigma of 1.95 % against 1.71 %.
+
 - **The output noise stayed near 6.8 pA/rtHz.** The pixel alone gives 6.3 pA/rtHz at 1 MHz, and most of it comes from the output unit XOB (3.3 pA thermal, 4.1 pA flicker). The pulser pair at L=4 took it to 6.1 pA but lowered MID by 77 mV. A 5 kohm source resistor under each mirror unit took it to 3.6 pA but made the INL bow about three times as sensitive to a VT offset (0.44 against 0.16 LSB for 1 mV on XOB). Units at W=128 L=1 took it to 5.1 pA for 700 um2 more gate. None went in.
 
 ## Testbenches
@@ -55,3 +59,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Every ngspice start spent about 90 s expanding the deck** once the array was extracted (about 2,000 kit devices), and `loop` paid it again at each of its six `alterparam` resets. The configuration had set `ngbehavior=a` after an OTA sweep stalled Newton under HSPICE compatibility; with single-finger devices `ota_tb` now converges in under a second under either mode, while signoff's default `hsa` expands the same deck in about 5 s. The init line is gone, `loop`, `ripple` and `step` change their inputs by `alter` on sources, and `column` and `power` read the same figures to the printed digits (tt).
 - **The mismatch draws moved with the compatibility mode.** The expansion order decides which device takes which random number, so every fixed-seed sample is a new draw since the mode changed. With the old pixel mirror, `linearity` at ss_cold now reads INL 0.27 to 0.62 LSB over the five samples, where sample 5 read 1.68 LSB before.
 - **The long transients spent three quarters of their time at supply-noise breakpoints.** Each corner of the PWL noise source is a breakpoint, where ngspice restarts the integration with a small step. The same levels in a behavioural source (`pwl(time, ...)`) took `whole` from 14.5 to 3.9 min and `startup` from 14.1 to 3.0 min at tt, with KLU. The figures moved within the noise's own scatter (`whole` code_err 0.183 to 0.179 LSB, `step` 6.3 to 6.1 ns).
+- **A 2.5 us kill of the addressed pixel did not show the worst reselection.** It lifted COL by about 0.4 V and left X and the OTA where they were, so the un-kill settled in 1.2 us. After a 20 us kill X and COL reach VDD and the OTA's output reaches ground, and the un-kill takes 8.2 to 9.5 us. `retarget` has both, and the longer one sets the select hold-off.
+- **The co-simulated controller stopped the whole bench with a time reversal error.** Icarus cannot go back in time. With d_cosim's default 1 ns output delay, an output that came in the middle of a step made d_cosim shorten the step, and when ngspice then cut that step again it landed behind Icarus. The controller's outputs now leave 6 ns after their clock edge, longer than the bench's 5 ns step limit, so d_cosim schedules every output at once.
+- **A failed `.meas` inside a loop would have kept the previous slot's value.** Each measure in `whole`'s slot loop now first sets its value to 1 A (0 s for the INJ edges), so a miss fails every row instead of copying a neighbour.
+
+## Error model
+
+- **An EKV law for the pixel's mirrors missed the transistors by 0.14 LSB** at tt (two samples, -0.14 and -0.09 LSB) and got the sign of the bow wrong in one of them. The mirror and pulser pair now turn each device's own threshold offset into a ratio through the gm/Id that the deck measures along the codes, with the drain step between input and output, and the nine samples of row model_inl agree within 0.023 LSB. The EKV fit stays only for the noise's gamma.
+- **The low-gain slot of the model deck was still settling** by about 1 % of a quarter slot, which read the gain ratio 0.0006 high. Slot 0 is now code 0 in low gain, taken from the operating point.
+- **The noise deck of the model broke three ways.** Names in its comments were replaced by the `alter` lines meant for the netlist, its save list dropped the noise vectors, and ngspice would not index a one-point noise result.

@@ -51,28 +51,105 @@ The INL is a smooth bow that changes sign from sample to sample (largest at samp
 
 ### Settling after a change (retarget)
 
-`retarget` at each corner on the commit "Pixel mirror units at W=64 L=0.5 against the INL bow" (schematic, DAC array extracted). ss_cold and ff_hot are `signoff sim` runs of the bench; tt is a hand run of the deck that `signoff sim` wrote, with a `wrdata` of the column's nodes added for the waveforms of row L9 of `doc/design_review.rst`. The current is the 100 ns mean of the pixel that is read; it has settled once it stays within 1 % of its final value or within 10 nA.
+`retarget` at each corner, `signoff sim` runs on the tree of the commit "Controller, error model, deselected pixel held off, datasheet" (schematic, DAC array extracted, the pulser gated by SEL with its pair at W=128 L=1). The current is the 100 ns mean of the pixel that is read; it has settled once it stays within 1 % of its final value or within 10 nA. Each run took 10 to 11 min of CPU.
 
 | event | tt (us) | ss_cold (us) | ff_hot (us) |
 |---|---|---|---|
-| 1, code 255 to 1, trim 16 | 2.18 | 2.07 | 2.24 |
+| 1, code 255 to 1, trim 16 | 2.15 | 2.03 | 2.21 |
 | 2, code 1 to 255 | 0.72 | 0.84 | 0.64 |
 | 3, gain high to low, code 255 | 1.15 | 1.10 | 1.20 |
 | 4, trim 16 to 0, low gain | 0.88 | 0.83 | 0.91 |
-| 5, select last to first, code 255, low gain | 0.16 | 0.16 | 0.16 |
+| 5, select last to first, code 255, low gain | 0.16 | 0.16 | 0.15 |
 | 6, gain low to high, code 255, trim 0 | 2.00 | 1.90 | 2.10 |
-| 7, code 255 to 1, trim 0 | 2.21 | 2.09 | 2.32 |
-| 8, select first to last, code 1, high gain | 1.83 | 1.93 | 1.75 |
-| 9, code 1 to 0, high gain | 0.96 | 0.92 | 1.02 |
-| 10, select last to first, code 0, high gain | 2.73 | 2.97 | 2.56 |
-| 11, gain high to low, code 0 | 1.80 | 1.72 | 1.90 |
-| 12, select first to last, code 0, low gain | 4.28 | 4.76 | 3.94 |
-| 13, code 0 to 1, low gain | 1.24 | 1.19 | 1.31 |
-| 14, select last to first, code 1, low gain | 2.82 | 3.06 | 2.67 |
-| worst after CODE, GAIN or TRIM | 2.21 | 2.09 | 2.32 |
-| worst after SEL | 4.28 | 4.76 | 3.94 |
+| 7, code 255 to 1, trim 0 | 2.15 | 2.05 | 2.30 |
+| 8, select first to last, code 1, high gain | 1.68 | 1.77 | 1.69 |
+| 9, code 1 to 0, high gain | 0.88 | 0.86 | 0.96 |
+| 10, select last to first, code 0, high gain | 2.59 | 2.75 | 2.55 |
+| 11, gain high to low, code 0 | 1.70 | 1.60 | 1.86 |
+| 12, select first to last, code 0, low gain | 4.24 | 4.54 | 4.06 |
+| 13, code 0 to 1, low gain | 1.14 | 1.08 | 1.27 |
+| 14, select last to first, code 1, low gain | 2.69 | 2.84 | 2.67 |
+| 15, code 1 to 0, low gain | 1.20 | 1.13 | 1.34 |
+| 16, select a pixel never selected before, code 0, low gain, trim 0 | 6.91 | 7.12 | 5.47 |
+| 17, un-kill after a 2.5 us kill of the addressed pixel | 0.52 | 0.93 | 1.23 |
+| 18, un-kill after a 20 us kill of the addressed pixel | 8.81 | 8.20 | 9.46 |
+| worst after CODE, GAIN or TRIM | 2.15 | 2.05 | 2.30 |
+| worst reselection from the power-up state (B1) | 6.91 | 7.12 | 5.47 |
+| worst un-kill (B2) | 8.81 | 8.20 | 9.46 |
 
-The controller's hold-off must exceed 2.32 us after a change of CODE, GAIN or TRIM and 4.76 us after a change of SEL, with margin. The mirror's larger units slowed the reselection at code 0 in low gain, where the newly selected pixel's input charges with 0.04 uA: 4.37 us at ss_cold with the W=16 L=1 units. The seeded supply noise ends at 40 us, so events 10 to 14 run on a clean supply.
+The controller waits HOLD_CONFIG = 144 cycles (2.88 us) after a change of CODE, GAIN or TRIM and HOLD_SELECT = 592 cycles (11.84 us) after any change of a SEL, both at 50 MHz. These are the worst of each kind with 25 % margin: event 7 at ff_hot and event 18 at ff_hot. The middle pixel's pulser input sits at its idle level before event 16 (1.39, 1.17 and 1.54 V, flat from 40 us), and the operating point converged in every run. During the 20 us kill no pixel is selected, so X and COL reach VDD and the OTA's output reaches ground; the un-kill waits for the OTA to slew back. The seeded supply noise ends at 40 us, so events 10 to 18 run on a clean supply.
+
+### Deselected pixel (pixel_deselect_tb)
+
+Two complete pixels on an ideal 256 uA column current. The first is deselected at 2 us, INJ is high from 2.2 to 102 us, and a second pulse follows at 103 us. The figures are also printed by every CI run (row deselect_charge); these are `signoff sim` runs on the same tree, about 7 s of CPU each.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge into the deselected front end over 100 us after the deselection (fC) | 0.179 | 0.153 | 0.269 |
+| the same with the pulser before the SEL gate (fC) | 196 | 179 | 183 |
+| charge over the later 1 us pulse (fC) | 0.0025 | 0.0022 | 0.0038 |
+| current into the deselected front end at 100 us (pA) | 1.26 | 1.11 | 1.88 |
+
+What is left is the front end's own junction leakage at the FE switch's drain. In scratch decks of the drive at 256 uA and 0.42 uA, the INJ edges moved no switch gate of a deselected pulser (at most 0.001 fC), and a never-selected pixel saw 0.2 nA at the other pixels' SEL edges, where the pulser before the gate gave 80 to 86 nA at each INJ edge.
+
+### Row inl margin of the pixel (pixel_inl_tb)
+
+The pixel alone on an ideal column current, 300 mismatch samples, `signoff sim` runs with 3 cores (a design exploration; its draws are not those of `linearity`).
+
+| pulser pair | corner | samples over 1 LSB | worst INL (LSB) | sigma of the full scale (%) | CPU (min) |
+|---|---|---|---|---|---|
+| W=64 L=2 | ss_cold | 4 (1.47, 1.09, 1.06, 1.01) | 1.47 | 1.71 | 23.0 |
+| W=128 L=1 | ss_cold | 0 | 0.87 | 1.95 | 37.8 |
+| W=128 L=1 | tt | 0 | 0.66 | 1.74 | 26.9 |
+| W=128 L=1 | ff_hot | 0 | 0.55 | 1.52 | 17.0 |
+
+### Ground drop against a voltage-mode column (ground_drop)
+
+`make ground-drop` (`signoff sim` at the three corners, on the same tree). The front-end sinks on the column ground line are scaled so that the last pixel's ground rises from about 2 to 50 mV at full scale. The comparison circuit, which is not part of the macro, sends the mirror's gate voltage up the column from a diode on the periphery's ground instead of the current.
+
+| ground drop at the last pixel (mV, tt) | HOLSI, LSB error of the last pixel (%) tt / ss_cold / ff_hot | gate voltage up the column (%) tt / ss_cold / ff_hot |
+|---|---|---|
+| 2.4 | -0.005 / -0.006 / -0.004 | -4.9 / -5.3 / -4.1 |
+| 10.5 | -0.022 / -0.027 / -0.017 | -19.6 / -21.3 / -16.5 |
+| 18.7 | -0.038 / -0.048 / -0.031 | -32.2 / -34.8 / -27.4 |
+| 26.8 | -0.055 / -0.069 / -0.044 | -42.9 / -46.1 / -37.0 |
+| 34.9 | -0.072 / -0.090 / -0.058 | -52.1 / -55.6 / -45.3 |
+| 43.1 | -0.089 / -0.112 / -0.071 | -59.8 / -63.6 / -52.6 |
+| 51.2 | -0.106 / -0.134 / -0.085 | -66.4 / -70.2 / -59.0 |
+
+Current-mode distribution holds the last pixel's LSB within 0.15 % at 50 mV of drop, where a gate voltage sent up the column loses 59 to 70 % of its current.
+
+### Error model records
+
+`make -j3 model-parameters` then `make model-records` (seed 1, counts as given), on the same tree. Every figure here comes from the model. The nominal model of each corner takes its parameters from that corner's model bench run with mismatch off (DAC array extracted, everything else schematic); the mismatch is drawn by the model from the kit's threshold mismatch terms (0.644 mV for a mirror unit, 0.518 mV for XP1 and XP3, 0.756 mV for a DAC unit source). The trim steps are taken as ideal, the reading at DUMPP as the front-end current at the tester's condition, and the ground drop between pixels is left out.
+
+| record | tt | ss_cold | ff_hot | limit or budget |
+|---|---|---|---|---|
+| DNL, worst of 1,000 samples (LSB) | 0.258 | 0.279 | 0.236 | row dnl, 0.5 |
+| dnl yield (%) | 100.0 | 100.0 | 100.0 | |
+| dnl_stretch yield (%) | 99.9 | 99.7 | 100.0 | 0.25 LSB |
+| INL, worst of 1,000 samples (LSB) | 0.667 | 0.878 | 0.525 | row inl, 1 |
+| inl yield (%) | 100.0 | 100.0 | 100.0 | |
+| production trim, held full scale over 1,000 samples with IBIAS -12 % to +15 % (uA) | 25.36 to 25.64 | 25.05 to 25.65 | 25.37 to 25.91 | row fs_trimmed, 24.99 to 26.01 |
+| trims refused as out of range | 2 | 2 | 2 | |
+| fs_trimmed yield (%) | 99.8 | 99.8 | 99.8 | |
+| untrimmed pixel-to-pixel sigma, 64 pixels x 1,000 samples (%) | 1.81 | 2.05 | 1.59 | budget 1.1, missed |
+| worst pixel after its own reading at DUMPP (%) | 0.00 | 1.53 | 1.52 | budget 2 |
+| columns with every pixel within 2 % (%) | 100.0 | 100.0 | 100.0 | |
+
+The two refused trims at each corner are samples whose IBIAS lies beyond the trim's range, and they count as failures of fs_trimmed. The untrimmed pixel-to-pixel sigma misses its budget because the mirror and pulser pair run near weak inversion (gm/Id 21/V and 16/V at full scale, tt), which row inl needs (pending item `pixel_sigma`). A pixel read at DUMPP has no error of its own in the model at tt, where the tester's condition equals the corner, so its 0.00 % only says that the model has no term for the reading's own error.
+
+The nominal model runs (mismatch off, each 5.7 to 6.0 min of CPU with the noise deck) also give these figures:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| output noise at 1 MHz, model (pA/rtHz) | 5.28 | 5.36 | 5.20 |
+| the same, estimate from .noise on the transistors (pA/rtHz) | 6.97 | 7.07 | 6.88 |
+| gain ratio, model | 0.5010 | 0.5013 | 0.5001 |
+| supply sensitivity of the full scale (%/V) | +2.59 | +3.29 | +2.31 |
+| ground sensitivity of the full scale (%/mV of pixel ground) | -0.0021 | -0.0027 | -0.0018 |
+
+The model's noise reads about 24 % below the `.noise` estimate because it leaves out flicker noise and the cascode and switch devices.
 
 ### Trim range
 
