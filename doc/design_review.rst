@@ -1,7 +1,7 @@
 HOLSI design review
 ===================
 
-The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
+The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, and findings from building the error model and the controller as E rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - R8
      - 64 full pixels make the whole bench 20 to 65 min a corner.
      - high
-     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5, D10), the circuit fault is aimed at the ``column`` bench, and every bench changes its inputs by altering sources. The clean-clone CI run of the commit "Linearity at reltol 1e-3, trim range and retarget at every corner" took 20.1 min wall (1,208 s; the spec group 18.4 min, the faults group 0.8 min), against 61.3 min for the commit "Crossings recorded". Four changes made the difference. signoff's default compatibility mode expands the extracted deck in about 5 s instead of 90 s. KLU halves the transient time. The supply noise is a behavioural source, so its 8,000 corners no longer force time points. Finally, ``reltol`` in ``linearity`` went to 1e-3. Wall time of each run at ss_cold in that CI run, one thread each with 8 runs side by side (taken from the run folders' file times, not from a CPU counter): ``step`` 10.2 min, ``loop`` 4.6 min, ``linearity`` 4.1 to 4.2 min a sample, ``whole`` 3.3 min, ``ripple`` 2.8 min, ``startup`` 2.7 min, ``column`` 0.9 min, ``noise`` 0.6 min (``power`` 1.3 min at tt). The runs add up to 8,000 s.
+     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5, D10), the circuit fault of the column is aimed at the ``column`` bench, and every bench changes its inputs by altering sources. The clean-clone CI run of the commit "Linearity at reltol 1e-3, trim range and retarget at every corner" took 20.1 min wall, against 61.3 min for the commit "Crossings recorded": signoff's default compatibility mode expands the extracted deck in about 5 s instead of 90 s, KLU halves the transient time, the supply noise is a behavioural source, and ``linearity`` runs at reltol 1e-3. With the model bench, the controller's benches and flow, the d_cosim prelude of ``whole``, ``pixel_deselect_tb`` and two more faults, the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections" took 36.8 min wall (spec group 25.2 min, faults group 10.4 min) and 202.6 min of user CPU, over the 30 min aimed at. Where the time goes, from that run's folder times with 8 runs side by side: ``linearity`` 3.4 to 4.0 min a sample (15 runs), ``model`` 3.8 to 4.3 min a sample (9 runs), ``step`` 9.4 to 10.5 min, ``whole`` 5.4 to 5.8 min, ``loop`` 4.0 to 5.1 min, ``ripple`` and ``startup`` 2.7 to 2.9 min, ``flow`` 4.3 min, ``column``, ``trim`` and ``noise`` about 1 min, ``pixel_deselect_tb`` 10 s, ``logic`` and ``reset`` about 1 s each. The spec group is bound by CPU (about 180 min of runs on 8 cores). The faults group is bound by ``gain_stack_always_on``, whose three ``whole`` runs signoff ran two at a time (10.4 min). Alone, ``whole`` at tt takes 280 s of CPU, 108 s of it in the 13.94 us prelude (reset, one frame, HOLD_SELECT), which the controller's own timing sets; a ``linearity`` sample takes 246 s. Two cuts were tried on copies of the CI run folders and dropped: ``.option bypass=1`` took ``linearity`` from 246 to 200 s with every code within 0.003 LSB, but moved ``whole``'s gain ratio from 0.5014 to 0.5057 and its code error from 0.21 to 0.47 LSB for no gain in time, and made ``step`` at ss_cold report its whole window (707 ns), so it is trusted nowhere; a 1 ns step limit in ``step`` (against 0.5 ns) took 40 % off its CPU alone at ss_cold (591 to 356 s, about 1.5 min of CI) but moved its settling from 7.3 to 7.7 ns and the code-8 falling edge from 10.5 to 11.1 ns, and was not taken.
      - this table, the CI time of each landing
    * - R9
      - With a unit sigma of 1 %, 15 draws all pass the 0.25 LSB DNL stretch with probability 0.10.
@@ -180,7 +180,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - A3
      - Fifteen linearity runs at 3 min would not fit into 30 min of CI.
      - high
-     - D10. Every bench changes its inputs by altering sources, which costs no new expansion of the deck. A linearity run takes about 4.1 min at ss_cold in CI (212 s of CPU on a hand copy), not the 1.5 min of the plan. Even so, all 15 runs fit, and CI takes 20.1 min (row R8 gives each bench's time at ss_cold).
+     - D10. Every bench changes its inputs by altering sources, which costs no new expansion of the deck. A linearity run takes 3.4 to 4.0 min in CI with 8 runs side by side (246 s of CPU alone at tt), not the 1.5 min of the plan (pending item ``linearity_dc_sweep``). All 15 runs fit, but with the 9 runs of the model bench CI takes 36.8 min (row R8 gives each bench's time).
      - R8, the CI time of each landing
    * - A4
      - Shifting the kill mask passes each bit through the selected pixel's stage during a pulse.
@@ -217,3 +217,13 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - low
      - Each pulser gates INJ with its own SEL (nand2 and a21oi kit cells). A deselected pulser pulls its FE switch's gate to VDDP through two minimum pfets in series, one on SEL and one on ONF, so a deselection during a pulse still turns the DUMPP side on first. The pair XP1/XP3 went from W=64 L=2 to W=128 L=1 at the same gate area, after 4 of 300 samples of the pixel alone exceeded 1 LSB of INL at ss_cold with the new draws (none of 300 at any corner now, worst 0.87 LSB at ss_cold). ``pixel_deselect_tb`` reads 0.18, 0.15 and 0.27 fC over 100 us after a full-scale deselection (179 to 196 fC before the gate), nearly all of it the front end's own 1 to 2 pA of junction leakage, and 0.002 to 0.004 fC over a later pulse.
      - ``pixel_deselect_tb`` at every corner in CI (row deselect_charge, our own, 2 fC)
+   * - E1
+     - An error model that reads its bit weights and offsets from the same deck as the transistors could agree with them by construction, with an INL difference that is the same constant in every sample, and row model_inl would then say nothing about the model.
+     - medium
+     - The ``model`` bench prints the INL of the model and of the transistors per sample. The worst INL and its code, model against transistors, at tt: 0.150 at 134 against 0.150 at 134, 0.113 at 44 against 0.117 at 44, 0.170 at 47 against 0.180 at 47; at ss_cold: 0.194 at 134 against 0.171 at 134, 0.146 at 44 against 0.136 at 44, 0.236 at 103 against 0.232 at 47; at ff_hot: 0.123 at 134 against 0.127 at 134, -0.117 at 146 against -0.112 at 147, 0.098 at 39 against 0.105 at 47. The worst INL moves from 0.10 to 0.24 LSB and its code from 39 to 147 between samples, and both sides move together; inl_diff is 0.0004, -0.0044 and -0.0099 LSB at tt, 0.0226, 0.0101 and 0.0039 at ss_cold, -0.0045, 0.0048 and -0.0077 at ff_hot. ``tests/test_model.py`` gives the model known weights and offsets with known answers.
+     - ``model`` at every corner in CI (row model_inl), ``tests/test_model.py``
+   * - E2
+     - ``whole`` drives INJ and SEL from the RTL by d_cosim into the kit's output cells. With an output delay shorter than the bench's 5 ns step limit, d_cosim truncates the analog step at each digital event; a step that ngspice then cut again landed behind the time Icarus had reached, which cannot go back, and ngspice stopped with a time-reversal error.
+     - medium
+     - The d_cosim instance carries ``delay=6n``, longer than the step limit, so d_cosim schedules every output at once. The controller's outputs are registered on CLK (20 ns period), so the delay moves every INJ and SEL edge by the same 6 ns, and the bench measures its pulses from INJ.
+     - ``whole`` at every corner in CI (rows function_tt, function, gain_bit, settle)

@@ -156,7 +156,7 @@ def plot_ripple(spec, out, corner="tt"):
                  color="tab:orange", alpha=0.8)
     for name, data in (("supply noise only", quiet), ("with ripple", rippled)):
         inside = (data[:, 0] >= 1e-6) & (data[:, 0] <= 3e-6)
-        mean = np.trapz(data[inside, 1], data[inside, 0]) / (data[inside, 0][-1] - data[inside, 0][0])
+        mean = np.trapezoid(data[inside, 1], data[inside, 0]) / (data[inside, 0][-1] - data[inside, 0][0])
         current.axhline(mean * 1e6, ls=":", color="tab:blue" if name.startswith("supply") else "tab:orange")
     current.set_ylabel("front-end current (uA)")
     current.set_xlabel("time (us)")

@@ -31,34 +31,35 @@ The column carries current, not a gate voltage. The ground drop along the column
 | `rtl/holsi_ctrl.sv` | controller: serial port into a shadow register, live CODE, GAIN, TRIM, pulse width and address taken only while INJ is low, one INJ pulse a trigger, hold-offs after every change, 64-stage kill mask with shadow latches |
 | `spice/periphery.spice`, `spice/pixel.spice` | levels above the leaves, included by the testbenches; the periphery also holds the keep-alive unit that keeps MD conducting at code 255, and the DUMPP holder with its test switch to the dump pin |
 
-`doc/datasheet.md` is the datasheet: pins, operating conditions, the controller's frames and timing, the trim procedure, every row with its figures, and the main curves.
+`doc/datasheet.md` is the datasheet: pins, operating conditions, the controller's frames and timing, the trim procedure, the error model, every row with its figures, the main curves and the open rows.
 
 The tester reads the pixel current at the DUMPP pin. DUMPP is one column line shared by the pixels, and with INJ low the selected pixel's current flows there, so the production trim (`model/trim.py`) picks its code from the real pixel current, including both in-pixel mirrors.
 
 ## Results
 
-All figures come from the clean-clone CI run of the commit "Linearity at reltol 1e-3, trim range and retarget at every corner, crossings of the pixel and column with the new mirror, review rows L8 and L9", at the three locked corners. It took 20.1 min wall on 8 cores and ended in SIGNOFF OPEN, with both faults caught and `signoff/dac_array.toml` in SIGNOFF PASS. The DAC array is its extraction (capacitance only), and every other block is schematic. The error model is not built, so no figure here comes from it.
+All figures come from the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections" at the three locked corners, as in the datasheet's performance table. It took 36.8 min wall on 8 cores and ended in SIGNOFF PASS for both `signoff/dac_array.toml` and `signoff/holsi.toml`, with all four planted faults caught. The DAC array is its extraction (capacitance only), every other analog block is schematic, and the model_inl row compares the error model with the transistors of the same deck.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| injected full scale, last pixel, high gain, trim 16 (uA) | 25.70 | 25.53 | 25.84 | `whole` |
-| full scale after the production trim (uA) | 25.45 | 25.30 | 25.59 | `trim` |
-| worst code error against the endpoint line, 10 codes (LSB) | 0.27 | 0.32 | 0.23 | `whole` |
+| injected full scale, last pixel, high gain, trim 16 (uA) | 25.77 | | | `whole` |
+| full scale after the production trim (uA) | 25.52 | 25.37 | 25.66 | `trim` |
+| worst code error against the endpoint line, 10 codes (LSB) | 0.21 | 0.26 | 0.16 | `whole` |
 | largest DNL over 256 codes, worst of 5 samples (LSB) | 0.11 | 0.12 | 0.10 | `linearity` |
-| largest INL over 256 codes, worst of 5 samples (LSB) | 0.32 | 0.42 | 0.28 | `linearity` |
-| low gain over high gain | 0.502 | 0.502 | 0.502 | `whole` |
-| pixel LSB, last pixel against first (%) | -0.022 | -0.029 | -0.018 | `column` |
-| settling of the injected step at full scale (ns) | 6.1 | 10.1 | 3.5 | `step` |
-| settling of the injected step at code 8 (ns) | 14.4 | 40.4 | 12.5 | `step` |
-| pulse charge against I x T at code 0 (%) | -0.74 | -0.89 | -0.58 | `whole` |
+| largest INL over 256 codes, worst of 5 samples (LSB) | 0.28 | 0.37 | 0.20 | `linearity` |
+| low gain over high gain | 0.501 | 0.502 | 0.501 | `whole` |
+| pixel LSB, last pixel against first (%) | -0.021 | -0.027 | -0.017 | `column` |
+| shift of the full scale under the 10 MHz ripple (%) | 0.002 | 0.002 | 0.003 | `ripple` |
+| settling of the full-scale step, worse edge (ns) | 5.4 | 7.3 | 3.7 | `step` |
+| power (mW) | 0.76 | | | `power` |
 | worse phase margin of the two regulation loops (deg) | 71.8 | 73.2 | 70.2 | `loop` |
 | start-up to 1 % after a 1 us VDD ramp (us) | 2.76 | 2.81 | 2.76 | `startup` |
-| shift of the full scale under the 10 MHz ripple (%) | 0.002 | 0.002 | 0.002 | `ripple` |
-| power (mW) | 0.76 | | | `power` |
-| output noise at 1 MHz, stretch row, missed (pA/rtHz) | 6.82 | 6.88 | 6.74 | `noise` |
-| DAC array alone, worst bit weight error (%) | 0.016 | 0.015 | 0.050 | `dac_array` (`signoff/dac_array.toml`) |
+| error model's largest INL less the transistors', worst of 3 samples (LSB) | -0.010 | 0.023 | -0.008 | `model` |
+| charge into a deselected front end over 100 us (fC) | 0.18 | 0.15 | 0.27 | `pixel_deselect_tb` |
+| output noise at 1 MHz, stretch row, missed (pA/rtHz) | 6.97 | 7.07 | 6.88 | `noise` |
+| controller: bench failures, unknown outputs after reset, route violations | 0, 0, 0 | | | `logic`, `reset`, `flow` |
+| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | 7.18, 0.086 | | | `flow` |
 
-Every specification row that is built is met at every corner. The stretch row noise is missed, and row L10 of `doc/design_review.rst` gives the analysis. The pixel mirror's units are W=64 L=0.5 (row L8), which brought the worst INL of the 15 samples from 1.68 LSB down to 0.42 LSB. Part of that drop comes from new mismatch draws, because the ngspice compatibility mode changed in the same step. The retarget and trim-range records and the crossings are in `doc/results.md` and `doc/crossings.md`.
+Every binding row is met at every corner. The stretch row noise is missed, and row L10 of `doc/design_review.rst` gives the analysis. The items of the specification that stand open (the in-pixel area and the untrimmed pixel-to-pixel sigma against their budgets, the kill-mask stage in the pixel, the DC linearity sweep) are in `signoff/pending` and in the datasheet's "Open rows". The runs outside CI (retarget, trim range, ground drop, the error model's records over 1,000 samples) are in `doc/results.md`, the crossings in `doc/crossings.md`.
 
 ## Commands
 

@@ -155,3 +155,73 @@ Only the last pixel is trimmed, so every other pixel carries the mismatch of its
 | worst pixel after its own reading at DUMPP (%) | 0.00 | 1.53 | 1.52 | 2 |
 
 Neither the area nor the untrimmed sigma meets its budget, and both stay open. The per-pixel table holds every pixel of every sampled column within 2 %, so an integrator who needs the 2 % at every pixel reads each pixel's full scale at DUMPP at test (see "Production trim") and scales the code by it.
+
+## Performance
+
+Figures from the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections" (`signoff run`, SIGNOFF PASS; `doc/results.md`, "Sign-off run"). "schematic" means every analog block as kit transistors with junction areas and estimated wire loads, and the DAC array as its extraction; "model" is the error model of `model/holsi_model.py`. Mismatch rows give the range over their fixed-seed samples.
+
+| row | limit | tt | ss_cold | ff_hot | bench | from |
+|---|---|---|---|---|---|---|
+| injected full scale, high gain, trim 16, last pixel (uA) | 24.225 to 26.775, tt | 25.765 | | | `whole` | schematic |
+| worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.206 | 0.256 | 0.156 | `whole` | schematic |
+| low gain over high gain | 0.49 to 0.51 | 0.5014 | 0.5015 | 0.5013 | `whole` | schematic |
+| full scale after the production trim (uA) | 24.99 to 26.01 | 25.524 | 25.374 | 25.663 | `trim` | schematic |
+| largest DNL, 256 codes, 5 samples (LSB) | at most 0.5 (stretch 0.25) | 0.022 to 0.111 | 0.025 to 0.122 | 0.020 to 0.102 | `linearity` | schematic |
+| largest INL, 256 codes, 5 samples (LSB) | at most 1 | 0.117 to 0.279 | 0.135 to 0.366 | 0.105 to 0.204 | `linearity` | schematic |
+| pixel LSB, last pixel against first, 10 mV ground drop (%) | -1 to 1 | -0.021 | -0.027 | -0.017 | `column` | schematic |
+| shift of the full scale under 50 mV, 10 MHz ripple on VDD (%) | -0.5 to 0.5 | 0.0017 | 0.0019 | 0.0028 | `ripple` | schematic |
+| settling of the full-scale step, worse INJ edge (ns) | at most 100 | 5.4 | 7.3 | 3.7 | `step` | schematic |
+| power from VDD, high gain, full scale (mW) | at most 1.6, tt | 0.760 | | | `power` | schematic |
+| phase margin of the regulation loops, worst condition (deg) | at least 60 | 71.8 | 73.2 | 70.2 | `loop` | schematic |
+| start-up after a 1 us VDD ramp, to 1 % (us) | at most 10 | 2.76 | 2.81 | 2.76 | `startup` | schematic |
+| model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | -0.0099 to 0.0004 | 0.0039 to 0.0226 | -0.0077 to 0.0048 | `model` | model against schematic |
+| charge into a deselected front end, 100 us after deselection (fC) | -2 to 2 (HOLSI's own row) | 0.179 | 0.153 | 0.269 | `pixel_deselect_tb` | schematic |
+| output current noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 5, stretch | 6.97, missed | 7.07, missed | 6.88, missed | `noise` | schematic |
+| controller: failures of the self-checking bench | 0 | 0 in 59,089 cycles | | | `logic` | RTL in Icarus |
+| controller: unknown outputs after reset | 0 | 0 in 2,082 checks | | | `reset` | RTL in Icarus |
+| controller: route violations | 0 | 0 | | | `flow` | stock OpenROAD flow, sky130hd |
+| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 7.180 and 0.086 | | | `flow` | routed, stock flow |
+
+Other figures of the same run: the pulse charge lies within 0.2 % of I x T from code 8 up (-1.0 to -1.6 % at code 0, whose pulse carries about 61 fC); the code-8 step settles in 19 to 21 ns; the full scale at trim 0 is 21.5 to 21.8 uA. The error model's records over 1,000 mismatch samples are in "In-pixel area and matching" above and in `doc/results.md`.
+
+## Plots
+
+Made by `tools/plot_datasheet.py` (`make plots`) from the run folders of the sign-off run above and of `make ground-drop`.
+
+![Transfer curve, INL and DNL](transfer_inl_dnl.png)
+
+The transfer curve at the last pixel, high gain, with the INL and DNL of every mismatch sample at the three corners (`linearity`, schematic with the DAC array extracted). The INL is a smooth bow with steps at codes 64, 128 and 192, where the bit mismatch of the array shows.
+
+![LSB error against the column ground drop](ground_drop.png)
+
+The last pixel's LSB error against the ground drop at the last pixel, from about 2 to 50 mV at full scale (`ground_drop`, `signoff sim` at the three corners, schematic). Beside it, the same pixel mirror fed a gate voltage up the column from a diode on the periphery's ground: a comparison circuit in the bench only. At 50 mV HOLSI's error is -0.09 to -0.13 %, and the gate voltage loses 59 to 70 % of the current (`doc/results.md`, "Ground drop against a voltage-mode column").
+
+![Pulses at codes 8, 64 and 255](pulses.png)
+
+Injected pulses of 0.6 us at codes 8, 64 and 255 at tt, with their charge error against I x T (`whole`, schematic, INJ and SEL from the controller's RTL by d_cosim through the kit's output cells).
+
+![Full scale under the 10 MHz ripple](ripple.png)
+
+The injected full scale under the seeded supply noise alone and with a 50 mV, 10 MHz square ripple on VDD added (`ripple` at tt, schematic). The mean moves by 0.002 %.
+
+![Noise spectrum](noise.png)
+
+The output current noise into FE at full scale, high gain, at the three corners, an estimate from `.noise` on the schematic (`noise`). It misses the stretch row's 5 pA/rtHz at 1 MHz.
+
+![DAC array units by bit](dac_array_bits.png) ![DAC array layout](dac_array_layout.png)
+
+The drawn DAC array: a 16 x 16 core of units, each coloured by its bit, in a ring of dummies, and the layout as drawn by `layout/dac_array.py`.
+
+## Open rows
+
+These items of the specification are not met or not built; `signoff/pending` lists them with the same figures, and every CI run prints that list.
+
+| item | what stands | figure |
+|---|---|---|
+| noise_stretch (stretch row noise, gates nothing) | the output noise at 1 MHz misses 5 pA/rtHz; the pixel's output unit runs near weak inversion, which row inl needs, and three attempts on the pixel either missed or brought the INL bow back | see the performance table |
+| pixel_sigma | the untrimmed pixel-to-pixel sigma of the full scale misses the 1.1 % budget; a per-pixel reading at DUMPP holds every pixel within 2 % | 1.81, 2.05 and 1.59 % (tt, ss_cold, ff_hot; error model, 64 pixels x 1,000 samples) |
+| pixel_area | the injection circuit's drawn estimate misses the 750 um2 budget; no pixel layout exists | 880 um2 of gate, 1,452 um2 estimated drawn |
+| kill_mask_column | the 64 kill-mask stages and their shadow latches are built in the controller in the periphery, one SEL line a pixel; the stage that the plan puts in each pixel has no netlist or layout of its own | about 41 um2 of kit cells a pixel (estimate) |
+| linearity_dc_sweep | the linearity sweep is a transient, because DC points do not reconverge along the codes; it costs more CPU than the plan's 1.5 min a sample | about 3.5 min of CPU a sample at ss_cold |
+
+No pixel layout exists, so every pixel figure comes from the schematic. The DAC array is the only extracted block.

@@ -55,7 +55,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The first 14-event retarget run was lost to `sum()`**, which ngspice does not have. The bench uses `mean()`.
 - **Three `signoff sim` runs of one bench at once emptied each other's folder.** Parallel runs of one bench take their own `--out`.
 - **`step` and `ripple` could pass with an alter that did nothing.** Their second runs now come from `alter` on a PWL or pulse source, and a no-op alter would give a zero response (a settled step, no ripple shift). `ripple` now reads the ripple's swing on VDD and fails the row below 45 mV, and `step` checks that the second run's current is high before each rising edge and otherwise reports the whole window. A hand run with a no-op alter read 99.9998 % and 701.7 ns, and the normal runs at tt read the same figures as before (0.0015 %, 6.1 ns).
-- **The linearity DC sweep still fails at a converged point.** A 0.1 mV step on GAIN with both loops held open did not reconverge in 200 Newton iterations. The selected pixel's pulser is enough to cause it, through two separate parts: the dump switch XSD on the leakage-held DUMPP line, and the switch-gate network with its logic. reltol, vntol, abstol, gmin, rshunt and bypass did not help. The bench stays a transient. Its reltol went from 1e-4 to 1e-3, which took 18 % off the CPU time at ss_cold (259 to 212 s) and moved no code by more than 0.0007 LSB at any corner. Shorter slots, slower edges, trapezoidal integration and bypass gave no usable gain.
+- **The linearity DC sweep still fails at a converged point.** A 0.1 mV step on GAIN with both loops held open did not reconverge in 200 Newton iterations. The selected pixel's pulser is enough to cause it, through two separate parts: the dump switch XSD on the leakage-held DUMPP line, and the switch-gate network with its logic. reltol, vntol, abstol, gmin, rshunt and bypass did not help. The bench stays a transient. Its reltol went from 1e-4 to 1e-3, which took 18 % off the CPU time at ss_cold (259 to 212 s) and moved no code by more than 0.0007 LSB at any corner. Shorter slots, slower edges, trapezoidal integration and bypass gave no usable gain. (A later hand run with `.option bypass=1` did take 19 % off a linearity sample at tt, within 0.003 LSB at every code, but the same option moved `whole`'s gain ratio from 0.5014 to 0.5057 and made `step` fail, so no bench uses it; review row R8.)
 - **Every ngspice start spent about 90 s expanding the deck** once the array was extracted (about 2,000 kit devices), and `loop` paid it again at each of its six `alterparam` resets. The configuration had set `ngbehavior=a` after an OTA sweep stalled Newton under HSPICE compatibility; with single-finger devices `ota_tb` now converges in under a second under either mode, while signoff's default `hsa` expands the same deck in about 5 s. The init line is gone, `loop`, `ripple` and `step` change their inputs by `alter` on sources, and `column` and `power` read the same figures to the printed digits (tt).
 - **The mismatch draws moved with the compatibility mode.** The expansion order decides which device takes which random number, so every fixed-seed sample is a new draw since the mode changed. With the old pixel mirror, `linearity` at ss_cold now reads INL 0.27 to 0.62 LSB over the five samples, where sample 5 read 1.68 LSB before.
 - **The long transients spent three quarters of their time at supply-noise breakpoints.** Each corner of the PWL noise source is a breakpoint, where ngspice restarts the integration with a small step. The same levels in a behavioural source (`pwl(time, ...)`) took `whole` from 14.5 to 3.9 min and `startup` from 14.1 to 3.0 min at tt, with KLU. The figures moved within the noise's own scatter (`whole` code_err 0.183 to 0.179 LSB, `step` 6.3 to 6.1 ns).

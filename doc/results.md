@@ -1,51 +1,63 @@
 # Results
 
-The latest clean-clone CI run (commit "Linearity at reltol 1e-3, trim range and retarget at every corner", DAC array extracted, 20.1 min wall, SIGNOFF OPEN, both faults caught) is summarised in the README's results table. The sign-off section below is the earlier run of the first cut, with the schematic array, kept for comparison.
+The latest clean-clone CI run is described under "Sign-off run" below, and the README's results table and the datasheet's performance table come from it. The runs outside CI follow; each names its own tree.
 
-The latest clean-clone CI run (commit "Crossings recorded", DAC array extracted, 61.3 min wall, SIGNOFF OPEN, both faults caught) is summarised in the README's results table. The section below is the earlier run of the first cut, with the schematic array, kept for comparison.
-
-Every figure below is from the schematic: every analog block as kit transistors with junction areas and estimated wire loads, in the testbench environment of `benches/lib/` (column ground ladder 10 mV up at the last pixel, seeded supply noise, IBIAS from a source with finite resistance, 1 kohm driver resistance on every digital input). No layout exists, so nothing is extracted, and the error model is not built.
+Every figure of the sign-off run is from the schematic with the DAC array as its extraction (capacitance only): every other analog block is kit transistors with junction areas and estimated wire loads, in the testbench environment of `benches/lib/` (column ground ladder 10 mV up at the last pixel, seeded supply noise, IBIAS from a source with finite resistance, 1 kohm driver resistance on every digital input). Rows model_inl compare the error model with the transistors of the same deck. No pixel layout exists.
 
 ## Sign-off run
 
-The figures come from one `bash .ci/run` with an empty HOME in a fresh clone of the commit "Linearity in the sign-off run: code counted up in a transient, keep-alive unit on DUMP, idle-pixel clamp folded, endpoint fit refuses NaN and wrong lengths", read from the logs of each bench run under `build/signoff/holsi/spec/`. It took 42.2 min wall on 8 cores (spec group 37.2 min, faults group 4.9 min) and ended in SIGNOFF OPEN: every transistor row was met at every corner, the six rows of the model and the logic failed because their parts are not built (they stand in `signoff/pending`), and the planted fault was caught.
+One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 36.8 min wall on 8 cores (spec group 25.2 min, faults group 10.4 min, the set-up, the tests and the array's configuration the remaining 1.2 min) and 202.6 min of user CPU. `signoff/dac_array.toml` ended in SIGNOFF PASS and `signoff/holsi.toml` in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all four planted faults were caught (pedestal_steered_to_dump, in the drawn array, by row bit_weight of the array's configuration; mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only by row logic_bench).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.686 | | |
-| function, worst code error against the endpoint line (LSB) | at most 1 | 0.190 | 0.226 | 0.149 |
-| gain_bit, low over high gain | 0.49 to 0.51 | 0.5011 | 0.5010 | 0.5012 |
-| fs_trimmed, after the tester's trim (uA) | 24.99 to 26.01 | 25.439 | 25.385 | 25.501 |
+| function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.765 | | |
+| function, worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.206 | 0.256 | 0.156 |
+| gain_bit, low over high gain | 0.49 to 0.51 | 0.5014 | 0.5015 | 0.5013 |
+| fs_trimmed, after the tester's trim (uA) | 24.99 to 26.01 | 25.524 | 25.374 | 25.663 |
 | trim code picked at 27 C and 1.8 V | | 15 | 15 | 15 |
-| dnl, 5 samples (LSB) | at most 0.5 | 0.067 to 0.182 | 0.073 to 0.196 | 0.062 to 0.168 |
+| dnl, 5 samples (LSB) | at most 0.5 | 0.022 to 0.111 | 0.025 to 0.122 | 0.020 to 0.102 |
 | dnl_stretch, same figure | at most 0.25 | met | met | met |
-| inl, 5 samples (LSB) | at most 1 | 0.207 to 0.704 | 0.204 to 0.819 | 0.210 to 0.583 |
-| lsb_last_vs_first (%) | -1 to 1 | -0.0078 | -0.0094 | -0.0070 |
-| ripple_shift (%) | -0.5 to 0.5 | 0.0020 | 0.0007 | 0.0035 |
-| settle, worse INJ edge (ns) | at most 100 | 13.3 | 13.0 | 13.6 |
+| inl, 5 samples (LSB) | at most 1 | 0.117 to 0.279 | 0.135 to 0.366 | 0.105 to 0.204 |
+| lsb_last_vs_first (%) | -1 to 1 | -0.021 | -0.027 | -0.017 |
+| ripple_shift (%) | -0.5 to 0.5 | 0.0017 | 0.0019 | 0.0028 |
+| settle, worse INJ edge at full scale (ns) | at most 100 | 5.4 | 7.3 | 3.7 |
 | power (mW) | at most 1.6, tt | 0.760 | | |
-| loop_pm, worst of five conditions (deg) | at least 60 | 77.6 | 78.5 | 76.5 |
-| startup, worse of trim 0 and 16 (us) | at most 10 | 2.71 | 2.76 | 2.75 |
-| noise at 1 MHz, stretch, missed (pA/rtHz) | at most 5 | 6.80 | 6.87 | 6.76 |
+| loop_pm, worst of the conditions stepped (deg) | at least 60 | 71.8 | 73.2 | 70.2 |
+| startup, worse of trim 0 and 16 (us) | at most 10 | 2.76 | 2.81 | 2.76 |
+| model_inl, model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | 0.0004, -0.0044, -0.0099 | 0.0226, 0.0101, 0.0039 | -0.0045, 0.0048, -0.0077 |
+| deselect_charge, into a deselected front end over 100 us (fC) | -2 to 2 (our own row) | 0.179 | 0.153 | 0.269 |
+| noise at 1 MHz, estimate from .noise, stretch, missed (pA/rtHz) | at most 5 | 6.97 | 7.07 | 6.88 |
 
-The `trim` bench is the production trim: it steps TRIM from 16 and reads the dump pin at 27 C and 1.8 V on the corner's process, then holds the code and measures the injected current at the corner. Two readings were needed at every corner. The untrimmed spread is small here because IBIAS is exact in the testbench and every current is a ratio of it.
+| row (no corner: Icarus and the stock flow) | limit | figure |
+|---|---|---|
+| logic_bench, failures of the self-checking bench | 0 | 0 in 59,089 cycles |
+| logic_reset, unknown outputs after reset | 0 | 0 in 2,082 checks |
+| flow_routed, route violations | 0 | 0 |
+| slack_setup, worst of the slow and fast corners with a 5 % derate (ns) | at least 0 | 7.180 |
+| slack_hold, the same (ns) | at least 0 | 0.086 |
 
-The INL is a smooth bow that changes sign from sample to sample (largest at sample 3 of every corner), with steps at codes 64, 128 and 192 from the bit mismatch. The pixel alone, in a scratch deck fed an ideal column current, gives a bow of the same size, so the array is not its main source (row D8 of `doc/design_review.rst`).
+The trim needed three readings at every corner and picked code 15. The largest INL of every corner is in sample 4; sample 2 at ff_hot is the only one whose largest INL is negative.
 
 ## Other figures of the same run
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| current at code 0, 5 samples (uA) | 0.099 to 0.105 | 0.098 to 0.105 | 0.099 to 0.105 | linearity |
-| movement of X over all codes, 5 samples (mV) | 0.052 to 0.053 | 0.064 to 0.067 | 0.073 to 0.074 | linearity |
-| DUMP less X at code 255, 5 samples (mV) | -14.0 to -3.4 | -14.2 to -3.3 | -13.8 to -3.7 | linearity |
-| idle leakage from the column, last pixel selected, full scale (nA) | 0.10 | 0.05 | 2.88 | column |
-| VDS less VDSAT of a bit-7 cascode M2 at code 255 (V) | 0.146 | 0.100 | 0.182 | column |
-| drop across a bit-7 steering switch M3 at code 255 (mV) | 10.7 | 24.7 | 6.5 | column |
-| VSD less VDSAT of MC at code 255 (V) | 0.318 | 0.252 | 0.348 | column |
-| VDS less VDSAT of the last pixel's output cascode at code 255 (V) | 0.383 | 0.228 | 0.552 | column |
+| current at code 0, 5 samples (uA) | 0.098 to 0.103 | 0.098 to 0.103 | 0.096 to 0.100 | linearity |
+| movement of X over all codes, 5 samples (mV) | 0.057 to 0.058 | 0.073 to 0.075 | 0.078 to 0.081 | linearity |
+| DUMP less X at code 255, 5 samples (mV) | -15.0 to 31.0 | -15.8 to 32.7 | -14.3 to 29.6 | linearity |
+| idle leakage from the column, last pixel selected, full scale (nA) | 0.09 | 0.04 | 2.63 | column |
+| VDS less VDSAT of a bit-7 cascode M2 at code 255 (V) | 0.146 | 0.100 | 0.183 | column |
+| drop across a bit-7 steering switch M3 at code 255 (mV) | 10.7 | 24.6 | 6.5 | column |
+| VSD less VDSAT of MC at code 255 (V) | 0.402 | 0.347 | 0.442 | column |
+| VDS less VDSAT of the last pixel's output cascode at code 255 (V) | 0.581 | 0.410 | 0.769 | column |
+| settling of the code-8 step, worse edge (ns) | 19.8 | 21.3 | 18.8 | step |
+| pulse charge against I x T at codes 0, 8, 64 and 255 (%) | -1.37, -0.17, -0.07, -0.09 | -1.64, -0.08, 0.01, 0.00 | -1.02, -0.07, -0.04, -0.07 | whole |
+| the same in low gain at code 255 (%) | 0.06 | 0.09 | 0.17 | whole |
+| full scale at trim 0 after start-up (uA) | 21.67 | 21.54 | 21.80 | startup |
+| charge into the deselected front end over a later 1 us pulse (fC) | 0.0025 | 0.0022 | 0.0038 | pixel_deselect_tb |
+| model's worst INL against the transistors', 3 samples (LSB at code) | 0.150@134 / 0.150@134, 0.113@44 / 0.117@44, 0.170@47 / 0.180@47 | 0.194@134 / 0.171@134, 0.146@44 / 0.136@44, 0.236@103 / 0.232@47 | 0.123@134 / 0.127@134, -0.117@146 / -0.112@147, 0.098@39 / 0.105@47 | model |
 
-`linearity` prints the same four headroom figures at code 255 for each mismatch sample. They lie within 5 mV of the `column` figures.
+`linearity` also prints the four headroom figures at code 255 for each mismatch sample; the table gives the `column` figures, which have nominal devices. The pulses of `whole` last 0.6 us, so the code-0 charge is about 61 fC and its -1.4 % at tt is about 0.8 fC.
 
 ## Runs outside the sign-off run
 
