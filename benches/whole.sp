@@ -78,12 +78,37 @@ let stop = prelude + 22u
 tran 1n $&stop 0 5n
 wrdata whole_pulses.txt i(vfe_last) v(inj)
 
-* Slot 0's INJ must rise where the prelude puts it. If the select count outlasts the
-* prelude, this measure fails and the line after it stops the run.
-let from = prelude + 1.19u
-let to = prelude + 1.22u
-meas tran first_rise when v(inj)=0.9 rise=1 from=$&from to=$&to
-let first_delay = first_rise - prelude
+* Each slot's INJ must rise 1.2 us into the slot, where the prelude and the trigger put it, and
+* fall 0.6 us later, and stay low from the end of the prelude's reset to the first pulse and
+* between pulses. A failed meas keeps its preset, so a missing edge reads as misplaced, and any
+* misplaced pulse fails every row below (a select count that outlasts the prelude, a dropped or
+* extra trigger, a wrong width).
+let misplaced = 0
+let from = 100n
+let to = prelude + 1.19u
+let stray = 1.8
+meas tran stray max v(inj) from=$&from to=$&to
+let misplaced = misplaced + (stray gt 0.9)
+foreach slot 0 1 2 3 4 5 6 7 8 9 10
+  let start = prelude + 2u * $slot
+  let from = start + 1.19u
+  let to = start + 1.23u
+  let rise_at = 0
+  meas tran rise_at when v(inj)=0.9 rise=1 from=$&from to=$&to
+  let from = start + 1.79u
+  let to = start + 1.83u
+  let fall_at = 0
+  meas tran fall_at when v(inj)=0.9 fall=1 from=$&from to=$&to
+  let from = start + 1.84u
+  let to = start + 3.19u
+  if $slot = 10
+    let to = stop
+  end
+  let stray = 1.8
+  meas tran stray max v(inj) from=$&from to=$&to
+  let misplaced = misplaced + (rise_at eq 0) + (fall_at eq 0) + (stray gt 0.9)
+end
+echo "misplaced_inj = $&misplaced"
 
 * front-end current of each slot, idle and pulsed
 let pulse = vector(11)
@@ -109,9 +134,9 @@ let lsb = (pulse[9] - pulse[0]) / 255
 let line = pulse[0] + lsb * codes
 let high = pulse[0,9]
 let error = abs(high - line) / lsb
-let fs = pulse[9] * 1e6
-let worst = vecmax(error)
-let ratio = pulse[10] / pulse[9]
+let fs = pulse[9] * 1e6 * (misplaced eq 0)
+let worst = vecmax(error) + 1000 * (misplaced gt 0)
+let ratio = pulse[10] / pulse[9] * (misplaced eq 0)
 let code0 = pulse[0] * 1e6
 let lsb_na = lsb * 1e9
 echo "fs_ua = $&fs"

@@ -1,7 +1,7 @@
 HOLSI design review
 ===================
 
-The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, and findings from building the error model and the controller as E rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
+The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, and findings from building and reviewing the error model, the controller and their benches as E rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - medium
      - The d_cosim instance carries ``delay=6n``, longer than the step limit, so d_cosim schedules every output at once. The controller's outputs are registered on CLK (20 ns period), so the delay moves every INJ and SEL edge by the same 6 ns, and the bench measures its pulses from INJ.
      - ``whole`` at every corner in CI (rows function_tt, function, gain_bit, settle)
+   * - E3
+     - ``whole`` checked only slot 0's INJ rise, and its comment said that a failed measure would stop the run. In ngspice a failed ``meas`` and the ``let`` after it print an error and the run goes on, so a select count that outlasted the prelude, a dropped trigger or a wrong width could have left the rows reading windows with no pulse in them.
+     - medium
+     - Every slot's INJ must now rise 1.19 to 1.23 us and fall 1.79 to 1.83 us into its slot, and stay below half swing from 0.1 us to the first rise and between pulses; each measure starts from a preset that counts as misplaced. Any misplaced pulse sets the full scale and the gain ratio to 0 and adds 1000 LSB to the code error. ``signoff sim`` of ``whole`` at tt reads misplaced_inj = 0 and the same figures as the CI run to the last digit; a hand copy of the same run folder with the control block's prelude 40 ns early read misplaced_inj = 33, fs_ua = 0, code_err_lsb = 1000.2 and gain_ratio = 0.
+     - ``whole`` at every corner in CI (rows function_tt, function, gain_bit)

@@ -62,6 +62,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **A 2.5 us kill of the addressed pixel did not show the worst reselection.** It lifted COL by about 0.4 V and left X and the OTA where they were, so the un-kill settled in 1.2 us. After a 20 us kill X and COL reach VDD and the OTA's output reaches ground, and the un-kill takes 8.2 to 9.5 us. `retarget` has both, and the longer one sets the select hold-off.
 - **The co-simulated controller stopped the whole bench with a time reversal error.** Icarus cannot go back in time. With d_cosim's default 1 ns output delay, an output that came in the middle of a step made d_cosim shorten the step, and when ngspice then cut that step again it landed behind Icarus. The controller's outputs now leave 6 ns after their clock edge, longer than the bench's 5 ns step limit, so d_cosim schedules every output at once.
 - **A failed `.meas` inside a loop would have kept the previous slot's value.** Each measure in `whole`'s slot loop now first sets its value to 1 A (0 s for the INJ edges), so a miss fails every row instead of copying a neighbour.
+- **The whole bench's check on the controller's timing did not stop anything.** It measured slot 0's INJ rise and relied on the error of the next line to stop the run, but ngspice goes on after a failed `meas` and a failed `let`. Every slot's INJ edges and the low time between pulses are now checked, from presets that count as misplaced, and a misplaced pulse fails every row of `whole` (review row E3).
 
 ## Error model
 
