@@ -37,7 +37,7 @@ The tester reads the pixel current at the DUMPP pin. DUMPP is one column line sh
 
 ## Results
 
-All figures come from the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections" at the three locked corners, as in the datasheet's performance table. It took 36.8 min wall on 8 cores and ended in SIGNOFF PASS for both `signoff/dac_array.toml` and `signoff/holsi.toml`, with all four planted faults caught. The DAC array is its extraction (capacitance only), every other analog block is schematic, and the model_inl row compares the error model with the transistors of the same deck.
+All figures come from the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections" at the three locked corners, as in the datasheet's performance table. The last CI run, of the commit "Whole bench: every INJ pulse checked in place, a misplaced one fails every row", gave the same figures in the rows compared (those of `whole`, `step`, `model`, `noise`, `pixel_deselect_tb` and `flow`) in 38.9 min. The first took 36.8 min wall on 8 cores and ended in SIGNOFF PASS for both `signoff/dac_array.toml` and `signoff/holsi.toml`, with all four planted faults caught. The DAC array is its extraction (capacitance only), every other analog block is schematic, and the model_inl row compares the error model with the transistors of the same deck.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|

@@ -42,6 +42,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Testbenches
 
+- **The trim benches simulated the schematic array.** `trim`, `trim_range_low` and `trim_range_high` included `spice/dac_array.spice` in their decks and did not list `dac_array` among their cells, so they ran the array without its extracted wire capacitance while the README said that every bench simulates the extraction. They now list it and drop the include; row fs_trimmed stays met at every corner (25.37 to 25.66 uA in the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections").
 - **A `.meas` on MC's current failed** because of a sign error. `i(vcol)` is positive for current into the column.
 - **Vectors made with `let` vanish after the next `op`**, so the figures came out empty. Figures that span several analyses are carried in string variables.
 - **`>` inside `let` is read as a redirection.** The benches use `gt`.

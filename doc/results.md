@@ -6,7 +6,7 @@ Every figure of the sign-off run is from the schematic with the DAC array as its
 
 ## Sign-off run
 
-One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 36.8 min wall on 8 cores (spec group 25.2 min, faults group 10.4 min, the set-up, the tests and the array's configuration the remaining 1.2 min) and 202.6 min of user CPU. A second clean-clone CI run, of the commit "Datasheet performance table, plots and open rows; results of the clean-clone CI run; review rows E1, E2 and CI time", which changes only the documents and the plot script, wrote the same values.csv to the last digit in 35.6 min wall (spec group 23.8 min, faults group 10.6 min, 192.9 min of user CPU). `signoff/dac_array.toml` ended in SIGNOFF PASS and `signoff/holsi.toml` in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all four planted faults were caught (pedestal_steered_to_dump, in the drawn array, by row bit_weight of the array's configuration; mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only by row logic_bench).
+One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 36.8 min wall on 8 cores (spec group 25.2 min, faults group 10.4 min, the set-up, the tests and the array's configuration the remaining 1.2 min) and 202.6 min of user CPU. A second clean-clone CI run, of the commit "Datasheet performance table, plots and open rows; results of the clean-clone CI run; review rows E1, E2 and CI time", which changes only the documents and the plot script, wrote the same values.csv to the last digit in 35.6 min wall (spec group 23.8 min, faults group 10.6 min, 192.9 min of user CPU). A third clean-clone CI run, of the commit "Whole bench: every INJ pulse checked in place, a misplaced one fails every row", whose `whole` now also checks that every INJ pulse lies where the controller should put it (misplaced_inj = 0 at every corner, and in the gain fault's copy too), gave the same figures in every row that was compared (function_tt, function, gain_bit, settle, model_inl, noise, deselect_charge, slack_setup and slack_hold, every corner and sample) and took 38.9 min wall (spec group 26.6 min, faults group 11.1 min, 214.7 min of user CPU). `signoff/dac_array.toml` ended in SIGNOFF PASS and `signoff/holsi.toml` in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all four planted faults were caught (pedestal_steered_to_dump, in the drawn array, by row bit_weight of the array's configuration; mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only by row logic_bench).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
