@@ -10,8 +10,10 @@ BENCHES := trim linearity column ripple step power loop startup whole noise
 
 all: test
 
-# whole circuit at typical: the injected currents over the code sequence
-main: whole
+# whole circuit at typical: the injected current and charge of every code slot
+main: $(GDS)
+	signoff sim $(CONFIG) whole --corner tt --out build/main
+	python3 tools/print_slots.py build/main/spec/whole/tt/run.log
 
 # the drawn DAC array, which every bench simulates as its extraction
 gds: $(GDS)
@@ -91,7 +93,7 @@ build/ctrl/holsi_ctrl_whole.vvp: rtl/holsi_ctrl.sv benches/lib/holsi_ctrl_whole.
 build/ctrl/whole_serial.inc: tools/gen_whole_serial.py rtl/holsi_ctrl.sv
 	$(PYTHON_EXE) tools/gen_whole_serial.py --out $@
 
-whole test: $(CTRL_COSIM)
+whole test main: $(CTRL_COSIM)
 
 logic reset flow:
 	signoff sim $(CONFIG) $@ --corner tt

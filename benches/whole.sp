@@ -144,10 +144,17 @@ echo "code_err_lsb = $&worst"
 echo "gain_ratio = $&ratio"
 echo "code0_ua = $&code0"
 echo "lsb_na = $&lsb_na"
-print pulse
+
+* each slot by name, for the main job's table
+set names = ( code0 code1 code2 code4 code8 code16 code32 code64 code128 code255 code255_low )
+foreach slot 0 1 2 3 4 5 6 7 8 9 10
+  let index = $slot + 1
+  set index = "$&index"
+  let slot_ua = pulse[$slot] * 1e6
+  echo "injected_ua_$names[$index] = $&slot_ua"
+end
 
 * charge of each pulse against I x T
-set names = ( code0 code1 code2 code4 code8 code16 code32 code64 code128 code255 code255_low )
 foreach slot 0 1 2 3 4 5 6 7 8 9 10
   let start = prelude + 2u * $slot
   let from = start + 1.19u
@@ -164,6 +171,8 @@ foreach slot 0 1 2 3 4 5 6 7 8 9 10
   let index = $slot + 1
   set index = "$&index"
   echo "charge_err_pct_$names[$index] = $&error"
+  let charge_fc = (charge - off[$slot] * (to - from)) * 1e15
+  echo "charge_fc_$names[$index] = $&charge_fc"
   let start_us = start * 1e6
   echo "slot_start_us_$names[$index] = $&start_us"
 end

@@ -119,23 +119,27 @@ def plot_pulses(spec, out, corner="tt"):
     data = table(chosen[0][1])
     values = figures(folder / "run.log")
     time, current, inj = data[:, 0], data[:, 1], data[:, 2]
-    figure, axes = plt.subplots(1, 3, figsize=(10, 3.5), sharey=False)
-    for axis, name in zip(axes, ("code8", "code64", "code255")):
+    # INJ gets its own axis under each current, so that it never reads as a second current
+    figure, axes = plt.subplots(2, 3, figsize=(10, 4.2), sharex="col",
+                                gridspec_kw={"height_ratios": [3, 1]})
+    for column, name in enumerate(("code8", "code64", "code255")):
         start = values.get(f"slot_start_us_{name}")
         error = values.get(f"charge_err_pct_{name}")
         if start is None or error is None:
             raise PlotError(f"whole prints no slot start or charge error for {name}")
         inside = (time >= (start + 1.0) * 1e-6) & (time <= (start + 2.0) * 1e-6)
-        axis.plot((time[inside] - start * 1e-6) * 1e6, current[inside] * 1e6, color="tab:blue")
+        slot_time = (time[inside] - start * 1e-6) * 1e6
+        axis, inj_axis = axes[0, column], axes[1, column]
+        axis.plot(slot_time, current[inside] * 1e6, color="tab:blue")
         axis.set_title(f"{name.replace('code', 'code ')}: charge {error:+.2f} % against I x T", fontsize=9)
-        axis.set_xlabel("time in slot (us)")
         axis.grid(alpha=0.3)
-        twin = axis.twinx()
-        twin.plot((time[inside] - start * 1e-6) * 1e6, inj[inside], color="0.6", lw=0.8, label="INJ")
-        twin.set_ylim(-0.1, 2.0)
-        twin.set_yticks([])
-        twin.legend(loc="center right", fontsize=7)
-    axes[0].set_ylabel("front-end current (uA)")
+        inj_axis.plot(slot_time, inj[inside], color="0.4", lw=0.8)
+        inj_axis.set_ylim(-0.2, 2.1)
+        inj_axis.set_yticks([0, 1.8])
+        inj_axis.set_xlabel("time in slot (us)")
+        inj_axis.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("front-end current (uA)")
+    axes[1, 0].set_ylabel("INJ (V)")
     save(figure, "pulses.png", out)
 
 
