@@ -1,0 +1,631 @@
+#!/usr/bin/env python3
+"""Draws the pixel's leaf blocks pix_mirror and pulser into build/gds/{cell}.gds."""
+
+import argparse
+import collections
+import os
+import pathlib
+
+import klayout.db as kdb
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT_CELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+             / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+
+# pix_mirror matched units (spice/pix_mirror.spice), cut into finger pairs around shared drains
+MIRROR_INPUTS = 10
+MIRROR_UNIT_W = 64.0
+MIRROR_UNIT_L = 0.5
+MIRROR_FINGER_W = 8.0
+MIRROR_ROWS = 4
+
+# pix_mirror other devices, name: (kind, finger W, L, fingers, drain, gate, source)
+MIRROR_DEVICES = {
+    "XSEL": ("nfet", 5.0, 0.15, 8, "IN", "SEL", "COL"),
+    "XOFF": ("nfet", 0.42, 0.15, 1, "IN", "SELB", "VSSL"),
+    "XIT_LEFT": ("nfet_lvt", 8.0, 0.35, 40, "IN", "IN", "A"),
+    "XIT_RIGHT": ("nfet_lvt", 8.0, 0.35, 40, "IN", "IN", "A"),
+    "XOT": ("nfet_lvt", 8.0, 0.35, 8, "OUT", "IN", "B"),
+}
+MIRROR_BANDS = [["XSEL", "XOFF"], ["XIT_LEFT"], ["XIT_RIGHT", "XOT"], "array"]
+MIRROR_PORTS = ["COL", "SEL", "SELB", "VSSL", "OUT"]
+MIRROR_PROBES = ["IN", "A", "B", "VC"]
+
+# pulser pair XP1 (drain A) and XP3 (drain B), interdigitated in finger pairs
+PAIR_W = 128.0
+PAIR_L = 1.0
+PAIR_FINGER_W = 8.0
+PAIR_ROWS = 2
+
+# pulser other devices
+PULSER_DEVICES = {
+    "XP2": ("pfet_lvt", 4.0, 0.5, 2, "IN", "IN", "A"),
+    "XSF": ("pfet_lvt", 4.0, 0.5, 2, "FE", "GF", "B"),
+    "XSD": ("pfet_lvt", 4.0, 0.5, 2, "DUMPP", "GD", "B"),
+    "XUF": ("pfet_hvt", 0.42, 0.35, 1, "GF", "PARKF", "A"),
+    "XUD": ("pfet_hvt", 0.42, 0.35, 1, "GD", "OND", "A"),
+    "XHF": ("pfet_hvt", 0.42, 0.15, 1, "GH", "SEL", "VDDP"),
+    "XHFS": ("pfet_hvt", 0.42, 0.15, 1, "GF", "ONF", "GH"),
+    "XNF": ("nfet_lvt", 1.0, 0.15, 1, "GF", "ONF", "IN"),
+    "XND": ("nfet_lvt", 1.0, 0.15, 1, "GD", "OND", "IN"),
+}
+PULSER_BANDS = [["XNF", "XND"], "drive", ["XSF", "XP2", "XSD", "XUF", "XUD", "XHF", "XHFS"], "array"]
+PULSER_PORTS = ["VDDP", "VSSL", "IN", "FE", "DUMPP", "INJ", "SEL"]
+PULSER_PROBES = ["IN", "A", "B", "GF", "GD", "OFFF", "OFFD"]
+
+# pulser drive, left to right: kit cell and its pins' nets
+DRIVE = [
+    ("nand2_1", {"A": "INJ", "B": "SEL", "Y": "INJB"}),
+    ("a21oi_1", {"A1": "INJ", "A2": "SEL", "B1": "OFFD_LATE", "Y": "OFFF"}),
+    ("nor2_1", {"A": "INJB", "B": "OFFF_LATE", "Y": "OFFD"}),
+    ("inv_1", {"A": "OFFF", "Y": "ONF"}),
+    ("inv_1", {"A": "ONF", "Y": "OFFF_LATE"}),
+    ("inv_1", {"A": "OFFD", "Y": "OND"}),
+    ("inv_1", {"A": "OND", "Y": "OFFD_LATE"}),
+    ("nand2_1", {"A": "OFFF", "B": "SEL", "Y": "PARKF"}),
+]
+
+# GDS layer and datatype
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+NPC = (95, 20)
+PSDM = (94, 20)
+NSDM = (93, 44)
+LVTN = (125, 44)
+HVTP = (78, 44)
+LICON = (66, 44)
+LI = (67, 20)
+LI_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET2_LABEL = (69, 5)
+MET3_LABEL = (70, 5)
+
+# implant, threshold layer and whether it sits in the well, for each device kind
+KINDS = {
+    "nfet": (NSDM, None, False),
+    "nfet_lvt": (NSDM, LVTN, False),
+    "pfet": (PSDM, None, True),
+    "pfet_lvt": (PSDM, LVTN, True),
+    "pfet_hvt": (PSDM, HVTP, True),
+}
+
+# device geometry
+SD = 0.34
+ENDCAP = 0.15
+BAR_GAP = 0.15
+BAR_H = 0.34
+STRIPE = 0.26
+ITEM_GAP = 0.3
+FLAVOUR_GAP = 0.8
+TAP_W = 0.34
+CELL_HEIGHT = 2.72
+
+# wiring: met2 (or met1) tracks in the channels between bands, met3 trunks across them
+TRACK_W = 0.3
+TRACK_PITCH = 0.6
+RAIL_W = 0.48
+ZONE_MARGIN = 0.35
+TRUNK_W = 0.4
+TRUNK_PITCH = 0.8
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def dbox(x1, y1, x2, y2):
+    return kdb.Box(int(round(snap(x1) * 1000)), int(round(snap(y1) * 1000)),
+                   int(round(snap(x2) * 1000)), int(round(snap(y2) * 1000)))
+
+
+class Painter:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(dbox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x, y, x + size, y + size)
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*layer)).insert(region)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(kdb.DText(text, snap(x), snap(y)))
+
+
+def spread(low, high, size, pitch):
+    """Bottom edges of as many cuts of size as fit between low and high at pitch or more."""
+    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
+    if count == 1:
+        return [snap((low + high - size) / 2)]
+    step = int((high - low - size) / (count - 1) / 0.005 + 1e-6) * 0.005
+    return [snap(low + step * index) for index in range(count)]
+
+
+Strip = collections.namedtuple("Strip", "kind w l gate nets dummies")
+Tap = collections.namedtuple("Tap", "net kind")
+# an end of a stripe or strap waiting for its track: x, y where it starts, net, its metal
+End = collections.namedtuple("End", "x y net metal")
+
+
+def device_strip(spec):
+    kind, w, l, fingers, drain, gate, source = spec
+    nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return Strip(kind, w, l, gate, nets, False)
+
+
+def pair_strip(kind, w, l, gate, source, drains):
+    """Finger pairs around shared drains, sources between them, a dummy gate at each end."""
+    nets = [source, source]
+    for drain in drains:
+        nets += [drain, source]
+    nets.append(source)
+    return Strip(kind, w, l, gate, nets, True)
+
+
+def strip_width(strip):
+    return (len(strip.nets) - 1) * (strip.l + SD) + SD
+
+
+class Band:
+    """One row of devices or kit cells in its own cell, bottom edge of the diffusion at 0."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.paint = Painter(layout, self.cell)
+        self.down = []
+        self.up = []
+        self.tracks = []        # (net, y, metal, width, x_min, x_max) drawn by the block
+        self.straps = []        # x of met2 straps
+        self.wells = []         # boxes of n-well
+        self.bottom = 0.0
+        self.top = 0.0
+        self.width = 0.0
+
+    def strip(self, strip, x0):
+        paint = self.paint
+        implant, vt, pmos = KINDS[strip.kind]
+        pitch = strip.l + SD
+        width = strip_width(strip)
+        top = strip.w
+        paint.box(DIFF, x0, 0, x0 + width, top)
+        if vt:
+            paint.box(vt, x0 - 0.18, -0.18, x0 + width + 0.18, top + 0.18)
+
+        # gates and the bar that joins them
+        gates = [x0 + SD + index * pitch for index in range(len(strip.nets) - 1)]
+        if strip.dummies:
+            for left, stripe_x in ((gates[0], x0 + SD / 2), (gates[-1], x0 + width - SD / 2)):
+                self.dummy_gate(left, strip.l, top, stripe_x)
+            gates = gates[1:-1]
+        for left in gates:
+            paint.box(POLY, left, -ENDCAP, left + strip.l, top + BAR_GAP)
+        middle = snap((gates[0] + gates[-1] + strip.l) / 2)
+        bar = top + BAR_GAP
+        paint.box(POLY, min(gates[0], middle - 0.165), bar,
+                  max(gates[-1] + strip.l, middle + 0.165), bar + BAR_H)
+
+        # gate contact, whose stripe leaves upwards
+        paint.box(NPC, middle - 0.185, bar - 0.01, middle + 0.185, bar + 0.37)
+        paint.square(LICON, middle - 0.085, bar + 0.09, 0.17)
+        paint.box(LI, middle - 0.165, bar + 0.01, middle + 0.165, bar + 0.34)
+        paint.square(MCON, middle - 0.085, bar + 0.09, 0.17)
+        paint.box(MET1, middle - STRIPE / 2, bar + 0.03, middle + STRIPE / 2, bar + 0.32)
+        self.up.append(End(middle, bar + 0.03, strip.gate, MET1))
+
+        for index, net in enumerate(strip.nets):
+            self.stripe(x0 + SD / 2 + index * pitch, top, net)
+        return width
+
+    def dummy_gate(self, left, length, top, stripe_x):
+        """A dummy finger contacted below the diffusion and tied by li1 to its outer source."""
+        paint = self.paint
+        centre = left + length / 2
+        paint.box(POLY, left, -0.17, left + length, top + ENDCAP)
+        paint.box(POLY, min(left, centre - 0.165), -0.5, max(left + length, centre + 0.165), -0.17)
+        paint.box(NPC, centre - 0.185, -0.52, centre + 0.185, -0.15)
+        paint.square(LICON, centre - 0.085, -0.42, 0.17)
+        paint.box(LI, min(stripe_x, centre) - 0.165, -0.5, max(stripe_x, centre) + 0.165, -0.17)
+        paint.box(LI, stripe_x - 0.085, -0.5, stripe_x + 0.085, 0.2)
+
+    def stripe(self, centre, top, net):
+        paint = self.paint
+        paint.box(LI, centre - 0.085, 0.04, centre + 0.085, top - 0.04)
+        for y in spread(0.12, top - 0.12, 0.17, 0.34):
+            paint.square(LICON, centre - 0.085, y, 0.17)
+        for y in spread(0.12, top - 0.12, 0.17, 0.36):
+            paint.square(MCON, centre - 0.085, y, 0.17)
+        paint.box(MET1, centre - STRIPE / 2, 0.04, centre + STRIPE / 2, top - 0.04)
+        self.down.append(End(centre, 0.04, net, MET1))
+
+    def devices(self, items, over=False):
+        """Strips and taps left to right. With over, the S/D tracks run over the diffusion."""
+        height = max(item.w for item in items if isinstance(item, Strip))
+        x = 0.0
+        previous = None
+        placed = []
+        for item in items:
+            if isinstance(item, Tap):
+                flavour = "tap"
+                implant, pmos = (NSDM, True) if item.kind == "n" else (PSDM, False)
+                width = TAP_W
+            else:
+                implant, flavour, pmos = KINDS[item.kind]
+                flavour = flavour or "standard"
+                width = strip_width(item)
+            if previous is not None:
+                same = flavour == previous or "tap" in (flavour, previous)
+                x += ITEM_GAP if same else FLAVOUR_GAP
+            if isinstance(item, Tap):
+                self.paint.box(TAP, x, 0, x + TAP_W, height)
+                self.stripe(x + TAP_W / 2, height, item.net)
+            else:
+                self.strip(item, x)
+            placed.append((implant, x, x + width, pmos))
+            previous = flavour
+            x += width
+
+        # implants meet halfway between neighbours, the well covers the p devices and n taps
+        for index, (implant, left, right, pmos) in enumerate(placed):
+            low = left - 0.15 if index == 0 else (placed[index - 1][2] + left) / 2
+            high = right + 0.15 if index == len(placed) - 1 else (right + placed[index + 1][1]) / 2
+            self.paint.box(implant, low, -0.15, high, height + 0.15)
+            if pmos:
+                self.wells.append((left - 0.18, -0.18, right + 0.18, height + 0.18))
+        for box in self.wells:
+            self.paint.box(NWELL, *box)
+
+        if over:
+            nets = list(dict.fromkeys(end.net for end in self.down))
+            for slot, net in enumerate(nets):
+                y = 0.3 + TRACK_PITCH * slot + TRACK_W / 2
+                assert y + TRACK_W / 2 < height - 0.1, "fingers too short for their tracks"
+                xs = [end.x for end in self.down if end.net == net]
+                for stripe_x in xs:
+                    self.paint.box(VIA, stripe_x - 0.075, y - 0.075, stripe_x + 0.075, y + 0.075)
+                self.tracks.append((net, y, MET2, TRACK_W, min(xs), max(xs)))
+            self.down = []
+        dummies = any(isinstance(item, Strip) and item.dummies for item in items)
+        self.bottom = -0.55 if dummies else -ENDCAP
+        self.top = height + BAR_GAP + BAR_H
+        self.width = x
+
+    def kit_cells(self, cells):
+        """Kit cells in one row between tap cells; each pin leaves on a met2 strap."""
+        layout = self.layout
+        x = 0.0
+        row = [("tapvpwrvgnd_1", {})] + cells + [("tapvpwrvgnd_1", {})]
+        for name, pins in row:
+            kit = layout.cell(f"sky130_fd_sc_hd__{name}")
+            self.cell.insert(kdb.DCellInstArray(kit.cell_index(), kdb.DTrans(x, 0)))
+            for pin, (px, py, upwards) in pin_spots(layout, kit, pins).items():
+                px += x
+                self.paint.square(MCON, px - 0.085, py - 0.085, 0.17)
+                self.paint.box(MET1, px - 0.13, py - 0.17, px + 0.13, py + 0.17)
+                self.paint.box(VIA, px - 0.075, py - 0.075, px + 0.075, py + 0.075)
+                self.paint.box(MET2, px - 0.13, py - 0.16, px + 0.13, py + 0.16)
+                (self.up if upwards else self.down).append(End(px, py, pins[pin], MET2))
+                self.straps.append(px)
+            x += round(kit.dbbox().width() - 0.38, 3)
+        self.tracks.append(("VSSL", 0.0, MET1, RAIL_W, 0.0, x))
+        self.tracks.append(("VDDP", CELL_HEIGHT, MET1, RAIL_W, 0.0, x))
+        self.bottom = -0.24
+        self.top = CELL_HEIGHT + 0.24
+        self.width = x
+        self.cell_well = 1.305
+
+
+def pin_spots(layout, kit, pins):
+    """A contact point inside each pin's li1 shape, and whether its strap leaves upwards."""
+    shapes = kdb.Region(kit.begin_shapes_rec(layout.layer(*LI))).merged()
+    points = collections.defaultdict(list)
+    for shape in kit.shapes(layout.layer(*LI_LABEL)).each():
+        if shape.is_text():
+            points[shape.text.string].append((shape.dtext.x, shape.dtext.y))
+    spots = {}
+    for pin in pins:
+        best = None
+        for x, y in points[pin]:
+            for step in range(40):
+                for sign in (1, -1):
+                    cy = snap(y + sign * 0.02 * step)
+                    cut = kdb.Region(dbox(x - 0.085, cy - 0.085, x + 0.085, cy + 0.085))
+                    # met1 pads clear of both rails and of the pads already placed
+                    crowded = any(abs(x - other_x) < 0.4 and abs(cy - other_y) < 0.5
+                                  for other_x, other_y in spots.values())
+                    if 0.55 <= cy <= 2.1 and not crowded and (cut - shapes).is_empty():
+                        if best is None or abs(cy - 1.19) < best[2]:
+                            best = (snap(x), cy, abs(cy - 1.19))
+        assert best, f"no contact point on pin {pin}"
+        spots[pin] = best[:2]
+
+    # a pin with another one above it leaves downwards
+    result = {}
+    for pin, (x, y) in spots.items():
+        below = any(abs(x - other_x) < 0.4 and other_y > y
+                    for other, (other_x, other_y) in spots.items() if other != pin)
+        result[pin] = (x, y, not below)
+    return result
+
+
+class Block:
+    """Bands stacked upwards with a channel of tracks below, between and above them, and one
+    met3 trunk for each net that has more than one track or is labelled."""
+
+    def __init__(self, layout, name, ports, probes):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.paint = Painter(layout, self.cell)
+        self.ports = ports
+        self.probes = probes
+        self.tracks = collections.defaultdict(list)
+        self.straps = []
+        self.y = 0.0
+        self.pending = []
+        self.last_top = None
+        self.wells = []
+
+    def channel(self, below, above):
+        """Draws the tracks for the ends below (leaving upwards), then for the ends above."""
+        y = self.y + ZONE_MARGIN
+        for ends in (below, above):
+            nets = list(dict.fromkeys(end.net for end in ends))
+            for net in nets:
+                centre = y + TRACK_W / 2
+                metal = ends[0].metal
+                xs = [end.x for end in ends if end.net == net]
+                self.tracks[net].append([centre, MET2 if metal == MET1 else MET1, TRACK_W, min(xs), max(xs)])
+                for end in ends:
+                    if end.net != net:
+                        continue
+                    if end.y < centre:
+                        self.paint.box(metal, end.x - 0.13, end.y, end.x + 0.13, centre + 0.16)
+                    else:
+                        self.paint.box(metal, end.x - 0.13, centre - 0.16, end.x + 0.13, end.y)
+                    self.paint.box(VIA, end.x - 0.075, centre - 0.075, end.x + 0.075, centre + 0.075)
+                y += TRACK_PITCH
+            if nets:
+                y += ZONE_MARGIN
+        return y + (0.0 if below or above else 0.0)
+
+    def place(self, band):
+        """Puts a band above the last one, leaving room for the channel between them."""
+        down_nets = len(set(end.net for end in band.down))
+        up_nets = len(set(end.net for end in self.pending))
+        room = ZONE_MARGIN
+        for count in (up_nets, down_nets):
+            if count:
+                room += count * TRACK_PITCH + ZONE_MARGIN
+        base = self.y if self.last_top is None else self.last_top
+        channel_bottom = base
+        origin = channel_bottom + room - band.bottom
+        self.cell.insert(kdb.DCellInstArray(band.cell.cell_index(), kdb.DTrans(0, snap(origin))))
+
+        # channel below the band, in top coordinates
+        self.y = channel_bottom
+        below = list(self.pending)
+        above = [End(end.x, end.y + origin, end.net, end.metal) for end in band.down]
+        self.channel(below, above)
+
+        for net, y, metal, width, low, high in band.tracks:
+            self.tracks[net].append([y + origin, metal, width, low, high])
+        self.straps += band.straps
+        self.wells += [(left, bottom + origin, right, top + origin) for left, bottom, right, top in band.wells]
+        if hasattr(band, "cell_well"):
+            self.wells.append((-0.19, origin + band.cell_well, band.width + 0.19, origin + CELL_HEIGHT + 0.19))
+        self.pending = [End(end.x, end.y + origin, end.net, end.metal) for end in band.up]
+        self.last_top = origin + band.top
+        return origin
+
+    def finish(self, width):
+        self.y = self.last_top
+        self.top = self.channel(self.pending, [])
+        self.width = width
+        self.join_wells()
+        self.draw_trunks()
+
+    def join_wells(self):
+        """One n-well over every p band and the channels between them."""
+        if not self.wells:
+            return
+        left = min(box[0] for box in self.wells)
+        right = max(box[2] for box in self.wells)
+        bottom = min(box[1] for box in self.wells)
+        top = max(box[3] for box in self.wells)
+        self.paint.box(NWELL, left, bottom, right, top)
+
+    def draw_trunks(self):
+        nets = [net for net in self.tracks
+                if len(self.tracks[net]) > 1 or net in self.ports or net in self.probes]
+        x = 0.3
+        slots = []
+        for net in nets:
+            while any(abs(x + TRUNK_W / 2 - strap) < 0.65 for strap in self.straps):
+                x += 0.05
+            slots.append((net, snap(x)))
+            x += TRUNK_PITCH
+        self.trunk_right = x
+        for net, left in slots:
+            centre = left + TRUNK_W / 2
+            ys = []
+            for track in self.tracks[net]:
+                y, metal = track[0], track[1]
+                if metal == MET1:
+                    self.paint.box(VIA, centre - 0.075, y - 0.075, centre + 0.075, y + 0.075)
+                    self.paint.box(MET2, centre - 0.185, y - 0.185, centre + 0.185, y + 0.185)
+                track[3], track[4] = min(track[3], left), max(track[4], left + TRUNK_W)
+                self.paint.box(VIA2, centre - 0.1, y - 0.1, centre + 0.1, y + 0.1)
+                ys.append(y)
+            self.paint.box(MET3, left, min(ys) - 0.4, left + TRUNK_W, max(ys) + 0.4)
+            if net in self.ports or net in self.probes:
+                self.paint.label(MET3_LABEL, net, centre, (min(ys) + max(ys)) / 2)
+        for net, tracks in self.tracks.items():
+            for y, metal, width, low, high in tracks:
+                self.paint.box(metal, low - 0.2, y - width / 2, high + 0.2, y + width / 2)
+
+
+def mirror_map():
+    """Drain of every finger pair as map[row][column]: A an input unit, B the output unit."""
+    pairs = MIRROR_UNIT_W / MIRROR_FINGER_W / 2
+    assert pairs == int(pairs), "a unit must cut into whole finger pairs"
+    pairs = int(pairs)
+    total = pairs * (MIRROR_INPUTS + 1)
+    assert total % MIRROR_ROWS == 0, "the pairs must fill the rows"
+    columns = total // MIRROR_ROWS
+    grid = [["A"] * columns for _ in range(MIRROR_ROWS)]
+
+    # The output's pairs go in couples mirrored through the array's centre, walking down the
+    # rows and out from the middle column, so its centroid is the inputs' on both axes.
+    half = (MIRROR_ROWS + 1) // 2
+    couple = 0
+    placed = 0
+    while placed < pairs:
+        row = couple % half
+        column = (columns - 1) // 2 - couple
+        twin = (MIRROR_ROWS - 1 - row, columns - 1 - column)
+        if twin == (row, column):
+            assert pairs - placed == 1, "a lone output pair must sit at the centre"
+            grid[row][column] = "B"
+            placed += 1
+            break
+        assert pairs - placed >= 2, "an odd output pair needs a centre place"
+        grid[row][column] = "B"
+        grid[twin[0]][twin[1]] = "B"
+        placed += 2
+        couple += 1
+    return grid
+
+
+def pair_map():
+    """Drain of every finger pair of the pulser pair: A for XP1, B for XP3, A B B A along a row."""
+    pairs = PAIR_W / PAIR_FINGER_W / 2
+    assert pairs == int(pairs), "a device must cut into whole finger pairs"
+    columns = int(2 * pairs) // PAIR_ROWS
+    assert columns * PAIR_ROWS == 2 * pairs, "the pairs must fill the rows"
+    grid = []
+    for row in range(PAIR_ROWS):
+        if row < (PAIR_ROWS + 1) // 2:
+            grid.append(["AB"[((column + 1) // 2 + row) % 2] for column in range(columns)])
+        else:
+            # a palindromic row is complemented in its twin, which keeps the centroid and
+            # puts an A over every B
+            twin = grid[PAIR_ROWS - 1 - row]
+            if twin == twin[::-1]:
+                grid.append(["B" if value == "A" else "A" for value in twin])
+            else:
+                grid.append(twin[::-1])
+    return grid
+
+
+def centroid(grid, drain):
+    places = [(column, row) for row, line in enumerate(grid) for column, value in enumerate(line)
+              if value == drain]
+    return (sum(column for column, _ in places) / len(places) - (len(grid[0]) - 1) / 2,
+            sum(row for _, row in places) / len(places) - (len(grid) - 1) / 2)
+
+
+def build_block(layout, name, bands, ports, probes):
+    block = Block(layout, name, ports, probes)
+    width = 0.0
+    for index, band in enumerate(bands):
+        drawn = Band(layout, f"{name}_band{index}")
+        kind = band[0]
+        if kind == "cells":
+            drawn.kit_cells(band[1])
+        else:
+            drawn.devices(band[1], over=band[2])
+        block.place(drawn)
+        width = max(width, drawn.width)
+    block.finish(width)
+    return block
+
+
+def mirror_bands(grid):
+    bands = []
+    for names in MIRROR_BANDS:
+        if names == "array":
+            for line in grid:
+                strip = pair_strip("nfet", MIRROR_FINGER_W, MIRROR_UNIT_L, "IN", "VSSL", line)
+                bands.append(("devices", [Tap("VSSL", "p"), strip, Tap("VSSL", "p")], True))
+        else:
+            items = [Tap("VSSL", "p")] + [device_strip(MIRROR_DEVICES[name]) for name in names]
+            bands.append(("devices", items + [Tap("VSSL", "p")], False))
+    return bands
+
+
+def pulser_bands(grid):
+    bands = []
+    for names in PULSER_BANDS:
+        if names == "array":
+            for line in grid:
+                strip = pair_strip("pfet", PAIR_FINGER_W, PAIR_L, "IN", "VDDP", line)
+                bands.append(("devices", [Tap("VDDP", "n"), strip, Tap("VDDP", "n")], True))
+        elif names == "drive":
+            bands.append(("cells", DRIVE))
+        else:
+            specs = [PULSER_DEVICES[name] for name in names]
+            pmos = KINDS[specs[0][0]][2]
+            tap = Tap("VDDP", "n") if pmos else Tap("VSSL", "p")
+            bands.append(("devices", [tap] + [device_strip(spec) for spec in specs] + [tap], False))
+    return bands
+
+
+def print_map(title, grid):
+    print(title)
+    for line in reversed(grid):
+        print("d " + " ".join(line) + " d")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-o", "--output", type=pathlib.Path, default=ROOT / "build" / "gds")
+    args = parser.parse_args()
+    args.output.mkdir(parents=True, exist_ok=True)
+
+    areas = {}
+    for name in ("pix_mirror", "pulser"):
+        layout = kdb.Layout()
+        layout.dbu = 0.001
+        if name == "pulser":
+            layout.read(str(KIT_CELLS))
+            grid = pair_map()
+            block = build_block(layout, name, pulser_bands(grid), PULSER_PORTS, PULSER_PROBES)
+            print_map("pulser pair, finger pairs by drain, top row first (A: XP1, B: XP3, d: dummy)", grid)
+        else:
+            grid = mirror_map()
+            block = build_block(layout, name, mirror_bands(grid), MIRROR_PORTS, MIRROR_PROBES)
+            print_map("pix_mirror units, finger pairs by drain, top row first (A: inputs, B: output, d: dummy)", grid)
+        for drain in ("A", "B"):
+            dx, dy = centroid(grid, drain)
+            print(f"  {drain} centroid offset from the centre: {dx:+.3f} {dy:+.3f} pairs")
+
+        # drop the kit cells that are not placed
+        for index in list(layout.each_top_cell()):
+            if index != block.cell.cell_index():
+                layout.cell(index).prune_cell()
+        box = block.cell.dbbox()
+        areas[name] = (box.width(), box.height())
+        layout.write(str(args.output / f"{name}.gds"))
+
+    total = 0.0
+    for name, (width, height) in areas.items():
+        print(f"{name:10s} {width:6.2f} x {height:6.2f} um = {width * height:7.1f} um2")
+        total += width * height
+    print(f"{'sum':10s} {'':17s} {total:9.1f} um2")
+
+
+if __name__ == "__main__":
+    main()
