@@ -1,0 +1,44 @@
+HOLSI pixel mirror alone: output over a tenth of the column current at codes 1, 16 and 255
+* Run: signoff sim signoff/pix_mirror.toml pix_mirror --corner tt
+
+.include $ROOT/spice/pix_mirror.spice
+
+.option method=gear
+
+* supplies; the column comes from a current source off a high rail, as from the cascode MC
+vdd vdd 0 {vdd}
+vhi vhi 0 3.3
+vssl vssl 0 0
+icol vhi col 2u
+
+* selected
+vsel sel 0 {vdd}
+vselb selb 0 0
+
+xmirror col sel selb vssl out pix_mirror
+
+* OUT held where MID sits at tt and full scale in pixel_tb (0.55 to 1.32 V over codes and corners)
+vout out 0 0.75
+
+.control
+set num_threads=1
+
+* column currents of codes 1, 16 and 255, pedestal included
+set tags = ( c1 c16 c255 )
+set currents = ( 2e-6 17e-6 256e-6 )
+let worst = 0
+foreach k 1 2 3
+  set tag = $tags[$k]
+  set icol = $currents[$k]
+  alter icol dc = $icol
+  op
+  let err = (-i(vout)/($icol/10) - 1)*100
+  echo "ratio_err_pct_$tag = $&err"
+  if abs(err) > worst
+    let worst = abs(err)
+  end
+end
+echo "ratio_err_pct = $&worst"
+.endc
+
+.end
