@@ -5,16 +5,17 @@
 
 * mirror, diode leg
 * Standard VT under a low VT series device gives P1 its drain headroom.
-* W=128 L=1, the gate area of 64/2: at W/L=128 a VT offset in the pair bends the ratio less
-* between low codes and full scale, as in the pixel mirror's units.
-XP1 A IN VDDP VDDP sky130_fd_pr__pfet_01v8 w=128 l=1 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
-* Low VT series device matched to the switches, so A sits at B. W=8 L=0.5 leaves P1 0.21 V above
+* W=160 L=0.5 (80 um2, 20 fingers of 8 um). At W/L=320 the pair stays deeper in weak inversion,
+* so an offset bends the ratio less along the codes: 1 mV on XP3 moves the pixel's INL by
+* 0.06 LSB at ss_cold against 0.19 LSB at W=128 L=1 (pixel_inl_tb with a gate offset, schematic).
+XP1 A IN VDDP VDDP sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* Low VT series device matched to the switches, so A sits at B. W=8 L=0.5 leaves P1 0.16 V above
 * VDSAT at 29.6 uA and ss_cold, and halves the switch charge and leakage of W=16.
 XP2 IN IN A VDDP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * mirror, output leg
 * matched to XP1
-XP3 B IN VDDP VDDP sky130_fd_pr__pfet_01v8 w=128 l=1 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+XP3 B IN VDDP VDDP sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * matched to XP2, cascode while on
 XSF FE GF B VDDP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matched to XP2, cascode while on
