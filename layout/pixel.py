@@ -32,8 +32,8 @@ MIRROR_PORTS = ["COL", "SEL", "SELB", "VSSL", "OUT"]
 MIRROR_PROBES = ["IN", "A", "B", "VC"]
 
 # pulser pair XP1 (drain A) and XP3 (drain B), interdigitated in finger pairs
-PAIR_W = 128.0
-PAIR_L = 1.0
+PAIR_W = 160.0
+PAIR_L = 0.5
 PAIR_FINGER_W = 8.0
 PAIR_ROWS = 2
 
@@ -108,8 +108,8 @@ TAP_W = 0.34
 CELL_HEIGHT = 2.72
 
 # wiring: met2 (or met1) tracks in the channels between bands, met3 trunks across them
-TRACK_W = 0.3
-TRACK_PITCH = 0.6
+TRACK_W = 0.28
+TRACK_PITCH = 0.48
 RAIL_W = 0.48
 ZONE_MARGIN = 0.35
 TRUNK_W = 0.4
@@ -143,6 +143,14 @@ class Painter:
     def label(self, layer, text, x, y):
         index = self.layout.layer(*layer)
         self.cell.shapes(index).insert(kdb.DText(text, snap(x), snap(y)))
+
+
+def gate_contact(paint, x, y):
+    """Poly to met1 contact centred on x, y of a gate bar."""
+    paint.box(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.195)
+    paint.square(LICON, x - 0.085, y - 0.085, 0.17)
+    paint.box(LI, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    paint.square(MCON, x - 0.085, y - 0.085, 0.17)
 
 
 def spread(low, high, size, pitch):
@@ -191,11 +199,12 @@ class Band:
         self.tracks = []        # (net, y, metal, width, x_min, x_max) drawn by the block
         self.straps = []        # x of met2 straps
         self.wells = []         # boxes of n-well
+        self.pins = []          # (net, x_low, x_high, y) of gates contacted straight from their trunk
         self.bottom = 0.0
         self.top = 0.0
         self.width = 0.0
 
-    def strip(self, strip, x0):
+    def strip(self, strip, x0, direct=False):
         paint = self.paint
         implant, vt, pmos = KINDS[strip.kind]
         pitch = strip.l + SD
@@ -218,13 +227,16 @@ class Band:
         paint.box(POLY, min(gates[0], middle - 0.165), bar,
                   max(gates[-1] + strip.l, middle + 0.165), bar + BAR_H)
 
-        # gate contact, whose stripe leaves upwards
-        paint.box(NPC, middle - 0.185, bar - 0.01, middle + 0.185, bar + 0.37)
-        paint.square(LICON, middle - 0.085, bar + 0.09, 0.17)
-        paint.box(LI, middle - 0.165, bar + 0.01, middle + 0.165, bar + 0.34)
-        paint.square(MCON, middle - 0.085, bar + 0.09, 0.17)
-        paint.box(MET1, middle - STRIPE / 2, bar + 0.03, middle + STRIPE / 2, bar + 0.32)
-        self.up.append(End(middle, bar + 0.03, strip.gate, MET1))
+        # Gate contact. A direct gate is contacted where its trunk crosses the bar, which the
+        # block decides, so the band only records the stretch of bar that can take it.
+        if direct:
+            low = max(gates[0], x0 + 0.2) + 0.2
+            high = min(gates[-1] + strip.l, x0 + width - 0.2) - 0.2
+            self.pins.append((strip.gate, low, high, bar + 0.175))
+        else:
+            gate_contact(paint, middle, bar + 0.175)
+            paint.box(MET1, middle - STRIPE / 2, bar + 0.03, middle + STRIPE / 2, bar + 0.32)
+            self.up.append(End(middle, bar + 0.03, strip.gate, MET1))
 
         for index, net in enumerate(strip.nets):
             self.stripe(x0 + SD / 2 + index * pitch, top, net)
@@ -273,7 +285,7 @@ class Band:
                 self.paint.box(TAP, x, 0, x + TAP_W, height)
                 self.stripe(x + TAP_W / 2, height, item.net)
             else:
-                self.strip(item, x)
+                self.strip(item, x, direct=over)
             placed.append((implant, x, x + width, pmos))
             previous = flavour
             x += width
@@ -308,18 +320,31 @@ class Band:
         layout = self.layout
         x = 0.0
         row = [("tapvpwrvgnd_1", {})] + cells + [("tapvpwrvgnd_1", {})]
+        contacts = []
         for name, pins in row:
             kit = layout.cell(f"sky130_fd_sc_hd__{name}")
             self.cell.insert(kdb.DCellInstArray(kit.cell_index(), kdb.DTrans(x, 0)))
-            for pin, (px, py, upwards) in pin_spots(layout, kit, pins).items():
-                px += x
-                self.paint.square(MCON, px - 0.085, py - 0.085, 0.17)
-                self.paint.box(MET1, px - 0.13, py - 0.17, px + 0.13, py + 0.17)
-                self.paint.box(VIA, px - 0.075, py - 0.075, px + 0.075, py + 0.075)
-                self.paint.box(MET2, px - 0.13, py - 0.16, px + 0.13, py + 0.16)
-                (self.up if upwards else self.down).append(End(px, py, pins[pin], MET2))
-                self.straps.append(px)
+            for pin, (px, py, forced) in pin_spots(layout, kit, pins).items():
+                contacts.append((x + px, py, pins[pin], forced))
             x += round(kit.dbbox().width() - 0.38, 3)
+
+        # Each net leaves on one side, the side that a stacked pin forces or else the side with
+        # fewer nets so far, so the channels above and below share the drive's nets.
+        sides = {}
+        for _, _, net, forced in contacts:
+            if forced:
+                sides.setdefault(net, forced)
+        for _, _, net, _ in contacts:
+            if net not in sides:
+                ups = sum(side == "up" for side in sides.values())
+                sides[net] = "up" if ups <= len(sides) - ups else "down"
+        for px, py, net, forced in contacts:
+            self.paint.square(MCON, px - 0.085, py - 0.085, 0.17)
+            self.paint.box(MET1, px - 0.13, py - 0.17, px + 0.13, py + 0.17)
+            self.paint.box(VIA, px - 0.075, py - 0.075, px + 0.075, py + 0.075)
+            self.paint.box(MET2, px - 0.13, py - 0.16, px + 0.13, py + 0.16)
+            (self.up if (forced or sides[net]) == "up" else self.down).append(End(px, py, net, MET2))
+            self.straps.append(px)
         self.tracks.append(("VSSL", 0.0, MET1, RAIL_W, 0.0, x))
         self.tracks.append(("VDDP", CELL_HEIGHT, MET1, RAIL_W, 0.0, x))
         self.bottom = -0.24
@@ -352,12 +377,14 @@ def pin_spots(layout, kit, pins):
         assert best, f"no contact point on pin {pin}"
         spots[pin] = best[:2]
 
-    # a pin with another one above it leaves downwards
+    # of two pins one above the other, the lower one must leave downwards and the upper upwards
     result = {}
     for pin, (x, y) in spots.items():
-        below = any(abs(x - other_x) < 0.4 and other_y > y
-                    for other, (other_x, other_y) in spots.items() if other != pin)
-        result[pin] = (x, y, not below)
+        forced = None
+        for other, (other_x, other_y) in spots.items():
+            if other != pin and abs(x - other_x) < 0.4:
+                forced = "down" if other_y > y else "up"
+        result[pin] = (x, y, forced)
     return result
 
 
@@ -377,6 +404,8 @@ class Block:
         self.pending = []
         self.last_top = None
         self.wells = []
+        self.pins = collections.defaultdict(list)
+        self.strap_span = None
 
     def channel(self, below, above):
         """Draws the tracks for the ends below (leaving upwards), then for the ends above."""
@@ -423,6 +452,10 @@ class Block:
         for net, y, metal, width, low, high in band.tracks:
             self.tracks[net].append([y + origin, metal, width, low, high])
         self.straps += band.straps
+        if band.straps:
+            self.strap_span = (origin + band.bottom - 4.0, origin + band.top + 4.0)
+        for net, low, high, y in band.pins:
+            self.pins[net].append((low, high, y + origin))
         self.wells += [(left, bottom + origin, right, top + origin) for left, bottom, right, top in band.wells]
         if hasattr(band, "cell_well"):
             self.wells.append((-0.19, origin + band.cell_well, band.width + 0.19, origin + CELL_HEIGHT + 0.19))
@@ -448,19 +481,47 @@ class Block:
         self.paint.box(NWELL, left, bottom, right, top)
 
     def draw_trunks(self):
+        """Trunks go as near the middle of their tracks as the trunks already placed allow."""
         nets = [net for net in self.tracks
-                if len(self.tracks[net]) > 1 or net in self.ports or net in self.probes]
-        x = 0.3
+                if len(self.tracks[net]) > 1 or net in self.ports or net in self.probes
+                or net in self.pins]
+        nets += [net for net in self.pins if net not in nets]
+        order = sorted(nets, key=lambda net: (net not in self.pins, -len(self.tracks[net])))
         slots = []
-        for net in nets:
-            while any(abs(x + TRUNK_W / 2 - strap) < 0.65 for strap in self.straps):
-                x += 0.05
-            slots.append((net, snap(x)))
-            x += TRUNK_PITCH
-        self.trunk_right = x
-        for net, left in slots:
+        for net in order:
+            ys = [track[0] for track in self.tracks[net]] + [y for _, _, y in self.pins[net]]
+            span = (min(ys) - 0.8, max(ys) + 0.8)
+            if self.pins[net]:
+                low = max(pin[0] for pin in self.pins[net]) - TRUNK_W / 2
+                high = min(pin[1] for pin in self.pins[net]) - TRUNK_W / 2
+                middle = (low + high) / 2
+                steps = int((high - low) / 0.1) + 1
+                candidates = [middle + sign * 0.05 * step for step in range(steps) for sign in (1, -1)]
+            else:
+                middle = sum((track[3] + track[4]) / 2 for track in self.tracks[net]) / len(self.tracks[net])
+                middle = min(max(middle - TRUNK_W / 2, 0.2), self.width - TRUNK_W - 0.2)
+                candidates = [middle + sign * 0.05 * step for step in range(2000) for sign in (1, -1)]
+            for left in candidates:
+                left = snap(left)
+                crowded = any(abs(left - other) < TRUNK_PITCH and span[0] < high and low < span[1]
+                              for _, other, (low, high) in slots)
+                strapped = self.strap_span and span[0] < self.strap_span[1] and self.strap_span[0] < span[1] \
+                    and any(abs(left + TRUNK_W / 2 - strap) < 0.65 for strap in self.straps)
+                if not crowded and not strapped:
+                    break
+            else:
+                raise AssertionError(f"no place for the trunk of {net}")
+            slots.append((net, left, span))
+        for net, left, _ in slots:
             centre = left + TRUNK_W / 2
             ys = []
+            for _, _, y in self.pins[net]:
+                gate_contact(self.paint, centre, y)
+                self.paint.box(MET1, centre - 0.16, y - 0.16, centre + 0.16, y + 0.16)
+                self.paint.box(VIA, centre - 0.075, y - 0.075, centre + 0.075, y + 0.075)
+                self.paint.box(MET2, centre - 0.185, y - 0.185, centre + 0.185, y + 0.185)
+                self.paint.box(VIA2, centre - 0.1, y - 0.1, centre + 0.1, y + 0.1)
+                ys.append(y)
             for track in self.tracks[net]:
                 y, metal = track[0], track[1]
                 if metal == MET1:
