@@ -8,6 +8,14 @@ HOLSI column: pixel LSB at the last pixel against the first, ground drop and idl
 .include $ROOT/benches/lib/column.inc
 .include $ROOT/benches/lib/loop_closed.inc
 
+* last pixel's output cascode, replicated on copies of its node voltages
+* The pixel is its extraction, whose devices are renumbered, so the VDSAT of XOT is read on a
+* bench device of one XOT finger that sees the same terminal voltages and loads no node.
+ecas_drain cas_drain 0 xpixel_last.mid 0 1
+ecas_gate cas_gate 0 xpixel_last.xmirror.in 0 1
+ecas_source cas_source 0 xpixel_last.xmirror.b 0 1
+xcas_replica cas_drain cas_gate cas_source gnd_64 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35
+
 * supplies and static inputs
 vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/vdd_noise.inc
@@ -22,7 +30,7 @@ vsupply vdd_clean 0 {vdd}
 set num_threads=1
 save i(vfe_last) i(vfe_first) i(vcol) i(vcol_last) v(gnd_64) v(col_last) v(col_foot)
 save v(xperiphery.x) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas) v(xpixel_last.mid) v(xpixel_last.xmirror.b)
-save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcas_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * Every op starts a new plot, so each figure is kept as a variable. Inputs change by altering
 * their sources, which costs nothing, where a parameter change would expand the deck again.
@@ -63,7 +71,7 @@ let value = (v(xperiphery.xarray.xu7_0_cas) - v(xperiphery.x)) * 1e3
 set m3_drop = "$&value"
 let value = v(xperiphery.x) - v(col_foot) - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 set mc_margin = "$&value"
-let value = v(xpixel_last.mid) - v(xpixel_last.xmirror.b) - abs(@m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let value = v(xpixel_last.mid) - v(xpixel_last.xmirror.b) - abs(@m.xcas_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 set cascode_margin = "$&value"
 
 * first pixel, codes 255 and 0

@@ -14,6 +14,14 @@ HOLSI linearity: front-end current of the last pixel at all 256 codes
 .include $ROOT/benches/lib/column_last_only.inc
 .include $ROOT/benches/lib/loop_closed.inc
 
+* last pixel's output cascode, replicated on copies of its node voltages
+* The pixel is its extraction, whose devices are renumbered, so the VDSAT of XOT is read on a
+* bench device of one XOT finger that sees the same terminal voltages and loads no node.
+ecas_drain cas_drain 0 xpixel_last.mid 0 1
+ecas_gate cas_gate 0 xpixel_last.xmirror.in 0 1
+ecas_source cas_source 0 xpixel_last.xmirror.b 0 1
+xcas_replica cas_drain cas_gate cas_source gnd_64 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35
+
 * supplies
 * A transfer curve is a DC figure, so VDD keeps its supply resistance but not the noise source.
 vsupply vdd_clean 0 {vdd}
@@ -46,7 +54,7 @@ vinj inj_drive 0 {vdd}
 set num_threads=1
 save i(vfe_last) v(xperiphery.x) v(xperiphery.dump) v(col_foot) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas)
 save v(xpixel_last.mid) v(xpixel_last.xmirror.b)
-save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcas_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 * read each code at the end of its slot, the time point where the next edge starts
 * The output is kept from 0. Kept from the first read on, it started a step inside the first
@@ -65,7 +73,7 @@ echo "points = $&points"
 let m2_margin = v(xperiphery.xarray.xu7_0_src)[full] - v(xperiphery.xarray.xu7_0_cas)[full] - abs(@m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat][full])
 let m3_drop = 1e3 * (v(xperiphery.xarray.xu7_0_cas)[full] - v(xperiphery.x)[full])
 let mc_margin = v(xperiphery.x)[full] - v(col_foot)[full] - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat][full])
-let cascode_margin = v(xpixel_last.mid)[full] - v(xpixel_last.xmirror.b)[full] - abs(@m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat][full])
+let cascode_margin = v(xpixel_last.mid)[full] - v(xpixel_last.xmirror.b)[full] - abs(@m.xcas_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat][full])
 let x_move = 1e3 * (vecmax(v(xperiphery.x)) - vecmin(v(xperiphery.x)))
 let dump_offset = 1e3 * (v(xperiphery.dump)[full] - v(xperiphery.x)[full])
 echo "m2_margin_v = $&m2_margin"
