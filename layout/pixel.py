@@ -12,43 +12,39 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 
-# pix_mirror matched units (spice/pix_mirror.spice), cut into finger pairs around shared drains
-MIRROR_INPUTS = 10
-MIRROR_UNIT_W = 64.0
-MIRROR_UNIT_L = 0.5
-MIRROR_FINGER_W = 8.0
-MIRROR_ROWS = 4
-
-# pix_mirror other devices, name: (kind, finger W, L, fingers, drain, gate, source)
+# Device sizes as in spice/pix_mirror.spice and spice/pulser.spice, the one place to change them.
+# name: kind, total W, L, finger W, drain, gate, source
 MIRROR_DEVICES = {
-    "XSEL": ("nfet", 5.0, 0.15, 8, "IN", "SEL", "COL"),
-    "XOFF": ("nfet", 0.42, 0.15, 1, "IN", "SELB", "VSSL"),
-    "XIT_LEFT": ("nfet_lvt", 8.0, 0.35, 40, "IN", "IN", "A"),
-    "XIT_RIGHT": ("nfet_lvt", 8.0, 0.35, 40, "IN", "IN", "A"),
-    "XOT": ("nfet_lvt", 8.0, 0.35, 8, "OUT", "IN", "B"),
+    "XIB": ("nfet", 64.0, 0.5, 8.0, "A", "IN", "VSSL"),
+    "XOB": ("nfet", 64.0, 0.5, 8.0, "B", "IN", "VSSL"),
+    "XSEL": ("nfet", 40.0, 0.15, 5.0, "IN", "SEL", "COL"),
+    "XOFF": ("nfet", 0.42, 0.15, 0.42, "IN", "SELB", "VSSL"),
+    "XIT": ("nfet_lvt", 640.0, 0.35, 8.0, "IN", "IN", "A"),
+    "XOT": ("nfet_lvt", 64.0, 0.35, 8.0, "OUT", "IN", "B"),
 }
-MIRROR_BANDS = [["XSEL", "XOFF"], ["XIT_LEFT"], ["XIT_RIGHT", "XOT"], "array"]
-MIRROR_PORTS = ["COL", "SEL", "SELB", "VSSL", "OUT"]
-MIRROR_PROBES = ["IN", "A", "B", "VC"]
-
-# pulser pair XP1 (drain A) and XP3 (drain B), interdigitated in finger pairs
-PAIR_W = 160.0
-PAIR_L = 0.5
-PAIR_FINGER_W = 8.0
+MIRROR_INPUTS = 10
+MIRROR_ROWS = 4
+PULSER_DEVICES = {
+    "XP1": ("pfet", 160.0, 0.5, 8.0, "A", "IN", "VDDP"),
+    "XP3": ("pfet", 160.0, 0.5, 8.0, "B", "IN", "VDDP"),
+    "XP2": ("pfet_lvt", 8.0, 0.5, 4.0, "IN", "IN", "A"),
+    "XSF": ("pfet_lvt", 8.0, 0.5, 4.0, "FE", "GF", "B"),
+    "XSD": ("pfet_lvt", 8.0, 0.5, 4.0, "DUMPP", "GD", "B"),
+    "XUF": ("pfet_hvt", 0.42, 0.35, 0.42, "GF", "PARKF", "A"),
+    "XUD": ("pfet_hvt", 0.42, 0.35, 0.42, "GD", "OND", "A"),
+    "XHF": ("pfet_hvt", 0.42, 0.15, 0.42, "GH", "SEL", "VDDP"),
+    "XHFS": ("pfet_hvt", 0.42, 0.15, 0.42, "GF", "ONF", "GH"),
+    "XNF": ("nfet_lvt", 1.0, 0.15, 1.0, "GF", "ONF", "IN"),
+    "XND": ("nfet_lvt", 1.0, 0.15, 1.0, "GD", "OND", "IN"),
+}
 PAIR_ROWS = 2
 
-# pulser other devices
-PULSER_DEVICES = {
-    "XP2": ("pfet_lvt", 4.0, 0.5, 2, "IN", "IN", "A"),
-    "XSF": ("pfet_lvt", 4.0, 0.5, 2, "FE", "GF", "B"),
-    "XSD": ("pfet_lvt", 4.0, 0.5, 2, "DUMPP", "GD", "B"),
-    "XUF": ("pfet_hvt", 0.42, 0.35, 1, "GF", "PARKF", "A"),
-    "XUD": ("pfet_hvt", 0.42, 0.35, 1, "GD", "OND", "A"),
-    "XHF": ("pfet_hvt", 0.42, 0.15, 1, "GH", "SEL", "VDDP"),
-    "XHFS": ("pfet_hvt", 0.42, 0.15, 1, "GF", "ONF", "GH"),
-    "XNF": ("nfet_lvt", 1.0, 0.15, 1, "GF", "ONF", "IN"),
-    "XND": ("nfet_lvt", 1.0, 0.15, 1, "GD", "OND", "IN"),
-}
+# Bands from the bottom up: devices left to right, (name, part, parts) for a share of a device's
+# fingers, the matched array or the pulser's drive. XIT, the ten input upper devices as one, is
+# split over two bands to keep the block about as wide as the array.
+MIRROR_BANDS = [["XSEL", "XOFF"], [("XIT", 0, 2)], [("XIT", 1, 2), "XOT"], "array"]
+MIRROR_PORTS = ["COL", "SEL", "SELB", "VSSL", "OUT"]
+MIRROR_PROBES = ["IN", "A", "B", "VC"]
 PULSER_BANDS = [["XNF", "XND"], "drive", ["XSF", "XP2", "XSD", "XUF", "XUD", "XHF", "XHFS"], "array"]
 PULSER_PORTS = ["VDDP", "VSSL", "IN", "FE", "DUMPP", "INJ", "SEL"]
 PULSER_PROBES = ["IN", "A", "B", "GF", "GD", "OFFF", "OFFD"]
@@ -168,10 +164,39 @@ Tap = collections.namedtuple("Tap", "net kind")
 End = collections.namedtuple("End", "x y net metal")
 
 
-def device_strip(spec):
-    kind, w, l, fingers, drain, gate, source = spec
-    nets = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return Strip(kind, w, l, gate, nets, False)
+def fingers(spec):
+    count = spec[1] / spec[3]
+    assert abs(count - round(count)) < 1e-6, f"W={spec[1]} does not cut into fingers of {spec[3]}"
+    return round(count)
+
+
+def device_strip(spec, part=0, parts=1):
+    """The share part of parts of a device's fingers, sources at both ends."""
+    kind, _, l, finger_w, drain, gate, source = spec
+    total = fingers(spec)
+    count = total * (part + 1) // parts - total * part // parts
+    nets = [source if index % 2 == 0 else drain for index in range(count + 1)]
+    return Strip(kind, finger_w, l, gate, nets, False)
+
+
+def band_items(devices, names):
+    items = []
+    for name in names:
+        if isinstance(name, tuple):
+            name, part, parts = name
+            items.append(device_strip(devices[name], part, parts))
+        else:
+            items.append(device_strip(devices[name]))
+    return items
+
+
+def matched_pairs(devices, names):
+    """Finger pairs of each of the matched devices, which must be cut alike."""
+    specs = [devices[name] for name in names]
+    assert all(spec[:4] == specs[0][:4] for spec in specs), f"{' and '.join(names)} must be cut alike"
+    pairs = fingers(specs[0]) / 2
+    assert pairs == int(pairs), "a matched device must cut into whole finger pairs"
+    return int(pairs), specs[0]
 
 
 def pair_strip(kind, w, l, gate, source, drains):
@@ -540,9 +565,7 @@ class Block:
 
 def mirror_map():
     """Drain of every finger pair as map[row][column]: A an input unit, B the output unit."""
-    pairs = MIRROR_UNIT_W / MIRROR_FINGER_W / 2
-    assert pairs == int(pairs), "a unit must cut into whole finger pairs"
-    pairs = int(pairs)
+    pairs, _ = matched_pairs(MIRROR_DEVICES, ["XIB", "XOB"])
     total = pairs * (MIRROR_INPUTS + 1)
     assert total % MIRROR_ROWS == 0, "the pairs must fill the rows"
     columns = total // MIRROR_ROWS
@@ -572,9 +595,8 @@ def mirror_map():
 
 def pair_map():
     """Drain of every finger pair of the pulser pair: A for XP1, B for XP3, A B B A along a row."""
-    pairs = PAIR_W / PAIR_FINGER_W / 2
-    assert pairs == int(pairs), "a device must cut into whole finger pairs"
-    columns = int(2 * pairs) // PAIR_ROWS
+    pairs, _ = matched_pairs(PULSER_DEVICES, ["XP1", "XP3"])
+    columns = 2 * pairs // PAIR_ROWS
     assert columns * PAIR_ROWS == 2 * pairs, "the pairs must fill the rows"
     grid = []
     for row in range(PAIR_ROWS):
@@ -619,10 +641,11 @@ def mirror_bands(grid):
     for names in MIRROR_BANDS:
         if names == "array":
             for line in grid:
-                strip = pair_strip("nfet", MIRROR_FINGER_W, MIRROR_UNIT_L, "IN", "VSSL", line)
+                kind, _, length, width, _, gate, source = matched_pairs(MIRROR_DEVICES, ["XIB", "XOB"])[1]
+                strip = pair_strip(kind, width, length, gate, source, line)
                 bands.append(("devices", [Tap("VSSL", "p"), strip, Tap("VSSL", "p")], True))
         else:
-            items = [Tap("VSSL", "p")] + [device_strip(MIRROR_DEVICES[name]) for name in names]
+            items = [Tap("VSSL", "p")] + band_items(MIRROR_DEVICES, names)
             bands.append(("devices", items + [Tap("VSSL", "p")], False))
     return bands
 
@@ -632,15 +655,16 @@ def pulser_bands(grid):
     for names in PULSER_BANDS:
         if names == "array":
             for line in grid:
-                strip = pair_strip("pfet", PAIR_FINGER_W, PAIR_L, "IN", "VDDP", line)
+                kind, _, length, width, _, gate, source = matched_pairs(PULSER_DEVICES, ["XP1", "XP3"])[1]
+                strip = pair_strip(kind, width, length, gate, source, line)
                 bands.append(("devices", [Tap("VDDP", "n"), strip, Tap("VDDP", "n")], True))
         elif names == "drive":
             bands.append(("cells", DRIVE))
         else:
-            specs = [PULSER_DEVICES[name] for name in names]
-            pmos = KINDS[specs[0][0]][2]
+            items = band_items(PULSER_DEVICES, names)
+            pmos = KINDS[items[0].kind][2]
             tap = Tap("VDDP", "n") if pmos else Tap("VSSL", "p")
-            bands.append(("devices", [tap] + [device_strip(spec) for spec in specs] + [tap], False))
+            bands.append(("devices", [tap] + items + [tap], False))
     return bands
 
 
