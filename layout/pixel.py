@@ -39,10 +39,13 @@ PULSER_DEVICES = {
 }
 PAIR_ROWS = 2
 
-# Bands from the bottom up: devices left to right, (name, part, parts) for a share of a device's
-# fingers, the matched array or the pulser's drive. XIT, the ten input upper devices as one, is
-# split over two bands to keep the block about as wide as the array.
-MIRROR_BANDS = [["XSEL", "XOFF"], [("XIT", 0, 2)], [("XIT", 1, 2), "XOT"], "array"]
+# the select stage's kit cells are reserved, not drawn yet
+SELECT_STAGE_UM2 = 37.0
+PIXEL_BUDGET_UM2 = 750.0
+
+# Bands from the bottom up: a list of devices is packed left to right into as many bands as it
+# needs at the width of the matched array, a device split between bands where it does not fit
+MIRROR_BANDS = [["XSEL", "XOFF", "XIT", "XOT"], "array"]
 MIRROR_PORTS = ["COL", "SEL", "SELB", "VSSL", "OUT"]
 MIRROR_PROBES = ["IN", "A", "B", "VC"]
 PULSER_BANDS = [["XNF", "XND"], "drive", ["XSF", "XP2", "XSD", "XUF", "XUD", "XHF", "XHFS"], "array"]
@@ -170,24 +173,39 @@ def fingers(spec):
     return round(count)
 
 
-def device_strip(spec, part=0, parts=1):
-    """The share part of parts of a device's fingers, sources at both ends."""
+def device_strip(spec, count):
     kind, _, l, finger_w, drain, gate, source = spec
-    total = fingers(spec)
-    count = total * (part + 1) // parts - total * part // parts
     nets = [source if index % 2 == 0 else drain for index in range(count + 1)]
     return Strip(kind, finger_w, l, gate, nets, False)
 
 
-def band_items(devices, names):
-    items = []
+def pack(devices, names, width, tap):
+    """Item lists of the bands that hold the devices, each band between two taps."""
+    bands = []
+    items, x, previous = [tap], TAP_W, "tap"
     for name in names:
-        if isinstance(name, tuple):
-            name, part, parts = name
-            items.append(device_strip(devices[name], part, parts))
-        else:
-            items.append(device_strip(devices[name]))
-    return items
+        spec = devices[name]
+        flavour = KINDS[spec[0]][1] or "standard"
+        remaining = fingers(spec)
+        while remaining:
+            gap = ITEM_GAP if previous in (flavour, "tap") else FLAVOUR_GAP
+            room = width - x - gap - ITEM_GAP - TAP_W
+            fit = int((room - SD) / (spec[2] + SD) + 1e-9)
+            if fit < min(remaining, 2) and len(items) > 1:
+                bands.append(items + [tap])
+                items, x, previous = [tap], TAP_W, "tap"
+                continue
+            count = max(1, min(fit, remaining))
+            items.append(device_strip(spec, count))
+            x += gap + strip_width(items[-1])
+            previous = flavour
+            remaining -= count
+    bands.append(items + [tap])
+    return bands
+
+
+def array_width(strip):
+    return 2 * (TAP_W + ITEM_GAP) + strip_width(strip)
 
 
 def matched_pairs(devices, names):
@@ -637,34 +655,34 @@ def build_block(layout, name, bands, ports, probes):
 
 
 def mirror_bands(grid):
+    kind, _, length, width, _, gate, source = matched_pairs(MIRROR_DEVICES, ["XIB", "XOB"])[1]
+    rows = [pair_strip(kind, width, length, gate, source, line) for line in grid]
     bands = []
     for names in MIRROR_BANDS:
         if names == "array":
-            for line in grid:
-                kind, _, length, width, _, gate, source = matched_pairs(MIRROR_DEVICES, ["XIB", "XOB"])[1]
-                strip = pair_strip(kind, width, length, gate, source, line)
+            for strip in rows:
                 bands.append(("devices", [Tap("VSSL", "p"), strip, Tap("VSSL", "p")], True))
         else:
-            items = [Tap("VSSL", "p")] + band_items(MIRROR_DEVICES, names)
-            bands.append(("devices", items + [Tap("VSSL", "p")], False))
+            for items in pack(MIRROR_DEVICES, names, array_width(rows[0]), Tap("VSSL", "p")):
+                bands.append(("devices", items, False))
     return bands
 
 
 def pulser_bands(grid):
+    kind, _, length, width, _, gate, source = matched_pairs(PULSER_DEVICES, ["XP1", "XP3"])[1]
+    rows = [pair_strip(kind, width, length, gate, source, line) for line in grid]
     bands = []
     for names in PULSER_BANDS:
         if names == "array":
-            for line in grid:
-                kind, _, length, width, _, gate, source = matched_pairs(PULSER_DEVICES, ["XP1", "XP3"])[1]
-                strip = pair_strip(kind, width, length, gate, source, line)
+            for strip in rows:
                 bands.append(("devices", [Tap("VDDP", "n"), strip, Tap("VDDP", "n")], True))
         elif names == "drive":
             bands.append(("cells", DRIVE))
         else:
-            items = band_items(PULSER_DEVICES, names)
-            pmos = KINDS[items[0].kind][2]
+            pmos = KINDS[PULSER_DEVICES[names[0]][0]][2]
             tap = Tap("VDDP", "n") if pmos else Tap("VSSL", "p")
-            bands.append(("devices", [tap] + items + [tap], False))
+            for items in pack(PULSER_DEVICES, names, array_width(rows[0]), tap):
+                bands.append(("devices", items, False))
     return bands
 
 
@@ -705,12 +723,11 @@ def main():
         areas[name] = (box.width(), box.height())
         layout.write(str(args.output / f"{name}.gds"))
 
-    total = 0.0
     for name, (width, height) in areas.items():
-        print(f"{name:10s} {width:6.2f} x {height:6.2f} um = {width * height:7.1f} um2")
-        total += width * height
-    print(f"{'sum':10s} {'':17s} {total:9.1f} um2")
-
+        print(f"{name} drawn: {width * height:.1f} um2, bounding box {width:.2f} x {height:.2f} um")
+    total = sum(width * height for width, height in areas.values()) + SELECT_STAGE_UM2
+    print(f"pixel drawn: {total:.1f} um2 with {SELECT_STAGE_UM2:.0f} um2 reserved for the select stage, "
+          f"against {PIXEL_BUDGET_UM2:.0f} um2")
 
 if __name__ == "__main__":
     main()
