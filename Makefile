@@ -1,9 +1,10 @@
 # HOLSI: testbenches through signoff, product-code tests and generated files
 CONFIG := signoff/holsi.toml
 ARRAY_CONFIG := signoff/dac_array.toml
+LEAF_CONFIGS := signoff/pix_mirror.toml signoff/pulser.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
-GDS := build/gds/dac_array.gds
+GDS := build/gds/dac_array.gds build/gds/pix_mirror.gds build/gds/pulser.gds
 BENCHES := trim linearity column ripple step power loop startup whole noise
 
 .PHONY: all main test pytest signoff pending env gds retarget block trim-range $(BENCHES)
@@ -15,11 +16,19 @@ main: $(GDS)
 	signoff sim $(CONFIG) whole --corner tt --out build/main
 	python3 tools/print_slots.py build/main/spec/whole/tt/run.log
 
-# the drawn DAC array, which every bench simulates as its extraction
+# the drawn DAC array and pixel leaves, which every bench simulates as their extractions
 gds: $(GDS)
 
-$(GDS): layout/dac_array.py
+build/gds/dac_array.gds: layout/dac_array.py
 	$(PYTHON_EXE) layout/dac_array.py
+
+# one run writes both leaves
+build/gds/pulser.gds: build/gds/pix_mirror.gds
+build/gds/pix_mirror.gds: layout/pixel.py
+	$(PYTHON_EXE) layout/pixel.py
+
+doc/pixel_layout.png: layout/plot_pixel.py build/gds/pix_mirror.gds build/gds/pulser.gds
+	python3 layout/plot_pixel.py
 
 $(BENCHES): $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -33,6 +42,7 @@ pytest:
 
 signoff: $(GDS)
 	signoff run $(ARRAY_CONFIG)
+	for config in $(LEAF_CONFIGS); do signoff run $$config || exit 1; done
 	signoff run $(CONFIG)
 
 pending:
@@ -42,6 +52,7 @@ pending:
 # tests, then every check, then the open items; the pending list prints whatever the verdict
 test: pytest $(GDS)
 	@status=0; signoff run $(ARRAY_CONFIG) || status=$$?; \
+	for config in $(LEAF_CONFIGS); do signoff run $$config || status=$$?; done; \
 	signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

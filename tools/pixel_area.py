@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gate area and drawn estimate of the injection circuit in one pixel, from the netlists."""
+"""Gate area and drawn area of the injection circuit in one pixel, from the netlists and the drawn leaves."""
 
 import argparse
 import os
@@ -140,9 +140,43 @@ def measure(pdk_root: Path) -> list:
     return [(group, part, gate, drawn) for (group, part), (gate, drawn) in rows.items()]
 
 
+# drawn leaves (layout/pixel.py) and the groups whose devices they hold
+LEAVES = {"pix_mirror": ("mirror", "pix_mirror"), "pulser": ("pulser", "pulser")}
+
+
+def leaf_parts(block: str) -> set:
+    """Parts of the table whose devices sit in BLOCK's netlist."""
+    parts = set()
+    for words in subcircuits((ROOT / "spice" / f"{block}.spice").read_text())[block]:
+        if device_size(words, 1.0) is None:
+            parts.add("drive logic, kit cells")
+            continue
+        for group, pattern, part in GROUPS:
+            if group == LEAVES[block][0] and re.search(pattern, words[0]):
+                parts.add(part)
+                break
+    return parts
+
+
+def drawn_leaves(gds: Path) -> dict:
+    """Bounding box (width, height) in um of every leaf whose GDS exists."""
+    found = {}
+    for block in LEAVES:
+        path = gds / f"{block}.gds"
+        if not path.exists():
+            continue
+        import klayout.db as kdb
+        layout = kdb.Layout()
+        layout.read(str(path))
+        box = layout.cell(block).dbbox()
+        found[block] = (box.width(), box.height())
+    return found
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--budget", type=float, default=750.0, help="drawn budget in um2")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of the drawn leaves")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -164,6 +198,27 @@ def main(argv=None) -> int:
     print()
     print(f"gate_area_um2 = {gate:.1f}")
     print(f"drawn_estimate_um2 = {drawn:.1f}")
+
+    # a drawn leaf replaces the estimates of the parts it holds
+    try:
+        leaves = drawn_leaves(args.gds)
+        covered = set()
+        for block in leaves:
+            covered |= {(LEAVES[block][0], part) for part in leaf_parts(block)}
+    except (AreaError, OSError, KeyError) as error:
+        print(f"pixel_area: {error}", file=sys.stderr)
+        return 1
+    if leaves:
+        print()
+        print("| leaf | drawn (um2) | bounding box (um) |")
+        print("|---|---|---|")
+        for block, (width, height) in leaves.items():
+            print(f"| {block} | {width * height:.0f} | {width:.2f} x {height:.2f} |")
+        rest = sum(row[3] for row in rows if (row[0], row[1]) not in covered)
+        total = sum(width * height for width, height in leaves.values()) + rest
+        print()
+        print(f"drawn_um2 = {total:.1f}")
+        print(f"drawn_leaves = {' '.join(leaves)}")
     print(f"drawn_budget_um2 = {args.budget:.1f}")
     return 0
 
