@@ -4,7 +4,7 @@
 
 * smallest inverter, drives one minimum gate
 XSELB SEL VSSL VSSL VDDP VDDP SELB sky130_fd_sc_hd__inv_1
-XMIRROR COL SEL SELB VSSL MID pix_mirror
+XMIRROR COL SEL SELB VDDP VSSL MID pix_mirror
 XPULSER VDDP VSSL MID FE DUMPP INJ SEL pulser
 
 .ends

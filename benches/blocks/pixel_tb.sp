@@ -26,7 +26,7 @@ XFE VDD VSSL FE fe_cascode
 * mirror alone, output held by a source
 ICHK VHI COL_CHK 296u
 VOUT OUT_CHK 0 1.0
-XCHK COL_CHK VDDP 0 VSSL OUT_CHK pix_mirror
+XCHK COL_CHK VDDP 0 VDDP VSSL OUT_CHK pix_mirror
 
 * deselected pixel and reduced idle pixel, column held at 0.9 V
 VCOL_OFF COL_OFF 0 0.9 ac 1
