@@ -21,6 +21,7 @@ GROUPS = (
     ("mirror", r"^XI[B]\d|^XOB$", "mirror units, matched"),
     ("mirror", r"^XI[T]\d|^XOT$", "mirror upper devices"),
     ("mirror", r"^XSEL$|^XOFF$", "select device and its clamp"),
+    ("mirror", r"^XBN$|^XBP\d$|^XC$|^XOFFC$", "cascode bias branch"),
     ("pulser", r"^XP[13]$", "pulser pair, matched"),
     ("pulser", r"^X", "pulser series device and switches"),
 )
