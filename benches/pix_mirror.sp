@@ -15,7 +15,7 @@ icol vhi col 2u
 vsel sel 0 {vdd}
 vselb selb 0 0
 
-xmirror col sel selb vssl out pix_mirror
+xmirror col sel selb vdd vssl out pix_mirror
 
 * OUT held where MID sits at tt and full scale in pixel_tb (0.55 to 1.32 V over codes and corners)
 vout out 0 0.75

@@ -15,15 +15,20 @@ KIT_CELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # Device sizes as in spice/pix_mirror.spice and spice/pulser.spice, the one place to change them.
 # name: kind, total W, L, finger W, drain, gate, source
 MIRROR_DEVICES = {
-    "XIB": ("nfet", 64.0, 0.5, 8.0, "A", "IN", "VSSL"),
-    "XOB": ("nfet", 64.0, 0.5, 8.0, "B", "IN", "VSSL"),
+    "XIB": ("nfet", 48.0, 0.45, 8.0, "A", "IN", "VSSL"),
+    "XOB": ("nfet", 48.0, 0.45, 8.0, "B", "IN", "VSSL"),
     "XSEL": ("nfet", 40.0, 0.15, 5.0, "IN", "SEL", "COL"),
     "XOFF": ("nfet", 0.42, 0.15, 0.42, "IN", "SELB", "VSSL"),
-    "XIT": ("nfet_lvt", 640.0, 0.35, 8.0, "IN", "IN", "A"),
-    "XOT": ("nfet_lvt", 64.0, 0.35, 8.0, "OUT", "IN", "B"),
+    "XIT": ("nfet_lvt", 40.0, 0.5, 4.0, "IN", "VC", "A"),
+    "XOT": ("nfet_lvt", 4.0, 0.5, 4.0, "OUT", "VC", "B"),
+    "XBN": ("nfet", 9.6, 0.45, 4.8, "P", "IN", "VSSL"),
+    "XC": ("nfet", 0.42, 0.5, 0.42, "VC", "VC", "VSSL"),
+    "XOFFC": ("nfet", 0.42, 0.15, 0.42, "VC", "SELB", "VSSL"),
+    "XBP1": ("pfet", 2.0, 1.0, 2.0, "P", "P", "VDDP"),
+    "XBP2": ("pfet", 2.0, 1.0, 2.0, "VC", "P", "VDDP"),
 }
 MIRROR_INPUTS = 10
-MIRROR_ROWS = 4
+MIRROR_ROWS = 3
 PULSER_DEVICES = {
     "XP1": ("pfet", 160.0, 0.5, 8.0, "A", "IN", "VDDP"),
     "XP3": ("pfet", 160.0, 0.5, 8.0, "B", "IN", "VDDP"),
@@ -45,9 +50,9 @@ PIXEL_BUDGET_UM2 = 750.0
 
 # Bands from the bottom up: a list of devices is packed left to right into as many bands as it
 # needs at the width of the matched array, a device split between bands where it does not fit
-MIRROR_BANDS = [["XSEL", "XOFF", "XIT", "XOT"], "array"]
-MIRROR_PORTS = ["COL", "SEL", "SELB", "VSSL", "OUT"]
-MIRROR_PROBES = ["IN", "A", "B", "VC"]
+MIRROR_BANDS = [["XSEL", "XOFF", "XOFFC", "XC", "XBN", "XIT", "XOT"], ["XBP1", "XBP2"], "array"]
+MIRROR_PORTS = ["COL", "SEL", "SELB", "VDDP", "VSSL", "OUT"]
+MIRROR_PROBES = ["IN", "A", "B", "VC", "P"]
 PULSER_BANDS = [["XNF", "XND"], "drive", ["XSF", "XP2", "XSD", "XUF", "XUD", "XHF", "XHFS"], "array"]
 PULSER_PORTS = ["VDDP", "VSSL", "IN", "FE", "DUMPP", "INJ", "SEL"]
 PULSER_PROBES = ["IN", "A", "B", "GF", "GD", "OFFF", "OFFD"]
@@ -594,6 +599,10 @@ def mirror_map():
     half = (MIRROR_ROWS + 1) // 2
     couple = 0
     placed = 0
+    if pairs % 2:
+        assert MIRROR_ROWS % 2 and columns % 2, "an odd output pair needs a centre place"
+        grid[MIRROR_ROWS // 2][columns // 2] = "B"
+        placed = 1
     while placed < pairs:
         row = couple % half
         column = (columns - 1) // 2 - couple
@@ -663,7 +672,9 @@ def mirror_bands(grid):
             for strip in rows:
                 bands.append(("devices", [Tap("VSSL", "p"), strip, Tap("VSSL", "p")], True))
         else:
-            for items in pack(MIRROR_DEVICES, names, array_width(rows[0]), Tap("VSSL", "p")):
+            pmos = KINDS[MIRROR_DEVICES[names[0]][0]][2]
+            tap = Tap("VDDP", "n") if pmos else Tap("VSSL", "p")
+            for items in pack(MIRROR_DEVICES, names, array_width(rows[0]), tap):
                 bands.append(("devices", items, False))
     return bands
 
