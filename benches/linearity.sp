@@ -18,9 +18,9 @@ HOLSI linearity: front-end current of the last pixel at all 256 codes
 * The pixel is its extraction, whose devices are renumbered, so the VDSAT of XOT is read on a
 * bench device of one XOT finger that sees the same terminal voltages and loads no node.
 ecas_drain cas_drain 0 xpixel_last.mid 0 1
-ecas_gate cas_gate 0 xpixel_last.xmirror.in 0 1
+ecas_gate cas_gate 0 xpixel_last.xmirror.vc 0 1
 ecas_source cas_source 0 xpixel_last.xmirror.b 0 1
-xcas_replica cas_drain cas_gate cas_source gnd_64 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35
+xcas_replica cas_drain cas_gate cas_source gnd_64 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
 
 * supplies
 * A transfer curve is a DC figure, so VDD keeps its supply resistance but not the noise source.
