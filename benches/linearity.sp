@@ -16,7 +16,7 @@ HOLSI linearity: front-end current of the last pixel at all 256 codes
 
 * last pixel's output cascode, replicated on copies of its node voltages
 * The pixel is its extraction, whose devices are renumbered, so the VDSAT of XOT is read on a
-* bench device of one XOT finger that sees the same terminal voltages and loads no node.
+* bench device sized as XOT that sees the same terminal voltages and loads no node.
 ecas_drain cas_drain 0 xpixel_last.mid 0 1
 ecas_gate cas_gate 0 xpixel_last.xmirror.vc 0 1
 ecas_source cas_source 0 xpixel_last.xmirror.b 0 1
