@@ -17,11 +17,11 @@ KIT_CELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MIRROR_DEVICES = {
     "XIB": ("nfet", 48.0, 0.45, 8.0, "A", "IN", "VSSL"),
     "XOB": ("nfet", 48.0, 0.45, 8.0, "B", "IN", "VSSL"),
-    "XSEL": ("nfet", 40.0, 0.15, 5.0, "IN", "SEL", "COL"),
+    "XSEL": ("nfet", 40.0, 0.15, 2.0, "IN", "SEL", "COL"),
     "XOFF": ("nfet", 0.42, 0.15, 0.42, "IN", "SELB", "VSSL"),
     "XIT": ("nfet_lvt", 40.0, 0.5, 4.0, "IN", "VC", "A"),
     "XOT": ("nfet_lvt", 4.0, 0.5, 4.0, "OUT", "VC", "B"),
-    "XBN": ("nfet", 9.6, 0.45, 4.8, "P", "IN", "VSSL"),
+    "XBN": ("nfet", 9.6, 0.45, 3.2, "P", "IN", "VSSL"),
     "XC": ("nfet", 0.42, 0.5, 0.42, "VC", "VC", "VSSL"),
     "XOFFC": ("nfet", 0.42, 0.15, 0.42, "VC", "SELB", "VSSL"),
     "XBP1": ("pfet", 2.0, 1.0, 2.0, "P", "P", "VDDP"),
@@ -48,12 +48,15 @@ PAIR_ROWS = 2
 SELECT_STAGE_UM2 = 37.0
 PIXEL_BUDGET_UM2 = 750.0
 
-# Bands from the bottom up: a list of devices is packed left to right into as many bands as it
-# needs at the width of the matched array, a device split between bands where it does not fit
-MIRROR_BANDS = [["XSEL", "XOFF", "XOFFC", "XC", "XBN", "XIT", "XOT"], ["XBP1", "XBP2"], "array"]
+# Rows of small devices from the bottom up, under the matched array and at its width. A name
+# is a device cut into its fingers, a pair of names two single fingers on a shared source, and
+# "n" or "p" a tap. Devices on one gate net sit side by side and share their bar.
+MIRROR_BANDS = [["p", "XC", ("XOFF", "XOFFC"), "XSEL"],
+                ["p", "XIT", "XOT", "XBN", "n", ("XBP1", "XBP2")], "array"]
 MIRROR_PORTS = ["COL", "SEL", "SELB", "VDDP", "VSSL", "OUT"]
 MIRROR_PROBES = ["IN", "A", "B", "VC", "P"]
-PULSER_BANDS = [["XNF", "XND"], "drive", ["XSF", "XP2", "XSD", "XUF", "XUD", "XHF", "XHFS"], "array"]
+PULSER_BANDS = ["drive", ["n", "XP2", "XSF", "XSD", 12.0, "XHF", "XUF", "XHFS", "XNF", "XND", "XUD"],
+                "array"]
 PULSER_PORTS = ["VDDP", "VSSL", "IN", "FE", "DUMPP", "INJ", "SEL"]
 PULSER_PROBES = ["IN", "A", "B", "GF", "GD", "OFFF", "OFFD"]
 
@@ -109,11 +112,13 @@ STRIPE = 0.26
 ITEM_GAP = 0.3
 FLAVOUR_GAP = 0.8
 TAP_W = 0.34
+WELL_SPACE = 1.27
+WELL_WIDTH = 0.84
 CELL_HEIGHT = 2.72
 
 # wiring: met2 (or met1) tracks in the channels between bands, met3 trunks across them
 TRACK_W = 0.28
-TRACK_PITCH = 0.48
+TRACK_PITCH = 0.42
 RAIL_W = 0.48
 ZONE_MARGIN = 0.35
 TRUNK_W = 0.4
@@ -184,29 +189,23 @@ def device_strip(spec, count):
     return Strip(kind, finger_w, l, gate, nets, False)
 
 
-def pack(devices, names, width, tap):
-    """Item lists of the bands that hold the devices, each band between two taps."""
-    bands = []
-    items, x, previous = [tap], TAP_W, "tap"
+def row_items(devices, names):
+    """Taps and strips of one row of small devices."""
+    items = []
     for name in names:
-        spec = devices[name]
-        flavour = KINDS[spec[0]][1] or "standard"
-        remaining = fingers(spec)
-        while remaining:
-            gap = ITEM_GAP if previous in (flavour, "tap") else FLAVOUR_GAP
-            room = width - x - gap - ITEM_GAP - TAP_W
-            fit = int((room - SD) / (spec[2] + SD) + 1e-9)
-            if fit < min(remaining, 2) and len(items) > 1:
-                bands.append(items + [tap])
-                items, x, previous = [tap], TAP_W, "tap"
-                continue
-            count = max(1, min(fit, remaining))
-            items.append(device_strip(spec, count))
-            x += gap + strip_width(items[-1])
-            previous = flavour
-            remaining -= count
-    bands.append(items + [tap])
-    return bands
+        if isinstance(name, float):
+            items.append(name)
+        elif name in ("n", "p"):
+            items.append(Tap("VDDP", "n") if name == "n" else Tap("VSSL", "p"))
+        elif isinstance(name, tuple):
+            specs = [devices[single] for single in name]
+            assert all(spec[:3] == specs[0][:3] and spec[5:] == specs[0][5:] and fingers(spec) == 1
+                       for spec in specs), f"{' and '.join(name)} cannot share their source"
+            kind, _, l, w, _, gate, source = specs[0]
+            items.append(Strip(kind, w, l, gate, [specs[0][4], source, specs[1][4]], False))
+        else:
+            items.append(device_strip(devices[name], fingers(devices[name])))
+    return items
 
 
 def array_width(strip):
@@ -245,20 +244,23 @@ class Band:
         self.down = []
         self.up = []
         self.tracks = []        # (net, y, metal, width, x_min, x_max) drawn by the block
-        self.straps = []        # x of met2 straps
+        self.straps = []        # x of the kit pins' met2 straps
         self.wells = []         # boxes of n-well
         self.pins = []          # (net, x_low, x_high, y) of gates contacted straight from their trunk
+        self.bars = []          # (net, left, right, y) of those gates' bars
         self.bottom = 0.0
         self.top = 0.0
         self.width = 0.0
 
-    def strip(self, strip, x0, direct=False):
+    def strip(self, strip, x0, height, direct=False):
+        """Diffusion at the top of the band; its stripes run down to the band's foot."""
         paint = self.paint
         implant, vt, pmos = KINDS[strip.kind]
         pitch = strip.l + SD
         width = strip_width(strip)
-        top = strip.w
-        paint.box(DIFF, x0, 0, x0 + width, top)
+        top = height
+        foot = height - strip.w
+        paint.box(DIFF, x0, foot, x0 + width, top)
         if vt:
             paint.box(vt, x0 - 0.18, -0.18, x0 + width + 0.18, top + 0.18)
 
@@ -269,25 +271,28 @@ class Band:
                 self.dummy_gate(left, strip.l, top, stripe_x)
             gates = gates[1:-1]
         for left in gates:
-            paint.box(POLY, left, -ENDCAP, left + strip.l, top + BAR_GAP)
+            paint.box(POLY, left, foot - ENDCAP, left + strip.l, top + BAR_GAP)
         middle = snap((gates[0] + gates[-1] + strip.l) / 2)
         bar = top + BAR_GAP
-        paint.box(POLY, min(gates[0], middle - 0.165), bar,
-                  max(gates[-1] + strip.l, middle + 0.165), bar + BAR_H)
+        bar_left = min(gates[0], middle - 0.165)
+        bar_right = max(gates[-1] + strip.l, middle + 0.165)
+        if direct and not strip.dummies:
+            bar_left, bar_right = x0, x0 + width
+        paint.box(POLY, bar_left, bar, bar_right, bar + BAR_H)
 
         # Gate contact. A direct gate is contacted where its trunk crosses the bar, which the
         # block decides, so the band only records the stretch of bar that can take it.
         if direct:
-            low = max(gates[0], x0 + 0.2) + 0.2
-            high = min(gates[-1] + strip.l, x0 + width - 0.2) - 0.2
+            low, high = bar_left + 0.25, bar_right - 0.25
             self.pins.append((strip.gate, low, high, bar + 0.175))
+            self.bars.append((strip.gate, bar_left, bar_right, bar))
         else:
             gate_contact(paint, middle, bar + 0.175)
             paint.box(MET1, middle - STRIPE / 2, bar + 0.03, middle + STRIPE / 2, bar + 0.32)
             self.up.append(End(middle, bar + 0.03, strip.gate, MET1))
 
         for index, net in enumerate(strip.nets):
-            self.stripe(x0 + SD / 2 + index * pitch, top, net)
+            self.stripe(x0 + SD / 2 + index * pitch, top, net, foot)
         return width
 
     def dummy_gate(self, left, length, top, stripe_x):
@@ -301,10 +306,10 @@ class Band:
         paint.box(LI, min(stripe_x, centre) - 0.165, -0.5, max(stripe_x, centre) + 0.165, -0.17)
         paint.box(LI, stripe_x - 0.085, -0.5, stripe_x + 0.085, 0.2)
 
-    def stripe(self, centre, top, net):
+    def stripe(self, centre, top, net, foot=0.0):
         paint = self.paint
         paint.box(LI, centre - 0.085, 0.04, centre + 0.085, top - 0.04)
-        for y in spread(0.12, top - 0.12, 0.17, 0.34):
+        for y in spread(foot + 0.12, top - 0.12, 0.17, 0.34):
             paint.square(LICON, centre - 0.085, y, 0.17)
         for y in spread(0.12, top - 0.12, 0.17, 0.36):
             paint.square(MCON, centre - 0.085, y, 0.17)
@@ -312,12 +317,20 @@ class Band:
         self.down.append(End(centre, 0.04, net, MET1))
 
     def devices(self, items, over=False):
-        """Strips and taps left to right. With over, the S/D tracks run over the diffusion."""
+        """Strips and taps left to right. With over, the S/D tracks run over the diffusion and
+        the band grows as tall as its tracks need."""
         height = max(item.w for item in items if isinstance(item, Strip))
+        if over:
+            nets = set(net for item in items if not isinstance(item, float)
+                       for net in (item.nets if isinstance(item, Strip) else [item.net]))
+            height = max(height, snap(0.3 + TRACK_PITCH * (len(nets) - 1) + TRACK_W + 0.12))
         x = 0.0
         previous = None
         placed = []
         for item in items:
+            if isinstance(item, float):
+                x = max(x, item - FLAVOUR_GAP)
+                continue
             if isinstance(item, Tap):
                 flavour = "tap"
                 implant, pmos = (NSDM, True) if item.kind == "n" else (PSDM, False)
@@ -327,16 +340,32 @@ class Band:
                 flavour = flavour or "standard"
                 width = strip_width(item)
             if previous is not None:
-                same = flavour == previous or "tap" in (flavour, previous)
+                same = (flavour == previous[0] or "tap" in (flavour, previous[0])) and pmos == previous[1]
                 x += ITEM_GAP if same else FLAVOUR_GAP
             if isinstance(item, Tap):
                 self.paint.box(TAP, x, 0, x + TAP_W, height)
                 self.stripe(x + TAP_W / 2, height, item.net)
             else:
-                self.strip(item, x, direct=over)
+                self.strip(item, x, height, direct=over)
             placed.append((implant, x, x + width, pmos))
-            previous = flavour
+            previous = (flavour, pmos)
             x += width
+
+        # neighbours on one gate net share their bar and its contact
+        merged = []
+        for gate, left, right, bar in self.bars:
+            if merged and merged[-1][0] == gate:
+                self.paint.box(POLY, merged[-1][2], bar, left, bar + BAR_H)
+                merged[-1][2] = right
+            else:
+                merged.append([gate, left, right])
+        pins = []
+        for pin in self.pins:
+            if pins and pins[-1][0] == pin[0]:
+                pins[-1] = (pin[0], pins[-1][1], pin[2], pin[3])
+            else:
+                pins.append(pin)
+        self.pins = pins
 
         # implants meet halfway between neighbours, the well covers the p devices and n taps
         for index, (implant, left, right, pmos) in enumerate(placed):
@@ -345,8 +374,6 @@ class Band:
             self.paint.box(implant, low, -0.15, high, height + 0.15)
             if pmos:
                 self.wells.append((left - 0.18, -0.18, right + 0.18, height + 0.18))
-        for box in self.wells:
-            self.paint.box(NWELL, *box)
 
         if over:
             nets = list(dict.fromkeys(end.net for end in self.down))
@@ -453,7 +480,6 @@ class Block:
         self.last_top = None
         self.wells = []
         self.pins = collections.defaultdict(list)
-        self.strap_span = None
 
     def channel(self, below, above):
         """Draws the tracks for the ends below (leaving upwards), then for the ends above."""
@@ -468,10 +494,11 @@ class Block:
                 for end in ends:
                     if end.net != net:
                         continue
-                    if end.y < centre:
-                        self.paint.box(metal, end.x - 0.13, end.y, end.x + 0.13, centre + 0.16)
-                    else:
-                        self.paint.box(metal, end.x - 0.13, centre - 0.16, end.x + 0.13, end.y)
+                    low, high = sorted((end.y, centre))
+                    self.paint.box(metal, end.x - 0.13, low - (0.16 if end.y > centre else 0),
+                                   end.x + 0.13, high + (0.16 if end.y < centre else 0))
+                    if metal == MET2:
+                        self.straps.append((end.x, low - 0.2, high + 0.2))
                     self.paint.box(VIA, end.x - 0.075, centre - 0.075, end.x + 0.075, centre + 0.075)
                 y += TRACK_PITCH
             if nets:
@@ -499,14 +526,13 @@ class Block:
 
         for net, y, metal, width, low, high in band.tracks:
             self.tracks[net].append([y + origin, metal, width, low, high])
-        self.straps += band.straps
-        if band.straps:
-            self.strap_span = (origin + band.bottom - 4.0, origin + band.top + 4.0)
+        self.straps += [(x, origin + band.bottom, origin + band.top) for x in band.straps]
         for net, low, high, y in band.pins:
             self.pins[net].append((low, high, y + origin))
-        self.wells += [(left, bottom + origin, right, top + origin) for left, bottom, right, top in band.wells]
+        wells = [(left, bottom + origin, right, top + origin) for left, bottom, right, top in band.wells]
         if hasattr(band, "cell_well"):
-            self.wells.append((-0.19, origin + band.cell_well, band.width + 0.19, origin + CELL_HEIGHT + 0.19))
+            wells.append((-0.19, origin + band.cell_well, band.width + 0.19, origin + CELL_HEIGHT + 0.19))
+        self.wells.append(wells)
         self.pending = [End(end.x, end.y + origin, end.net, end.metal) for end in band.up]
         self.last_top = origin + band.top
         return origin
@@ -519,14 +545,28 @@ class Block:
         self.draw_trunks()
 
     def join_wells(self):
-        """One n-well over every p band and the channels between them."""
-        if not self.wells:
-            return
-        left = min(box[0] for box in self.wells)
-        right = max(box[2] for box in self.wells)
-        bottom = min(box[1] for box in self.wells)
-        top = max(box[3] for box in self.wells)
-        self.paint.box(NWELL, left, bottom, right, top)
+        """Each band's wells joined where they come closer than the well spacing, and each
+        joined well bridged to the wells of the next band up that it overlaps."""
+        groups = []
+        for wells in self.wells:
+            joined = []
+            for box in sorted(wells):
+                if joined and box[0] - joined[-1][2] < WELL_SPACE:
+                    last = joined[-1]
+                    joined[-1] = (last[0], min(last[1], box[1]), max(last[2], box[2]), max(last[3], box[3]))
+                else:
+                    joined.append(box)
+            groups.append(joined)
+        groups = [group for group in groups if group]
+        for group in groups:
+            for box in group:
+                self.paint.box(NWELL, *box)
+        for lower, upper in zip(groups, groups[1:]):
+            for low in lower:
+                for high in upper:
+                    left, right = max(low[0], high[0]), min(low[2], high[2])
+                    if right - left >= WELL_WIDTH:
+                        self.paint.box(NWELL, left, low[3] - 0.1, right, high[1] + 0.1)
 
     def draw_trunks(self):
         """Trunks go as near the middle of their tracks as the trunks already placed allow."""
@@ -553,8 +593,8 @@ class Block:
                 left = snap(left)
                 crowded = any(abs(left - other) < TRUNK_PITCH and span[0] < high and low < span[1]
                               for _, other, (low, high) in slots)
-                strapped = self.strap_span and span[0] < self.strap_span[1] and self.strap_span[0] < span[1] \
-                    and any(abs(left + TRUNK_W / 2 - strap) < 0.65 for strap in self.straps)
+                strapped = any(abs(left + TRUNK_W / 2 - x) < 0.65 and span[0] < high and low < span[1]
+                               for x, low, high in self.straps)
                 if not crowded and not strapped:
                     break
             else:
@@ -672,10 +712,7 @@ def mirror_bands(grid):
             for strip in rows:
                 bands.append(("devices", [Tap("VSSL", "p"), strip, Tap("VSSL", "p")], True))
         else:
-            pmos = KINDS[MIRROR_DEVICES[names[0]][0]][2]
-            tap = Tap("VDDP", "n") if pmos else Tap("VSSL", "p")
-            for items in pack(MIRROR_DEVICES, names, array_width(rows[0]), tap):
-                bands.append(("devices", items, False))
+            bands.append(("devices", row_items(MIRROR_DEVICES, names), True))
     return bands
 
 
@@ -690,10 +727,7 @@ def pulser_bands(grid):
         elif names == "drive":
             bands.append(("cells", DRIVE))
         else:
-            pmos = KINDS[PULSER_DEVICES[names[0]][0]][2]
-            tap = Tap("VDDP", "n") if pmos else Tap("VSSL", "p")
-            for items in pack(PULSER_DEVICES, names, array_width(rows[0]), tap):
-                bands.append(("devices", items, False))
+            bands.append(("devices", row_items(PULSER_DEVICES, names), True))
     return bands
 
 
