@@ -15,8 +15,8 @@ KIT_CELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # Device sizes as in spice/pix_mirror.spice and spice/pulser.spice, the one place to change them.
 # name: kind, total W, L, finger W, drain, gate, source
 MIRROR_DEVICES = {
-    "XIB": ("nfet", 48.0, 0.45, 8.0, "A", "IN", "VSSL"),
-    "XOB": ("nfet", 48.0, 0.45, 8.0, "B", "IN", "VSSL"),
+    "XIB": ("nfet", 48.0, 0.45, 12.0, "A", "IN", "VSSL"),
+    "XOB": ("nfet", 48.0, 0.45, 12.0, "B", "IN", "VSSL"),
     "XSEL": ("nfet", 40.0, 0.15, 2.0, "IN", "SEL", "COL"),
     "XOFF": ("nfet", 0.42, 0.15, 0.42, "IN", "SELB", "VSSL"),
     "XIT": ("nfet_lvt", 40.0, 0.5, 4.0, "IN", "VC", "A"),
@@ -28,7 +28,7 @@ MIRROR_DEVICES = {
     "XBP2": ("pfet", 2.0, 1.0, 2.0, "VC", "P", "VDDP"),
 }
 MIRROR_INPUTS = 10
-MIRROR_ROWS = 3
+MIRROR_ROWS = 2
 PULSER_DEVICES = {
     "XP1": ("pfet", 160.0, 0.5, 8.0, "A", "IN", "VDDP"),
     "XP3": ("pfet", 160.0, 0.5, 8.0, "B", "IN", "VDDP"),
