@@ -50,7 +50,10 @@ PIXEL_BUDGET_UM2 = 750.0
 
 # Rows of small devices from the bottom up, under the matched array and at its width. A name
 # is a device cut into its fingers, a pair of names two single fingers on a shared source, and
-# "n" or "p" a tap. Devices on one gate net sit side by side and share their bar.
+# "n" or "p" a tap, and a number the least x (um) of the next device. Devices on one gate net
+# sit side by side and share their bar. The pulser's switches gated from the drive start past
+# the kit row's last strap, so that their gates' trunks can run down to it. Their n devices
+# take their substrate tie from the kit row's tap cells, a few um away.
 MIRROR_BANDS = [["p", "XC", ("XOFF", "XOFFC"), "XSEL"],
                 ["p", "XIT", "XOT", "XBN", "n", ("XBP1", "XBP2")], "array"]
 MIRROR_PORTS = ["COL", "SEL", "SELB", "VDDP", "VSSL", "OUT"]
