@@ -22,7 +22,8 @@ vsupply vdd_clean 0 {vdd}
 set num_threads=1
 save i(vfe_last) i(vfe_first) i(vcol) i(vcol_last) v(gnd_64) v(col_last) v(col_foot)
 save v(xperiphery.x) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas) v(xpixel_last.mid) v(xpixel_last.xmirror.b)
-save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save v(xpixel_last.xmirror.in)
+save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * Every op starts a new plot, so each figure is kept as a variable. Inputs change by altering
 * their sources, which costs nothing, where a parameter change would expand the deck again.
@@ -53,8 +54,8 @@ set leak_pct = "$&value"
 let value = v(col_last)
 set col_v = "$&value"
 
-* headroom at full scale (R4): VDS less VDSAT of a bit-7 cascode, MC and the pixel's output
-* cascode, and the drop across the bit-7 steering switch, which works in triode
+* headroom at full scale (R4): VDS less VDSAT of a bit-7 cascode and MC, the pixel's output
+* cascode margin, and the drop across the bit-7 steering switch, which works in triode
 * The array is its extraction, whose devices are renumbered, so the bit-7 cascode's VDSAT is
 * read on the keep-alive unit's cascode, the same device at the same current and gate bias.
 let value = v(xperiphery.xarray.xu7_0_src) - v(xperiphery.xarray.xu7_0_cas) - abs(@m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat])
@@ -63,8 +64,24 @@ let value = (v(xperiphery.xarray.xu7_0_cas) - v(xperiphery.x)) * 1e3
 set m3_drop = "$&value"
 let value = v(xperiphery.x) - v(col_foot) - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 set mc_margin = "$&value"
-let value = v(xpixel_last.mid) - v(xpixel_last.xmirror.b) - abs(@m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let value = v(xpixel_last.mid) - v(xpixel_last.xmirror.b)
+set cascode_vds = "$&value"
+let value = v(xpixel_last.xmirror.in) - v(gnd_64)
+set gate_255 = "$&value"
+let value = i(vcol_last)
+set column_255 = "$&value"
+
+* The pixel's devices are renumbered once drawn, so its output cascode is held to V* = 2 Id/gm
+* of the mirror's units in place of its own VDSAT. gm/Id is ln I against the units' gate voltage
+* between codes 191 and 255. V* lies above the kit's VDSAT in weak inversion, so the margin
+* reads lower than the VDSAT one did.
+alter vcode6 dc = 0
+op
+let gm_over_id = ln($column_255 / i(vcol_last)) / ($gate_255 - v(xpixel_last.xmirror.in) + v(gnd_64))
+let value = $cascode_vds - 2 / gm_over_id
 set cascode_margin = "$&value"
+set mirror_gm_id = "$&gm_over_id"
+alter vcode6 dc = $vdd_level
 
 * first pixel, codes 255 and 0
 alter vsel_last dc = 0
@@ -112,5 +129,6 @@ echo "m2_margin_v = $m2_margin"
 echo "m3_drop_mv = $m3_drop"
 echo "mc_margin_v = $mc_margin"
 echo "pixel_cascode_margin_v = $cascode_margin"
+echo "pixel_mirror_gm_id = $mirror_gm_id"
 .endc
 .end

@@ -45,8 +45,8 @@ vinj inj_drive 0 {vdd}
 .control
 set num_threads=1
 save i(vfe_last) v(xperiphery.x) v(xperiphery.dump) v(col_foot) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas)
-save v(xpixel_last.mid) v(xpixel_last.xmirror.b)
-save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save v(xpixel_last.mid) v(xpixel_last.xmirror.b) v(xpixel_last.xmirror.in) v(gnd_64) i(vcol_last)
+save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * read each code at the end of its slot, the time point where the next edge starts
 * The output is kept from 0. Kept from the first read on, it started a step inside the first
@@ -65,13 +65,17 @@ echo "points = $&points"
 let m2_margin = v(xperiphery.xarray.xu7_0_src)[full] - v(xperiphery.xarray.xu7_0_cas)[full] - abs(@m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat][full])
 let m3_drop = 1e3 * (v(xperiphery.xarray.xu7_0_cas)[full] - v(xperiphery.x)[full])
 let mc_margin = v(xperiphery.x)[full] - v(col_foot)[full] - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat][full])
-let cascode_margin = v(xpixel_last.mid)[full] - v(xpixel_last.xmirror.b)[full] - abs(@m.xpixel_last.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat][full])
+* the pixel's output cascode against V* = 2 Id/gm of the mirror's units, as in the column bench
+let gate = v(xpixel_last.xmirror.in) - v(gnd_64)
+let gm_over_id = ln(i(vcol_last)[full] / i(vcol_last)[full - 64]) / (gate[full] - gate[full - 64])
+let cascode_margin = v(xpixel_last.mid)[full] - v(xpixel_last.xmirror.b)[full] - 2 / gm_over_id
 let x_move = 1e3 * (vecmax(v(xperiphery.x)) - vecmin(v(xperiphery.x)))
 let dump_offset = 1e3 * (v(xperiphery.dump)[full] - v(xperiphery.x)[full])
 echo "m2_margin_v = $&m2_margin"
 echo "m3_drop_mv = $&m3_drop"
 echo "mc_margin_v = $&mc_margin"
 echo "pixel_cascode_margin_v = $&cascode_margin"
+echo "pixel_mirror_gm_id = $&gm_over_id"
 echo "x_move_mv = $&x_move"
 echo "dump_offset_mv = $&dump_offset"
 

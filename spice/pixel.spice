@@ -4,7 +4,10 @@
 
 * smallest inverter, drives one minimum gate
 XSELB SEL VSSL VSSL VDDP VDDP SELB sky130_fd_sc_hd__inv_1
-XMIRROR COL SEL SELB VSSL MID pix_mirror
+XMIRROR COL SEL SELB VSSL MIRROR_OUT pix_mirror
+* The benches and the error model read the mirror's output current here, because the drawn
+* blocks' devices are renumbered in their extraction.
+VMID MID MIRROR_OUT 0
 XPULSER VDDP VSSL MID FE DUMPP INJ SEL pulser
 
 .ends

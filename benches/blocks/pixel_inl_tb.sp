@@ -1,7 +1,7 @@
 HOLSI pixel: transfer over the 256 code currents, INL and DNL by endpoint fit
-* Run with signoff sim signoff/holsi.toml pixel_inl_tb --corner ss_cold. It has no row, so it runs on nominal devices.
-* The column is an ideal source, so the figures are the pixel's own bow, without the DAC's.
-* model/linearity.py reads linearity.txt and prints INL and DNL.
+* Row pixel_inl runs it on 30 mismatch samples at every corner, and signoff sim without
+* samples gives the nominal bow. The column is an ideal source, so the figures are the pixel's
+* own bow, without the DAC's. model/linearity.py reads linearity.txt and prints INL and DNL.
 
 .include $ROOT/spice/pix_mirror.spice
 .include $ROOT/spice/pulser.spice
@@ -29,6 +29,7 @@ XFE VDD VSSL FE fe_cascode
 set num_threads=1
 
 * DUMPP at the front end's idle voltage
+save v(FE)
 alter ICOL dc=0
 op
 let vfe_idle = v(FE)
@@ -36,6 +37,7 @@ set vfe_idle = "$&vfe_idle"
 alter VDUMP dc=$vfe_idle
 
 * transfer
+save i(VFE)
 dc ICOL 1u 256u 1u
 set sweep = $curplot
 let current = i(VFE)
@@ -50,19 +52,29 @@ echo "ratio_err_pct_code0 = $&ratio_err_pct_code0"
 echo "ratio_err_pct_fs = $&ratio_err_pct_fs"
 
 * headroom at 296 uA, 29.6 uA a unit
-alter ICOL dc=296u
-op
-let vin = v(XPIX.XMIRROR.IN)
-let vcol = v(COL)
-let vmid = v(XPIX.MID)
-let lower_margin_in = v(XPIX.XMIRROR.A) - @m.xpix.xmirror.xib0.msky130_fd_pr__nfet_01v8[vdsat]
-let lower_margin_out = v(XPIX.XMIRROR.B) - @m.xpix.xmirror.xob.msky130_fd_pr__nfet_01v8[vdsat]
-let upper_margin_out = v(XPIX.MID) - v(XPIX.XMIRROR.B) - @m.xpix.xmirror.xot.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let p1_margin = v(VDDP) - v(XPIX.XPULSER.A) - abs(@m.xpix.xpulser.xp1.msky130_fd_pr__pfet_01v8[vdsat])
-let p3_margin = v(VDDP) - v(XPIX.XPULSER.B) - abs(@m.xpix.xpulser.xp3.msky130_fd_pr__pfet_01v8[vdsat])
+* A margin is VDS less V* = 2 Id/gm, with gm/Id from ln I against the gate voltage between 290
+* and 296 uA. V* is the overdrive in strong inversion and about 2n kT/q in weak inversion, above
+* the kit's VDSAT there. The output cascode is held to the units' V*, which covers its own while
+* it runs at least as deep in weak inversion.
+save v(VDDP) v(COL) v(XPIX.MID) v(XPIX.XMIRROR.IN) v(XPIX.XMIRROR.A) v(XPIX.XMIRROR.B) v(XPIX.XPULSER.A) v(XPIX.XPULSER.B) i(V.XPIX.VMID)
+dc ICOL 290u 296u 6u
+let mirror_gm_id = ln(296/290) / (v(XPIX.XMIRROR.IN)[1] - v(XPIX.XMIRROR.IN)[0])
+let pulser_gm_id = ln(i(V.XPIX.VMID)[1] / i(V.XPIX.VMID)[0]) / (v(XPIX.MID)[0] - v(XPIX.MID)[1])
+let mirror_vstar = 2 / mirror_gm_id
+let pulser_vstar = 2 / pulser_gm_id
+let vin = v(XPIX.XMIRROR.IN)[1]
+let vcol = v(COL)[1]
+let vmid = v(XPIX.MID)[1]
+let lower_margin_in = v(XPIX.XMIRROR.A)[1] - mirror_vstar
+let lower_margin_out = v(XPIX.XMIRROR.B)[1] - mirror_vstar
+let upper_margin_out = v(XPIX.MID)[1] - v(XPIX.XMIRROR.B)[1] - mirror_vstar
+let p1_margin = v(VDDP)[1] - v(XPIX.XPULSER.A)[1] - pulser_vstar
+let p3_margin = v(VDDP)[1] - v(XPIX.XPULSER.B)[1] - pulser_vstar
 echo "vin_296 = $&vin"
 echo "vcol_296 = $&vcol"
 echo "vmid_296 = $&vmid"
+echo "mirror_gm_id_296 = $&mirror_gm_id"
+echo "pulser_gm_id_296 = $&pulser_gm_id"
 echo "lower_margin_in_296 = $&lower_margin_in"
 echo "lower_margin_out_296 = $&lower_margin_out"
 echo "upper_margin_out_296 = $&upper_margin_out"
