@@ -1,6 +1,6 @@
 HOLSI model: the transistors' transfer curve and the error model's parameters on one sample
 * model/holsi_model.py puts the corner header and the cells ahead of this text and fills in the
-* device probes. The environment is that of the linearity bench. The model's parameters are read
+* net probes. The environment is that of the linearity bench. The model's parameters are read
 * in the same run as the transistors' curve, so both see the same mismatch draws.
 
 .include $ROOT/spice/periphery.spice

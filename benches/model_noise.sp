@@ -1,6 +1,6 @@
 HOLSI model: operating points and .noise at full scale for the model's noise and sensitivities
 * model/holsi_model.py runs it at nominal devices, with the model deck's header and cells, and
-* fills in the device probes and the idle pixels' front-end sinks.
+* fills in the net probes and the idle pixels' front-end sinks.
 * KLU breaks .noise, so this deck keeps ngspice's default solver.
 
 .include $ROOT/spice/periphery.spice
@@ -30,6 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let vdd_level = @vsupply[dc]
+let code6_level = @vcode6[dc]
 
 * noise densities at 1 MHz, front-end current and column current into the pixel
 * They run ahead of the save list, which would drop the noise vectors.
@@ -42,10 +43,14 @@ setplot previous
 let density = onoise_spectrum[0]
 echo "column_noise = $&density"
 
-* full scale at the corner
+* full scale at the corner, then code 191 for gm/Id from ln I against the gate voltages
 PROBES
 op
 wrdata model_op_corner.txt PROBE_VECTORS
+alter vcode6 dc = 0
+op
+wrdata model_op_corner_low.txt PROBE_VECTORS
+alter vcode6 dc = $&code6_level
 
 * supply 50 mV up
 let raised = vdd_level + 0.05
@@ -65,5 +70,8 @@ option temp=27
 alter vsupply dc = 1.8
 op
 wrdata model_op_tester.txt PROBE_VECTORS
+alter vcode6 dc = 0
+op
+wrdata model_op_tester_low.txt PROBE_VECTORS
 .endc
 .end

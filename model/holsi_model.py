@@ -22,14 +22,14 @@ BITS = 8
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# devices of the injection path, by their names in spice/
+# The pixel's matched devices are found by their nets, because a drawn block's devices are
+# renumbered. The periphery's unit is still read by name.
 PIXEL = ROOT / "spice" / "pixel.spice"
 MIRROR = ROOT / "spice" / "pix_mirror.spice"
 PULSER = ROOT / "spice" / "pulser.spice"
-MIRROR_INPUT_PREFIX = "XIB"
-MIRROR_OUTPUT = "XOB"
-PULSER_INPUT = "XP1"
-PULSER_OUTPUT = "XP3"
+MIRROR_NETS = {"input": "A", "output": "B", "gate": "IN", "source": "VSSL"}
+PULSER_NETS = {"input": "A", "output": "B", "gate": "IN", "source": "VDDP"}
+LAST_PIXEL = "xpixel_last"
 UNIT = ROOT / "spice" / "dac_unit.spice"
 UNIT_SOURCE = "XM1"
 UNIT_CASCODE = "XM2"
@@ -46,6 +46,7 @@ SLOT_LOW_GAIN = 10
 SLOTS = 11
 SLOT_CODES = [0] + [2 ** bit for bit in range(BITS)] + [CODES - 1]
 READS_PER_SLOT = 4
+LOWEST_SLOTS = 3
 SWEEP_POINTS = READS_PER_SLOT * (CODES + 1) + 1
 
 
@@ -154,7 +155,7 @@ def thermal_noise(current, gm, specific, slope, temperature):
     return 4 * BOLTZMANN * temperature * slope * gamma * np.asarray(gm, dtype=float)
 
 
-# ---------------------------------------------------------------- netlist sizes
+# ---------------------------------------------------------------- netlists
 
 @dataclass
 class Device:
@@ -171,11 +172,26 @@ class Device:
         return self.width / self.length
 
 
+def netlist_lines(path):
+    """Lines of a netlist with continuation lines joined and comments dropped."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
 def read_devices(path):
     devices = {}
-    for line in Path(path).read_text().splitlines():
+    for line in netlist_lines(path):
         fields = line.split()
-        if not fields or not fields[0].upper().startswith("X") or len(fields) < 6:
+        if not fields[0].upper().startswith("X") or len(fields) < 6:
             continue
         if not fields[5].startswith("sky130_fd_pr__"):
             continue
@@ -184,17 +200,62 @@ def read_devices(path):
             width, length = float(values["w"]), float(values["l"])
         except (KeyError, ValueError):
             raise ModelError(f"{path}: {fields[0]} has no readable w and l") from None
-        devices[fields[0].upper()] = Device(fields[0].upper(), fields[1], fields[2], fields[3],
-                                            fields[5], width, length)
+        if not (width > 0 and length > 0):
+            raise ModelError(f"{path}: {fields[0]} has no positive w and l")
+        devices[fields[0].upper()] = Device(fields[0].upper(), fields[1].upper(), fields[2].upper(),
+                                            fields[3].upper(), fields[5], width, length)
     return devices
 
 
-def instance_of(parent, cell):
-    for line in Path(parent).read_text().splitlines():
+def connected(devices, drain, gate, source, path):
+    """The devices with exactly this drain, gate and source, in netlist order."""
+    found = [device for device in devices.values()
+             if (device.drain, device.gate, device.source) == (drain.upper(), gate.upper(), source.upper())]
+    if not found:
+        raise ModelError(f"{path}: no device with drain {drain}, gate {gate} and source {source}")
+    return found
+
+
+def instance_ports(parent, cell):
+    """(instance name, its nets) of the one instance of cell in parent."""
+    found = [line.split() for line in netlist_lines(parent)
+             if line.split()[0].upper().startswith("X") and line.split()[-1] == cell]
+    if len(found) != 1:
+        raise ModelError(f"{parent}: expected one instance of {cell}, found {len(found)}")
+    return found[0][0].lower(), [net.lower() for net in found[0][1:-1]]
+
+
+def subcircuit_ports(path, cell):
+    for line in netlist_lines(path):
         fields = line.split()
-        if fields and fields[0].upper().startswith("X") and fields[-1] == cell:
-            return fields[0].lower()
-    raise ModelError(f"{parent}: no instance of {cell}")
+        if fields[0].lower() == ".subckt" and len(fields) > 2 and fields[1] == cell:
+            return [port.upper() for port in fields[2:]]
+    raise ModelError(f"{path}: no subcircuit {cell}")
+
+
+def mid_source(parent, mirror_out, pulser_in):
+    """Name of the 0 V source between two nets and the sign that makes its current positive.
+
+    The current flows from the pulser's input into the mirror's output. ngspice gives a source's
+    current from its first node to its second.
+    """
+    found = []
+    for line in netlist_lines(parent):
+        fields = line.split()
+        if not fields[0].upper().startswith("V") or len(fields) < 4:
+            continue
+        nodes = [fields[1].lower(), fields[2].lower()]
+        if set(nodes) == {mirror_out, pulser_in}:
+            try:
+                level = float(fields[-1])
+            except ValueError:
+                raise ModelError(f"{parent}: {fields[0]} is not a plain DC source") from None
+            if level != 0:
+                raise ModelError(f"{parent}: {fields[0]} is {level} V, not 0 V")
+            found.append((fields[0].lower(), 1.0 if nodes[0] == pulser_in else -1.0))
+    if len(found) != 1:
+        raise ModelError(f"{parent}: expected one 0 V source between {mirror_out} and {pulser_in}, found {len(found)}")
+    return found[0]
 
 
 @dataclass
@@ -205,66 +266,162 @@ class InjectionPath:
     pulser_output: Device
     unit_source: Device
     unit_cascode: Device
+    mirror: str
+    pulser: str
+    source: str
+    source_sign: float
+    pulser_gate: str
 
 
-def injection_path():
-    mirror = read_devices(MIRROR)
-    pulser = read_devices(PULSER)
-    unit = read_devices(UNIT)
-    inputs = [mirror[name] for name in sorted(mirror, key=lambda n: (len(n), n))
-              if name.startswith(MIRROR_INPUT_PREFIX)]
+def equivalent(devices, path):
+    """One device for parallel fingers of one model and length, their widths summed."""
+    if len({(device.model, device.length) for device in devices}) != 1:
+        raise ModelError(f"{path}: {', '.join(device.name for device in devices)} differ in model or length")
+    first = devices[0]
+    name = first.name if len(devices) == 1 else "+".join(device.name for device in devices)
+    return Device(name, first.drain, first.gate, first.source, first.model,
+                  sum(device.width for device in devices), first.length)
+
+
+def injection_path(pixel=PIXEL, mirror=MIRROR, pulser=PULSER, unit=UNIT):
+    """The matched devices of the pixel, found by their nets, and the instances that hold them."""
+    mirror_devices = read_devices(mirror)
+    pulser_devices = read_devices(pulser)
+    inputs = connected(mirror_devices, MIRROR_NETS["input"], MIRROR_NETS["gate"], MIRROR_NETS["source"], mirror)
+    outputs = connected(mirror_devices, MIRROR_NETS["output"], MIRROR_NETS["gate"], MIRROR_NETS["source"], mirror)
+    sizes = {(device.model, device.width, device.length) for device in inputs}
+    if len(sizes) != 1:
+        raise ModelError(f"{mirror}: the mirror's input units differ in model or size")
+    pulser_inputs = connected(pulser_devices, PULSER_NETS["input"], PULSER_NETS["gate"], PULSER_NETS["source"], pulser)
+    pulser_outputs = connected(pulser_devices, PULSER_NETS["output"], PULSER_NETS["gate"], PULSER_NETS["source"],
+                               pulser)
+    mirror_instance, mirror_nets = instance_ports(pixel, "pix_mirror")
+    pulser_instance, pulser_nets = instance_ports(pixel, "pulser")
+    mirror_port = subcircuit_ports(mirror, "pix_mirror")
+    pulser_port = subcircuit_ports(pulser, "pulser")
+    if len(mirror_nets) != len(mirror_port) or len(pulser_nets) != len(pulser_port):
+        raise ModelError(f"{pixel}: an instance's nets do not match its subcircuit's ports")
+    source, sign = mid_source(pixel, mirror_nets[mirror_port.index("OUT")], pulser_nets[pulser_port.index("IN")])
+    units = read_devices(unit)
     try:
-        path = InjectionPath(inputs, mirror[MIRROR_OUTPUT], pulser[PULSER_INPUT], pulser[PULSER_OUTPUT],
-                     unit[UNIT_SOURCE], unit[UNIT_CASCODE])
+        unit_source, unit_cascode = units[UNIT_SOURCE], units[UNIT_CASCODE]
     except KeyError as missing:
-        raise ModelError(f"device {missing} is not in the pixel's or the unit's netlist") from None
-    if not inputs:
-        raise ModelError(f"{MIRROR}: no mirror input units {MIRROR_INPUT_PREFIX}*")
-    return path
+        raise ModelError(f"device {missing} is not in the unit's netlist") from None
+    return InjectionPath(inputs, equivalent(outputs, mirror), equivalent(pulser_inputs, pulser),
+                         equivalent(pulser_outputs, pulser), unit_source, unit_cascode, mirror_instance,
+                         pulser_instance, source, sign, pulser_nets[pulser_port.index(PULSER_NETS["gate"])])
 
 
-def probe(instance, device, parameter):
+def pixel_ports(column=COLUMN, pixel=PIXEL):
+    """Bench nets of the last pixel's supply and local ground."""
+    instance = [line.split() for line in netlist_lines(column) if line.split()[0].lower() == LAST_PIXEL]
+    if len(instance) != 1:
+        raise ModelError(f"{column}: expected one {LAST_PIXEL}")
+    nets = instance[0][1:-1]
+    ports = subcircuit_ports(pixel, instance[0][-1])
+    if len(nets) != len(ports):
+        raise ModelError(f"{column}: {LAST_PIXEL} does not match the ports of {instance[0][-1]}")
+    named = dict(zip(ports, (net.lower() for net in nets)))
+    return named["VDDP"], named["VSSL"]
+
+
+def net_probes(path, column=COLUMN, pixel=PIXEL):
+    """(key, ngspice vector) of every quantity that the model reads."""
+    supply, ground = pixel_ports(column, pixel)
+    mirror = f"{LAST_PIXEL}.{path.mirror}"
+    pulser = f"{LAST_PIXEL}.{path.pulser}"
+    keep = "xperiphery.xkeep"
+    probes = [("column", "i(vcol_last)"), ("front", "i(vfe_last)"), ("mid", f"i(v.{LAST_PIXEL}.{path.source})"),
+              ("x", "v(xperiphery.x)"), ("ground", f"v({ground})"), ("supply", f"v({supply})"),
+              ("mirror_gate", f"v({mirror}.{MIRROR_NETS['gate'].lower()})"),
+              ("mirror_drain_in", f"v({mirror}.{MIRROR_NETS['input'].lower()})"),
+              ("mirror_drain_out", f"v({mirror}.{MIRROR_NETS['output'].lower()})"),
+              ("pulser_gate", f"v({LAST_PIXEL}.{path.pulser_gate})"),
+              ("pulser_drain_in", f"v({pulser}.{PULSER_NETS['input'].lower()})"),
+              ("pulser_drain_out", f"v({pulser}.{PULSER_NETS['output'].lower()})")]
+    for parameter in ("gm", "gds", "id"):
+        probes.append((f"unit_source_{parameter}", device_probe(keep, path.unit_source, parameter)))
+    for parameter in ("gm", "gds"):
+        probes.append((f"unit_cascode_{parameter}", device_probe(keep, path.unit_cascode, parameter)))
+    return probes
+
+
+def device_probe(instance, device, parameter):
+    """A periphery device's quantity; the pixel's devices are read only through nets."""
     return f"@m.{instance}.{device.name.lower()}.m{device.model}[{parameter}]"
 
 
-def device_probes(path):
-    """(key, ngspice vector) of every quantity that the model reads."""
-    pixel = "xpixel_last"
-    mirror = f"{pixel}.{instance_of(PIXEL, 'pix_mirror')}"
-    pulser = f"{pixel}.{instance_of(PIXEL, 'pulser')}"
-    keep = "xperiphery.xkeep"
-    probes = [("column", "i(vcol_last)"), ("front", "i(vfe_last)"), ("x", "v(xperiphery.x)"),
-              ("ground", "v(gnd_64)")]
-    for index, device in enumerate(path.mirror_inputs):
-        for parameter in ("vth", "gm", "id"):
-            probes.append((f"mirror_in{index}_{parameter}", probe(mirror, device, parameter)))
-    groups = (("mirror_out", mirror, path.mirror_output), ("pulser_in", pulser, path.pulser_input),
-              ("pulser_out", pulser, path.pulser_output))
-    for key, instance, device in groups:
-        for parameter in ("vth", "gm", "id"):
-            probes.append((f"{key}_{parameter}", probe(instance, device, parameter)))
-    probes.append(("mirror_out_gds", probe(mirror, path.mirror_output, "gds")))
-    probes.append(("pulser_out_gds", probe(pulser, path.pulser_output, "gds")))
-    drains = (("mirror_drain_in", mirror, path.mirror_inputs[0]), ("mirror_drain_out", mirror, path.mirror_output),
-              ("pulser_drain_in", pulser, path.pulser_input), ("pulser_drain_out", pulser, path.pulser_output))
-    for key, instance, device in drains:
-        probes.append((key, f"v({instance}.{device.drain.lower()})"))
-    for parameter in ("gm", "gds", "id"):
-        probes.append((f"unit_source_{parameter}", probe(keep, path.unit_source, parameter)))
-    for parameter in ("gm", "gds"):
-        probes.append((f"unit_cascode_{parameter}", probe(keep, path.unit_cascode, parameter)))
-    return probes
+# ---------------------------------------------------------------- extraction from nets
+
+def slope_gm_over_id(currents, gate_voltages):
+    """gm/Id at each current, from the slope of ln I against the gate voltage.
+
+    The slope at a point is that of the parabola through it and its two neighbours (one-sided at
+    the ends). The gate voltage is VGS for an NMOS and VSG for a PMOS, so gm/Id comes out
+    positive. Returns the currents in rising order and gm/Id there.
+    """
+    currents = np.asarray(currents, dtype=float)
+    gate_voltages = np.asarray(gate_voltages, dtype=float)
+    if currents.shape != gate_voltages.shape or currents.ndim != 1 or currents.size < 3:
+        raise ModelError("gm/Id needs three or more currents, each with its gate voltage")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(gate_voltages))) or np.any(currents <= 0):
+        raise ModelError("gm/Id needs positive, finite currents and finite gate voltages")
+    order = np.argsort(currents)
+    currents, gate_voltages = currents[order], gate_voltages[order]
+    if np.any(np.diff(currents) <= 0):
+        raise ModelError("gm/Id needs distinct currents")
+    if np.any(np.diff(gate_voltages) <= 0):
+        raise ModelError("the gate voltage does not rise with the current")
+    volts_per_efold = np.gradient(gate_voltages, np.log(currents), edge_order=2)
+    if np.any(volts_per_efold <= 0):
+        raise ModelError("the gate voltage bends too sharply against ln I for a slope at every current")
+    return currents, 1.0 / volts_per_efold
+
+
+def offset_from_ratio(ratios, nominal, gm_over_id):
+    """Threshold offset (V) that turns the nominal ratio into the measured one, averaged over points.
+
+    Positive for a weaker output device: ratio = nominal exp(-offset gm/Id).
+    """
+    ratios = np.atleast_1d(np.asarray(ratios, dtype=float))
+    gm_over_id = np.broadcast_to(np.asarray(gm_over_id, dtype=float), ratios.shape)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
+        raise ModelError("an offset needs positive, finite current ratios")
+    if not nominal > 0 or not np.all(gm_over_id > 0):
+        raise ModelError("an offset needs a positive nominal ratio and gm/Id")
+    return float(np.mean(-np.log(ratios / nominal) / gm_over_id))
+
+
+def saturation_margin(drain_voltages, vstar):
+    """The smallest of the drain-source voltages less V* = 2 Id/gm, so the worst device speaks."""
+    drain_voltages = np.atleast_1d(np.asarray(drain_voltages, dtype=float))
+    if drain_voltages.size == 0 or not np.all(np.isfinite(drain_voltages)) or not vstar > 0:
+        raise ModelError("a margin needs finite drain voltages and a positive V*")
+    return float(np.min(drain_voltages) - vstar)
+
+
+def secant_gm_over_id(low: dict, high: dict) -> dict:
+    """gm/Id of the mirror and of the pulser pair between two operating points of the net probes."""
+    def slope(current, gate):
+        value = math.log(abs(high[current]) / abs(low[current])) / (gate(high) - gate(low))
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"no positive gm/Id from {current} between the two points")
+        return value
+
+    try:
+        return {"mirror": slope("column", lambda point: point["mirror_gate"] - point["ground"]),
+                "pulser": slope("mid", lambda point: point["supply"] - point["pulser_gate"])}
+    except (KeyError, ValueError, ZeroDivisionError) as error:
+        raise ModelError(f"an operating point lacks a net probe or a current ({error})") from None
 
 
 # ---------------------------------------------------------------- parameters
 
-REQUIRED = ("temperature", "column", "x", "mirror_in_vth", "mirror_in_gm", "mirror_in_id",
-            "mirror_out_vth", "mirror_out_gm", "mirror_out_id", "pulser_in_vth", "pulser_in_gm",
-            "pulser_in_id", "pulser_out_vth", "pulser_out_gm", "pulser_out_id", "mirror_out_gds",
-            "pulser_out_gds", "mirror_drain_in", "mirror_drain_out", "pulser_drain_in", "pulser_drain_out",
-            "unit_source_gm",
-            "unit_source_gds", "unit_source_id", "unit_cascode_gm", "unit_cascode_gds", "mirror_in_squares",
-            "mirror_out_squares", "pulser_in_squares", "pulser_out_squares")
+SLOTTED = ("column", "x", "mid", "front", "ground", "supply", "mirror_gate", "mirror_drain_in", "mirror_drain_out",
+           "pulser_gate", "pulser_drain_in", "pulser_drain_out")
+REQUIRED = ("temperature",) + SLOTTED + (
+    "unit_source_gm", "unit_source_gds", "unit_source_id", "unit_cascode_gm", "unit_cascode_gds",
+    "mirror_inputs", "mirror_in_squares", "mirror_out_squares", "pulser_in_squares", "pulser_out_squares")
 
 
 @dataclass
@@ -272,29 +429,20 @@ class Parameters:
     """What the model reads from a simulation: one value per slot of the parameter run.
 
     Slots are 0 (code 0), 1 to 8 (bit k alone in slot k + 1), 9 (code 255) and 10 (code 0 in low
-    gain). Device
-    quantities hold one row per slot; mirror_in_* have one column per input unit. The drain
-    voltages are those of the first mirror input unit, the mirror output unit and the pulser pair.
+    gain). Currents are the column into the last pixel, the mirror's output through the 0 V source
+    and the front end's, voltages are the pixel's nets against the bench's ground.
     """
     temperature: float
     column: np.ndarray
     x: np.ndarray
-    mirror_in_vth: np.ndarray
-    mirror_in_gm: np.ndarray
-    mirror_in_id: np.ndarray
-    mirror_out_vth: np.ndarray
-    mirror_out_gm: np.ndarray
-    mirror_out_id: np.ndarray
-    pulser_in_vth: np.ndarray
-    pulser_in_gm: np.ndarray
-    pulser_in_id: np.ndarray
-    pulser_out_vth: np.ndarray
-    pulser_out_gm: np.ndarray
-    pulser_out_id: np.ndarray
-    mirror_out_gds: np.ndarray
-    pulser_out_gds: np.ndarray
+    mid: np.ndarray
+    front: np.ndarray
+    ground: np.ndarray
+    supply: np.ndarray
+    mirror_gate: np.ndarray
     mirror_drain_in: np.ndarray
     mirror_drain_out: np.ndarray
+    pulser_gate: np.ndarray
     pulser_drain_in: np.ndarray
     pulser_drain_out: np.ndarray
     unit_source_gm: float
@@ -302,6 +450,7 @@ class Parameters:
     unit_source_id: float
     unit_cascode_gm: float
     unit_cascode_gds: float
+    mirror_inputs: float
     mirror_in_squares: float
     mirror_out_squares: float
     pulser_in_squares: float
@@ -326,23 +475,18 @@ class Parameters:
         return parameters
 
     def check(self):
-        if self.column.shape != (SLOTS,) or self.x.shape != (SLOTS,):
-            raise ModelError(f"column and x need {SLOTS} slots")
-        for name in ("mirror_in_vth", "mirror_in_gm", "mirror_in_id"):
-            value = getattr(self, name)
-            if value.ndim != 2 or value.shape[0] != SLOTS:
-                raise ModelError(f"{name} needs {SLOTS} rows of one value per input unit")
-        slotted = [f"{name}_{parameter}" for name in ("mirror_out", "pulser_in", "pulser_out")
-                   for parameter in ("vth", "gm", "id")]
-        slotted += ["mirror_out_gds", "pulser_out_gds", "mirror_drain_in", "mirror_drain_out",
-                    "pulser_drain_in", "pulser_drain_out"]
-        for name in slotted:
-            if getattr(self, name).shape != (SLOTS,):
+        for name in SLOTTED:
+            if np.shape(getattr(self, name)) != (SLOTS,):
                 raise ModelError(f"{name} needs {SLOTS} slots")
         if not self.temperature > 0:
             raise ModelError("the temperature must be above 0 K")
         if not self.column[SLOT_CODE0] > 0:
             raise ModelError("the pedestal's column current must be positive")
+        for name in ("column", "mid", "front"):
+            if np.any(getattr(self, name) <= 0):
+                raise ModelError(f"the {name} current must be positive in every slot")
+        if self.mirror_inputs < 1 or self.mirror_inputs != round(self.mirror_inputs):
+            raise ModelError("the mirror needs a whole number of input units")
 
     def to_dict(self):
         return {name: (value.tolist() if isinstance(value, np.ndarray) else value)
@@ -354,8 +498,8 @@ class Model:
     """The model's equations with their parameters fitted.
 
     Offsets are thresholds in volts against the mean of the mirror's input units (the pulser's
-    input device), positive for a weaker output device. The gm/Id and drain curves are functions
-    of the mirror's (the pulser's) input current.
+    input device), positive for a weaker output device. The gm/Id and systematic curves are
+    functions of the mirror's (the pulser's) input current.
     """
     pedestal: float
     weights: np.ndarray
@@ -371,8 +515,8 @@ class Model:
     pulser_gm_over_id: Curve
     thermal_voltage: float
     gain_low: float = 0.5
-    mirror_drain: Curve = field(default_factory=lambda: constant(0.0))
-    pulser_drain: Curve = field(default_factory=lambda: constant(0.0))
+    mirror_systematic: Curve = field(default_factory=lambda: constant(0.0))
+    pulser_systematic: Curve = field(default_factory=lambda: constant(0.0))
     noise_fit: dict = field(default_factory=dict)
 
     # column
@@ -393,11 +537,11 @@ class Model:
 
     def mirror(self, current):
         ratio = offset_ratio(self.mirror_gm_over_id(current), self.mirror_offsets_in, self.mirror_offset_out)
-        return current * self.mirror_ratio * ratio * (1 + self.mirror_drain(current))
+        return current * self.mirror_ratio * ratio * (1 + self.mirror_systematic(current))
 
     def pulser(self, current):
         ratio = offset_ratio(self.pulser_gm_over_id(current), [self.pulser_offset_in], self.pulser_offset_out)
-        return current * self.pulser_ratio * ratio * (1 + self.pulser_drain(current))
+        return current * self.pulser_ratio * ratio * (1 + self.pulser_systematic(current))
 
     def pixel_current(self, codes=None, gain_scale=1.0):
         codes = np.arange(CODES) if codes is None else codes
@@ -421,46 +565,37 @@ def unit_conductance(parameters: Parameters) -> float:
     return parameters.unit_source_gds * parameters.unit_cascode_gds / parameters.unit_cascode_gm
 
 
-def pixel_curves(parameters: Parameters) -> dict:
-    """gm/Id and drain-step curves of the mirror and the pulser pair over the high-gain slots.
+def pixel_gm_over_id(parameters: Parameters) -> dict:
+    """gm/Id of the mirror's units and of the pulser pair over the high-gain slots.
 
-    The output unit's drain differs from its input's by the cascodes' own offset and output
-    conductance, and the step moves with the current. Its relative effect is gds / Id times the
-    step. A lower drain on the PMOS output means more current.
+    The mirror's comes from the column current against the units' gate voltage, the pulser's from
+    the mirror's output current against the pair's source-gate voltage.
     """
     high = slice(0, SLOT_LOW_GAIN)
-    mirror_current = np.abs(parameters.column[high])
-    pulser_current = np.abs(parameters.pulser_in_id[high])
-    mirror_in = np.mean(np.abs(parameters.mirror_in_gm / parameters.mirror_in_id), axis=1)
-    mirror_out = np.abs(parameters.mirror_out_gm / parameters.mirror_out_id)
-    pulser_in = np.abs(parameters.pulser_in_gm / parameters.pulser_in_id)
-    pulser_out = np.abs(parameters.pulser_out_gm / parameters.pulser_out_id)
-    mirror_drain = (parameters.mirror_out_gds / np.abs(parameters.mirror_out_id)
-                    * (parameters.mirror_drain_out - parameters.mirror_drain_in))
-    pulser_drain = (parameters.pulser_out_gds / np.abs(parameters.pulser_out_id)
-                    * (parameters.pulser_drain_in - parameters.pulser_drain_out))
-    return {"mirror_gm_over_id": Curve(mirror_current, ((mirror_in + mirror_out) / 2)[high]),
-            "pulser_gm_over_id": Curve(pulser_current, ((pulser_in + pulser_out) / 2)[high]),
-            "mirror_drain": Curve(mirror_current, mirror_drain[high]),
-            "pulser_drain": Curve(pulser_current, pulser_drain[high])}
+    mirror = slope_gm_over_id(parameters.column[high], (parameters.mirror_gate - parameters.ground)[high])
+    pulser = slope_gm_over_id(parameters.mid[high], (parameters.supply - parameters.pulser_gate)[high])
+    return {"mirror": mirror, "pulser": pulser}
 
 
-def noise_fit(parameters: Parameters, thermal_voltage: float) -> dict:
+def pixel_ratios(parameters: Parameters) -> dict:
+    high = slice(0, SLOT_LOW_GAIN)
+    return {"mirror": (parameters.column[high], parameters.mid[high] / parameters.column[high]),
+            "pulser": (parameters.mid[high], parameters.front[high] / parameters.mid[high])}
+
+
+def noise_fit(slopes: dict, parameters: Parameters, thermal_voltage: float) -> dict:
     """EKV slope factor and specific current of each pair from gm/Id, for the noise's gamma."""
-    mirror_currents = np.concatenate([parameters.mirror_in_id.ravel(), parameters.mirror_out_id])
-    mirror_gm = np.concatenate([parameters.mirror_in_gm.ravel(), parameters.mirror_out_gm])
-    mirror_sizes = np.concatenate([np.full(parameters.mirror_in_id.size, parameters.mirror_in_squares),
-                                   np.full(SLOTS, parameters.mirror_out_squares)])
-    pulser_currents = np.concatenate([parameters.pulser_in_id, parameters.pulser_out_id])
-    pulser_gm = np.concatenate([parameters.pulser_in_gm, parameters.pulser_out_gm])
-    pulser_sizes = np.concatenate([np.full(SLOTS, parameters.pulser_in_squares),
-                                   np.full(SLOTS, parameters.pulser_out_squares)])
-    fits = {"mirror": fit_ekv(np.abs(mirror_currents), np.abs(mirror_gm), mirror_sizes, thermal_voltage),
-            "pulser": fit_ekv(np.abs(pulser_currents), np.abs(pulser_gm), pulser_sizes, thermal_voltage)}
-    squares = {"mirror_in": parameters.mirror_in_squares, "mirror_out": parameters.mirror_out_squares,
-               "pulser_in": parameters.pulser_in_squares, "pulser_out": parameters.pulser_out_squares}
-    return {"slope": {key: fits[key.split("_")[0]][0] for key in squares},
-            "specific": {key: fits[key.split("_")[0]][1] * squares[key] for key in squares}}
+    mirror_currents, mirror_gm_over_id = slopes["mirror"]
+    pulser_currents, pulser_gm_over_id = slopes["pulser"]
+    unit_currents = mirror_currents / parameters.mirror_inputs
+    fits = {"mirror": fit_ekv(unit_currents, mirror_gm_over_id * unit_currents,
+                              np.full(unit_currents.size, parameters.mirror_in_squares), thermal_voltage),
+            "pulser": fit_ekv(pulser_currents, pulser_gm_over_id * pulser_currents,
+                              np.full(pulser_currents.size, parameters.pulser_in_squares), thermal_voltage)}
+    squares_of = {"mirror_in": parameters.mirror_in_squares, "mirror_out": parameters.mirror_out_squares,
+                  "pulser_in": parameters.pulser_in_squares, "pulser_out": parameters.pulser_out_squares}
+    return {"slope": {key: fits[key.split("_")[0]][0] for key in squares_of},
+            "specific": {key: fits[key.split("_")[0]][1] * squares_of[key] for key in squares_of}}
 
 
 def build_model(parameters: Parameters) -> Model:
@@ -478,29 +613,57 @@ def build_model(parameters: Parameters) -> Model:
     currents = column[:SLOT_LOW_GAIN] - column[SLOT_CODE0]
     x_per_ampere = float(np.polyfit(currents, x[:SLOT_LOW_GAIN], 1)[0])
 
-    # threshold offsets, read with bit 7 alone
-    read = BITS
-    inputs = parameters.mirror_in_vth.shape[1]
-    mirror_in = parameters.mirror_in_vth[read]
-    reference = float(np.mean(mirror_in))
-    pulser_reference = abs(parameters.pulser_in_vth[read])
-    model = Model(
+    # Offsets come from the ratios at the lowest codes, where the pairs sit deepest in weak
+    # inversion. What the offset leaves unexplained at each slot is the systematic term.
+    slopes = pixel_gm_over_id(parameters)
+    ratios = pixel_ratios(parameters)
+    nominal = {"mirror": parameters.mirror_out_squares / (parameters.mirror_inputs * parameters.mirror_in_squares),
+               "pulser": parameters.pulser_out_squares / parameters.pulser_in_squares}
+    curves, offsets, systematic = {}, {}, {}
+    for pair in ("mirror", "pulser"):
+        curves[pair] = Curve(*slopes[pair])
+        slot_currents, slot_ratios = ratios[pair]
+        lowest = np.argsort(slot_currents)[:LOWEST_SLOTS]
+        offsets[pair] = offset_from_ratio(slot_ratios[lowest], nominal[pair], curves[pair](slot_currents[lowest]))
+        explained = nominal[pair] * np.exp(-offsets[pair] * curves[pair](slot_currents))
+        systematic[pair] = Curve(slot_currents, slot_ratios / explained - 1)
+
+    return Model(
         pedestal=float(column[SLOT_CODE0]),
         weights=weights,
         x_per_ampere=x_per_ampere,
         unit_conductance=conductance,
-        mirror_offsets_in=mirror_in - reference,
-        mirror_offset_out=float(parameters.mirror_out_vth[read] - reference),
-        mirror_ratio=parameters.mirror_out_squares / (inputs * parameters.mirror_in_squares),
+        mirror_offsets_in=np.zeros(int(parameters.mirror_inputs)),
+        mirror_offset_out=offsets["mirror"],
+        mirror_ratio=nominal["mirror"],
+        mirror_gm_over_id=curves["mirror"],
         pulser_offset_in=0.0,
-        pulser_offset_out=float(abs(parameters.pulser_out_vth[read]) - pulser_reference),
-        pulser_ratio=parameters.pulser_out_squares / parameters.pulser_in_squares,
+        pulser_offset_out=offsets["pulser"],
+        pulser_ratio=nominal["pulser"],
+        pulser_gm_over_id=curves["pulser"],
         thermal_voltage=thermal_voltage,
         gain_low=float(column[SLOT_LOW_GAIN] / column[SLOT_CODE0]),
-        noise_fit=noise_fit(parameters, thermal_voltage),
-        **pixel_curves(parameters),
+        mirror_systematic=systematic["mirror"],
+        pulser_systematic=systematic["pulser"],
+        noise_fit=noise_fit(slopes, parameters, thermal_voltage),
     )
-    return model
+
+
+def margins(parameters: Parameters, model: Model, slot: int = SLOTS - 2) -> dict:
+    """Saturation margins at one slot (default code 255), each VDS less V* = 2 Id/gm of its pair.
+
+    The output cascode is held to the units' V*, which covers its own while it runs at least as
+    deep in weak inversion.
+    """
+    ground, supply = parameters.ground[slot], parameters.supply[slot]
+    mirror_vstar = 2 / float(model.mirror_gm_over_id(parameters.column[slot]))
+    pulser_vstar = 2 / float(model.pulser_gm_over_id(parameters.mid[slot]))
+    units = [parameters.mirror_drain_in[slot] - ground, parameters.mirror_drain_out[slot] - ground]
+    cascode = parameters.pulser_gate[slot] - parameters.mirror_drain_out[slot]
+    pair = [supply - parameters.pulser_drain_in[slot], supply - parameters.pulser_drain_out[slot]]
+    return {"mirror_units": saturation_margin(units, mirror_vstar),
+            "mirror_cascode": saturation_margin([cascode], mirror_vstar),
+            "pulser_pair": saturation_margin(pair, pulser_vstar)}
 
 
 # ---------------------------------------------------------------- noise
@@ -508,27 +671,33 @@ def build_model(parameters: Parameters) -> Model:
 def noise_density(point: dict, model: Model, column_noise: float, temperature: float) -> dict:
     """Front-end current noise at 1 MHz (A/rtHz) from one operating point at full scale.
 
-    point holds the devices' gm and id. Each device contributes its channel thermal noise, and
-    the column contributes its .noise density as seen at the pixel's input. Flicker noise is
-    left out.
+    point holds the column, mirror output and front-end currents. Each matched device contributes
+    its channel thermal noise at gm = gm/Id x Id, and the column contributes its .noise density as
+    seen at the pixel's input. Flicker noise is left out.
     """
-    def density(key, specific, slope):
-        return thermal_noise(abs(point[f"{key}_id"]), abs(point[f"{key}_gm"]), specific, slope, temperature)
-
-    inputs = [key[:-3] for key in point if re.fullmatch(r"mirror_in\d+_id", key)]
-    if not inputs:
-        raise ModelError("the operating point has no mirror input units")
+    try:
+        column, mid, front = abs(point["column"]), abs(point["mid"]), abs(point["front"])
+    except KeyError as missing:
+        raise ModelError(f"the operating point has no {missing} current") from None
+    if not (column > 0 and mid > 0 and front > 0):
+        raise ModelError("the operating point's currents must be positive")
+    inputs = len(model.mirror_offsets_in)
+    mirror_gm_over_id = float(model.mirror_gm_over_id(column))
+    pulser_gm_over_id = float(model.pulser_gm_over_id(mid))
     specific, slope = model.noise_fit["specific"], model.noise_fit["slope"]
-    input_gm = sum(abs(point[f"{key}_gm"]) for key in inputs)
-    mirror_gain = abs(point["mirror_out_gm"]) / input_gm
-    pulser_gain = abs(point["pulser_out_gm"]) / abs(point["pulser_in_gm"])
+
+    def density(key, current, gm_over_id):
+        return thermal_noise(current, gm_over_id * current, specific[key], slope[key], temperature)
+
+    mirror_gain = mid / column
+    pulser_gain = front / mid
     parts = {
         "column": pulser_gain ** 2 * mirror_gain ** 2 * column_noise ** 2,
-        "mirror_inputs": pulser_gain ** 2 * mirror_gain ** 2 * sum(
-            density(key, specific["mirror_in"], slope["mirror_in"]) for key in inputs),
-        "mirror_output": pulser_gain ** 2 * density("mirror_out", specific["mirror_out"], slope["mirror_out"]),
-        "pulser_input": pulser_gain ** 2 * density("pulser_in", specific["pulser_in"], slope["pulser_in"]),
-        "pulser_output": density("pulser_out", specific["pulser_out"], slope["pulser_out"]),
+        "mirror_inputs": pulser_gain ** 2 * mirror_gain ** 2 * inputs * density(
+            "mirror_in", column / inputs, mirror_gm_over_id),
+        "mirror_output": pulser_gain ** 2 * density("mirror_out", mid, mirror_gm_over_id),
+        "pulser_input": pulser_gain ** 2 * density("pulser_in", mid, pulser_gm_over_id),
+        "pulser_output": density("pulser_out", front, pulser_gm_over_id),
     }
     return {name: math.sqrt(value) for name, value in parts.items()} | {
         "total": math.sqrt(sum(parts.values()))}
@@ -581,21 +750,13 @@ def read_table(path: Path, probes) -> dict:
 
 
 def collect(table: dict, path_: InjectionPath, rows, temperature: float) -> dict:
-    def pick(key):
-        return table[key][rows]
-
-    inputs = len(path_.mirror_inputs)
-    values = {"temperature": temperature, "column": pick("column"), "x": pick("x")}
-    for parameter in ("vth", "gm", "id"):
-        values[f"mirror_in_{parameter}"] = np.stack(
-            [pick(f"mirror_in{index}_{parameter}") for index in range(inputs)], axis=1)
-        for key in ("mirror_out", "pulser_in", "pulser_out"):
-            values[f"{key}_{parameter}"] = pick(f"{key}_{parameter}")
-    for key in ("mirror_out_gds", "pulser_out_gds", "mirror_drain_in", "mirror_drain_out", "pulser_drain_in",
-                "pulser_drain_out"):
-        values[key] = pick(key)
+    values = {"temperature": temperature}
+    for key in SLOTTED:
+        values[key] = table[key][rows]
+    values["mid"] = path_.source_sign * values["mid"]
     for key in ("unit_source_gm", "unit_source_gds", "unit_source_id", "unit_cascode_gm", "unit_cascode_gds"):
         values[key] = float(np.median(np.abs(table[key][rows])))
+    values["mirror_inputs"] = len(path_.mirror_inputs)
     values["mirror_in_squares"] = path_.mirror_inputs[0].squares
     values["mirror_out_squares"] = path_.mirror_output.squares
     values["pulser_in_squares"] = path_.pulser_input.squares
@@ -657,6 +818,9 @@ def transistor_sweep(table: dict, workdir: Path):
     return result, float(np.max(np.abs(ends - earlier)) / result.lsb)
 
 
+OPERATING_POINTS = ("corner", "corner_low", "supply", "ground", "tester", "tester_low")
+
+
 def corner_figures(header, netlist, workdir, probes, model, temperature) -> dict:
     """Noise at 1 MHz and the sensitivities at full scale, from the operating-point deck."""
     sinks = idle_sinks()
@@ -665,7 +829,7 @@ def corner_figures(header, netlist, workdir, probes, model, temperature) -> dict
     output = run_ngspice(write_deck(NOISE_DECK, header, netlist, workdir, probes, extra), workdir)
     points = {name: {key: float(value[0]) for key, value in
                      read_table(workdir / f"model_op_{name}.txt", probes).items()}
-              for name in ("corner", "supply", "ground", "tester")}
+              for name in OPERATING_POINTS}
     front_noise = echoed(output, "front_noise")
     column_noise = echoed(output, "column_noise")
     noise = noise_density(points["corner"], model, column_noise, temperature)
@@ -691,7 +855,7 @@ def run_bench() -> int:
     try:
         sampled = mismatch_sample(header)
         path_ = injection_path()
-        probes = device_probes(path_)
+        probes = net_probes(path_)
 
         # transistors' sweep and the model's parameters from the same run
         run_ngspice(write_deck(DECK, header, netlist, workdir, probes), workdir)
@@ -707,8 +871,8 @@ def run_bench() -> int:
         figures = None
         if not sampled:
             figures = corner_figures(header, netlist, workdir, probes, model, temperature)
-            record |= {"corner": figures["points"]["corner"], "tester": figures["points"]["tester"],
-                       "column_noise": figures["column_noise"], "front_noise": figures["front_noise"]}
+            record |= {name: figures["points"][name] for name in ("corner", "corner_low", "tester", "tester_low")}
+            record |= {"column_noise": figures["column_noise"], "front_noise": figures["front_noise"]}
         (workdir / "model_parameters.json").write_text(json.dumps(record, indent=1))
     except (ModelError, SweepError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -726,11 +890,13 @@ def run_bench() -> int:
     print(f"gain_ratio = {model.gain_ratio():.4f}")
     print(f"mirror_offset_mv = {model.mirror_offset_out * 1e3:.3f}")
     print(f"pulser_offset_mv = {model.pulser_offset_out * 1e3:.3f}")
-    print(f"mirror_drain_code0_pct = {model.mirror_drain(model.pedestal) * 100:.4f}")
-    print(f"mirror_drain_full_scale_pct = {model.mirror_drain(full_scale) * 100:.4f}")
+    print(f"mirror_systematic_code0_pct = {model.mirror_systematic(model.pedestal) * 100:.4f}")
+    print(f"mirror_systematic_full_scale_pct = {model.mirror_systematic(full_scale) * 100:.4f}")
     print(f"mirror_gm_over_id_full_scale = {model.mirror_gm_over_id(full_scale):.3f}")
     pulser_full = model.mirror(np.array([full_scale]))[0]
     print(f"pulser_gm_over_id_full_scale = {model.pulser_gm_over_id(pulser_full):.3f}")
+    for name, value in margins(parameters, model).items():
+        print(f"{name}_margin_v = {value:.4f}")
     print(f"x_move_mv = {model.x_per_ampere * (full_scale - model.pedestal) * 1e3:.4f}")
     if figures:
         noise = figures["noise"]
@@ -804,24 +970,14 @@ class Corner:
     tester_scale: dict = field(default_factory=dict)
 
 
-def gm_over_id_at(point: dict) -> dict:
-    """gm/Id of the mirror and of the pulser pair in one operating point, as the model averages them."""
-    inputs = [key[:-3] for key in point if re.fullmatch(r"mirror_in\d+_id", key)]
-    if not inputs:
-        raise ModelError("the operating point has no mirror input units")
-    mirror_in = np.mean([abs(point[f"{key}_gm"] / point[f"{key}_id"]) for key in inputs])
-    mirror_out = abs(point["mirror_out_gm"] / point["mirror_out_id"])
-    pulser = [abs(point[f"pulser_{side}_gm"] / point[f"pulser_{side}_id"]) for side in ("in", "out")]
-    return {"mirror": (mirror_in + mirror_out) / 2, "pulser": float(np.mean(pulser))}
-
-
 def load_corner(name: str, path: Path) -> Corner:
     try:
         record = json.loads(path.read_text())
         parameters = Parameters.from_dict(record["parameters"])
         corner, tester = record["corner"], record["tester"]
         values = corner["front"], tester["front"], corner["column"], tester["column"]
-        at_corner, at_tester = gm_over_id_at(corner), gm_over_id_at(tester)
+        at_corner = secant_gm_over_id(record["corner_low"], corner)
+        at_tester = secant_gm_over_id(record["tester_low"], tester)
     except (OSError, ValueError, KeyError, TypeError, ZeroDivisionError) as error:
         raise ModelError(f"{path}: no usable parameters ({error})") from None
     scale = {key: at_tester[key] / at_corner[key] for key in at_corner}
@@ -964,9 +1120,11 @@ def provenance(corners, injection, pdk_root, folder):
     print("The nominal model of each corner is built from that corner's run of the model bench with")
     print(f"mismatch off ({folder}/CORNER). In that run the DAC array is the extracted layout and the")
     print("rest (refgen, OTA, cascode, pixel mirror and pulser) is schematic. It gives the bit weights,")
-    print("the movement of X, gm/Id of the mirror and pulser pair and their drain steps, each read at")
-    print("code 0, each bit alone and code 255, and from its operating-point deck the full-scale")
-    print("current at the corner and at the tester's condition (the corner's process, 27 C, 1.8 V).")
+    print("the movement of X, and from the pixel's nets gm/Id of the mirror and pulser pair (ln I against")
+    print("their gate voltage), their offsets (current ratios at the three lowest slots) and what the")
+    print("offsets leave of the ratios, each read at code 0, each bit alone and code 255. Its")
+    print("operating-point deck gives the full-scale current at the corner and at the tester's condition")
+    print("(the corner's process, 27 C, 1.8 V).")
     print()
     print("The model's own assumptions:")
     print("- Threshold sigma of each matched device from the mismatch terms of the kit's model files, "
@@ -974,7 +1132,7 @@ def provenance(corners, injection, pdk_root, folder):
     print("- A unit's current sigma is its threshold sigma times gm/Id of the unit source at the corner. "
           "Each bit and the pedestal are drawn alone, with the unit sigma over the root of their units.")
     print("- A pixel's ratio moves by exp(-offset gm/Id). At the tester's condition the gm/Id curves "
-          "are the corner's, scaled as gm/Id of the two operating points at full scale.")
+          "are the corner's, scaled as gm/Id between codes 191 and 255 at the two conditions.")
     print("- The trim steps are ideal (0.845 + 0.01 code) and the tester's reading at DUMPP equals "
           "the front-end current at the tester's condition.")
     print("- IBIAS is drawn uniformly over the range in the trim table. The column ground drop between "

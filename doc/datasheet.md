@@ -127,11 +127,11 @@ With no pixel selected X and COL rise to VDD and the OTA's output falls to groun
 
     I_col(code) = I_ped + sum_k b_k W_k + g_unit x (units on) x dX(I_col)
 
-The pixel's mirror and the pulser pair each turn a threshold offset into a ratio error through the gm/Id that the deck measures at that current, which is exact in weak inversion and right to first order above it:
+The pixel's mirror and the pulser pair each turn a threshold offset into a ratio error through their gm/Id at that current, which is exact in weak inversion and right to first order above it:
 
-    I_out / I_in = N_ratio x exp(-dVT_out gm/Id) / mean_i exp(-dVT_in,i gm/Id) x (1 + gds/Id x dV_drain)
+    I_out / I_in = N_ratio x exp(-dVT_out gm/Id) / mean_i exp(-dVT_in,i gm/Id) x (1 + s(I_in))
 
-Because gm/Id falls from weak inversion at low codes to moderate inversion at full scale, an offset gives a ratio that changes along the codes, which is the INL bow. The model bench (`model`) runs one deck per mismatch sample with the extracted array: the same transient gives the transistors' 256 codes and the model's parameters (each bit alone, code 0, code 255 and the low-gain slot, with each device's threshold, gm, gds and drain voltage). The nominal runs also give the supply and ground sensitivities and the output noise, which sums each device's channel noise through its gain to FE and the periphery's share from `.noise`. The long records (`make model-records`) draw the mismatch from the kit's threshold terms and are in the results.
+Because gm/Id falls from weak inversion at low codes to moderate inversion at full scale, an offset gives a ratio that changes along the codes, which is the INL bow. The model reads the pixel only through its nets, because a drawn block's devices are renumbered in its extraction. A 0 V source between the mirror's output and the pulser's input (MID) gives the mirror's output current. gm/Id is the slope of ln I against the gate voltage (the column current against IN for the mirror, that current against VDDP less MID for the pulser pair). The output's offset dVT_out is the one that explains the ratio at the three lowest slots, where the pairs run deepest in weak inversion, and s(I) holds whatever the offset leaves of the ratio at each slot (output conductance and drain steps). Saturation margins are the node voltages less V* = 2 Id/gm. The model bench (`model`) runs one deck per mismatch sample with the extracted array: the same transient gives the transistors' 256 codes and the model's parameters (each bit alone, code 0, code 255 and the low-gain slot). The nominal runs also give the supply and ground sensitivities and the output noise, which sums each device's channel noise at gm = gm/Id x Id through its gain to FE, and the periphery's share from `.noise`. The long records (`make model-records`) draw the mismatch from the kit's threshold terms and are in the results.
 
 ## In-pixel area and matching
 
