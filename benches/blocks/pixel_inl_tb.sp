@@ -1,7 +1,7 @@
 HOLSI pixel: transfer over the 256 code currents, INL and DNL by endpoint fit
-* Row pixel_inl runs it on 30 mismatch samples at every corner, and signoff sim without
-* samples gives the nominal bow. The column is an ideal source, so the figures are the pixel's
-* own bow, without the DAC's. model/linearity.py reads linearity.txt and prints INL and DNL.
+* Row pixel_inl runs it on 30 mismatch samples at every corner, and signoff sim with --samples 0
+* gives the nominal bow. The column is an ideal source, so the figures are the pixel's own bow,
+* without the DAC's. model/linearity.py reads linearity.txt and prints INL and DNL.
 
 .include $ROOT/spice/pix_mirror.spice
 .include $ROOT/spice/pulser.spice
