@@ -35,10 +35,6 @@ XHOLD HOLD HOLD 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 p
 .control
 set num_threads=1
 
-op
-let vhalf = v(VDDP)/2
-set vhalf = "$&vhalf"
-
 * Gear integration: with the default trapezoidal rule the port currents showed a 1 uA tail
 * decaying over 200 ns that no device current carried.
 option method=gear
@@ -75,11 +71,16 @@ echo "b_idle = $&b_idle"
 echo "b_peak_rise_mv = $&b_peak_rise_mv"
 echo "b_peak_fall_mv = $&b_peak_fall_mv"
 
-* switch-off after switch-on, logic level
-meas tran t_fe_on when v(XPIX.XPULSER.OFFF)=$vhalf fall=1
-meas tran t_dump_off when v(XPIX.XPULSER.OFFD)=$vhalf rise=1
-meas tran t_dump_on when v(XPIX.XPULSER.OFFD)=$vhalf fall=1
-meas tran t_fe_off when v(XPIX.XPULSER.OFFF)=$vhalf rise=1
+* switch-off after switch-on, at the switch gates
+* A switch gate moves between IN (on) and A (off), so each edge is taken where its gate
+* crosses the midpoint of the two. The drive's own nets are not labelled in the layout.
+let between = (v(XPIX.XPULSER.A) + v(XPIX.MID)) / 2
+let fe_gate = v(XPIX.XPULSER.GF) - between
+let dump_gate = v(XPIX.XPULSER.GD) - between
+meas tran t_fe_on when fe_gate=0 fall=1
+meas tran t_dump_off when dump_gate=0 rise=1
+meas tran t_dump_on when dump_gate=0 fall=1
+meas tran t_fe_off when fe_gate=0 rise=1
 let overlap_rise_ps = (t_dump_off - t_fe_on)*1e12
 let overlap_fall_ps = (t_fe_off - t_dump_on)*1e12
 echo "overlap_rise_ps = $&overlap_rise_ps"
