@@ -8,14 +8,6 @@ HOLSI column: pixel LSB at the last pixel against the first, ground drop and idl
 .include $ROOT/benches/lib/column.inc
 .include $ROOT/benches/lib/loop_closed.inc
 
-* last pixel's output cascode, replicated on copies of its node voltages
-* The pixel is its extraction, whose devices are renumbered, so the VDSAT of XOT is read on a
-* bench device sized as XOT that sees the same terminal voltages and loads no node.
-ecas_drain cas_drain 0 xpixel_last.mid 0 1
-ecas_gate cas_gate 0 xpixel_last.xmirror.vc 0 1
-ecas_source cas_source 0 xpixel_last.xmirror.b 0 1
-xcas_replica cas_drain cas_gate cas_source gnd_64 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-
 * supplies and static inputs
 vsupply vdd_clean 0 {vdd}
 .include $ROOT/benches/lib/vdd_noise.inc
@@ -30,7 +22,8 @@ vsupply vdd_clean 0 {vdd}
 set num_threads=1
 save i(vfe_last) i(vfe_first) i(vcol) i(vcol_last) v(gnd_64) v(col_last) v(col_foot)
 save v(xperiphery.x) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas) v(xpixel_last.mid) v(xpixel_last.xmirror.b)
-save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcas_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save v(xpixel_last.xmirror.vc)
+save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * Every op starts a new plot, so each figure is kept as a variable. Inputs change by altering
 * their sources, which costs nothing, where a parameter change would expand the deck again.
@@ -61,8 +54,8 @@ set leak_pct = "$&value"
 let value = v(col_last)
 set col_v = "$&value"
 
-* headroom at full scale (R4): VDS less VDSAT of a bit-7 cascode, MC and the pixel's output
-* cascode, and the drop across the bit-7 steering switch, which works in triode
+* headroom at full scale (R4): VDS less VDSAT of a bit-7 cascode and MC, the pixel's output
+* cascode margin, and the drop across the bit-7 steering switch, which works in triode
 * The array is its extraction, whose devices are renumbered, so the bit-7 cascode's VDSAT is
 * read on the keep-alive unit's cascode, the same device at the same current and gate bias.
 let value = v(xperiphery.xarray.xu7_0_src) - v(xperiphery.xarray.xu7_0_cas) - abs(@m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat])
@@ -71,8 +64,24 @@ let value = (v(xperiphery.xarray.xu7_0_cas) - v(xperiphery.x)) * 1e3
 set m3_drop = "$&value"
 let value = v(xperiphery.x) - v(col_foot) - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 set mc_margin = "$&value"
-let value = v(xpixel_last.mid) - v(xpixel_last.xmirror.b) - abs(@m.xcas_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let value = v(xpixel_last.mid) - v(xpixel_last.xmirror.b)
+set cascode_vds = "$&value"
+let value = v(xpixel_last.xmirror.vc) - v(xpixel_last.xmirror.b)
+set gate_255 = "$&value"
+let value = i(vcol_last)
+set column_255 = "$&value"
+
+* The pixel's devices are renumbered once drawn, so its output cascode is held to its own
+* V* = 2 Id/gm in place of its VDSAT. gm/Id is ln I against the cascode's VGS (VC - B) between
+* codes 191 and 255. V* lies above the kit's VDSAT near weak inversion, so the margin reads
+* lower than a VDSAT one.
+alter vcode6 dc = 0
+op
+let gm_over_id = ln($column_255 / i(vcol_last)) / ($gate_255 - v(xpixel_last.xmirror.vc) + v(xpixel_last.xmirror.b))
+let value = $cascode_vds - 2 / gm_over_id
 set cascode_margin = "$&value"
+set cascode_gm_id = "$&gm_over_id"
+alter vcode6 dc = $vdd_level
 
 * first pixel, codes 255 and 0
 alter vsel_last dc = 0
@@ -120,5 +129,6 @@ echo "m2_margin_v = $m2_margin"
 echo "m3_drop_mv = $m3_drop"
 echo "mc_margin_v = $mc_margin"
 echo "pixel_cascode_margin_v = $cascode_margin"
+echo "pixel_cascode_gm_id = $cascode_gm_id"
 .endc
 .end

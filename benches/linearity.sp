@@ -14,14 +14,6 @@ HOLSI linearity: front-end current of the last pixel at all 256 codes
 .include $ROOT/benches/lib/column_last_only.inc
 .include $ROOT/benches/lib/loop_closed.inc
 
-* last pixel's output cascode, replicated on copies of its node voltages
-* The pixel is its extraction, whose devices are renumbered, so the VDSAT of XOT is read on a
-* bench device sized as XOT that sees the same terminal voltages and loads no node.
-ecas_drain cas_drain 0 xpixel_last.mid 0 1
-ecas_gate cas_gate 0 xpixel_last.xmirror.vc 0 1
-ecas_source cas_source 0 xpixel_last.xmirror.b 0 1
-xcas_replica cas_drain cas_gate cas_source gnd_64 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-
 * supplies
 * A transfer curve is a DC figure, so VDD keeps its supply resistance but not the noise source.
 vsupply vdd_clean 0 {vdd}
@@ -53,8 +45,8 @@ vinj inj_drive 0 {vdd}
 .control
 set num_threads=1
 save i(vfe_last) v(xperiphery.x) v(xperiphery.dump) v(col_foot) v(xperiphery.xarray.xu7_0_src) v(xperiphery.xarray.xu7_0_cas)
-save v(xpixel_last.mid) v(xpixel_last.xmirror.b)
-save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcas_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save v(xpixel_last.mid) v(xpixel_last.xmirror.b) v(xpixel_last.xmirror.vc) i(vcol_last)
+save @m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * read each code at the end of its slot, the time point where the next edge starts
 * The output is kept from 0. Kept from the first read on, it started a step inside the first
@@ -73,13 +65,17 @@ echo "points = $&points"
 let m2_margin = v(xperiphery.xarray.xu7_0_src)[full] - v(xperiphery.xarray.xu7_0_cas)[full] - abs(@m.xperiphery.xkeep.xm2.msky130_fd_pr__pfet_01v8[vdsat][full])
 let m3_drop = 1e3 * (v(xperiphery.xarray.xu7_0_cas)[full] - v(xperiphery.x)[full])
 let mc_margin = v(xperiphery.x)[full] - v(col_foot)[full] - abs(@m.xperiphery.xcascode.xmc.msky130_fd_pr__pfet_01v8_lvt[vdsat][full])
-let cascode_margin = v(xpixel_last.mid)[full] - v(xpixel_last.xmirror.b)[full] - abs(@m.xcas_replica.msky130_fd_pr__nfet_01v8_lvt[vdsat][full])
+* the pixel's output cascode against its own V* = 2 Id/gm, as in the column bench
+let gate = v(xpixel_last.xmirror.vc) - v(xpixel_last.xmirror.b)
+let gm_over_id = ln(i(vcol_last)[full] / i(vcol_last)[full - 64]) / (gate[full] - gate[full - 64])
+let cascode_margin = v(xpixel_last.mid)[full] - v(xpixel_last.xmirror.b)[full] - 2 / gm_over_id
 let x_move = 1e3 * (vecmax(v(xperiphery.x)) - vecmin(v(xperiphery.x)))
 let dump_offset = 1e3 * (v(xperiphery.dump)[full] - v(xperiphery.x)[full])
 echo "m2_margin_v = $&m2_margin"
 echo "m3_drop_mv = $&m3_drop"
 echo "mc_margin_v = $&mc_margin"
 echo "pixel_cascode_margin_v = $&cascode_margin"
+echo "pixel_cascode_gm_id = $&gm_over_id"
 echo "x_move_mv = $&x_move"
 echo "dump_offset_mv = $&dump_offset"
 
