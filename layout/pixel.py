@@ -17,7 +17,7 @@ KIT_CELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MIRROR_DEVICES = {
     "XIB": ("nfet", 48.0, 0.45, 12.0, "A", "IN", "VSSL"),
     "XOB": ("nfet", 48.0, 0.45, 12.0, "B", "IN", "VSSL"),
-    "XSEL": ("nfet", 40.0, 0.15, 2.0, "IN", "SEL", "COL"),
+    "XSEL": ("nfet", 40.0, 0.15, 8.0, "IN", "SEL", "COL"),
     "XOFF": ("nfet", 0.42, 0.15, 0.42, "IN", "SELB", "VSSL"),
     "XIT": ("nfet_lvt", 40.0, 0.5, 4.0, "IN", "VC", "A"),
     "XOT": ("nfet_lvt", 4.0, 0.5, 4.0, "OUT", "VC", "B"),
