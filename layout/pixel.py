@@ -54,8 +54,8 @@ PIXEL_BUDGET_UM2 = 750.0
 # sit side by side and share their bar. The pulser's switches gated from the drive start past
 # the kit row's last strap, so that their gates' trunks can run down to it. Their n devices
 # take their substrate tie from the kit row's tap cells, a few um away.
-MIRROR_BANDS = [["p", "XC", ("XOFF", "XOFFC"), "XSEL"],
-                ["p", "XIT", "XOT", "XBN", "n", ("XBP1", "XBP2")], "array"]
+MIRROR_BANDS = [["p", ("XOFF", "XOFFC"), "XSEL", [["XBN", "n", ("XBP1", "XBP2")], ["p", "XC", "XIT", "XOT"]]],
+                "array"]
 MIRROR_PORTS = ["COL", "SEL", "SELB", "VDDP", "VSSL", "OUT"]
 MIRROR_PROBES = ["IN", "A", "B", "VC", "P"]
 PULSER_BANDS = ["drive", ["n", "XP2", "XSF", "XSD", 12.0, "XHF", "XUF", "XHFS", "XNF", "XND", "XUD"],
@@ -118,6 +118,8 @@ TAP_W = 0.34
 WELL_SPACE = 1.27
 WELL_WIDTH = 0.84
 CELL_HEIGHT = 2.72
+# bar of the row below, poly spacing and the endcap of the row above
+ROW_GAP = 0.85
 
 # wiring: met2 (or met1) tracks in the channels between bands, met3 trunks across them
 TRACK_W = 0.28
@@ -200,6 +202,8 @@ def row_items(devices, names):
             items.append(name)
         elif name in ("n", "p"):
             items.append(Tap("VDDP", "n") if name == "n" else Tap("VSSL", "p"))
+        elif isinstance(name, list):
+            items.append([row_items(devices, row) for row in name])
         elif isinstance(name, tuple):
             specs = [devices[single] for single in name]
             assert all(spec[:3] == specs[0][:3] and spec[5:] == specs[0][5:] and fingers(spec) == 1
@@ -255,17 +259,16 @@ class Band:
         self.top = 0.0
         self.width = 0.0
 
-    def strip(self, strip, x0, height, direct=False):
-        """Diffusion at the top of the band; its stripes run down to the band's foot."""
+    def strip(self, strip, x0, top, direct=False, base=0.0):
+        """Diffusion at the top of its row; its stripes run down to the row's base."""
         paint = self.paint
         implant, vt, pmos = KINDS[strip.kind]
         pitch = strip.l + SD
         width = strip_width(strip)
-        top = height
-        foot = height - strip.w
+        foot = top - strip.w
         paint.box(DIFF, x0, foot, x0 + width, top)
         if vt:
-            paint.box(vt, x0 - 0.18, -0.18, x0 + width + 0.18, top + 0.18)
+            paint.box(vt, x0 - 0.18, base - 0.18, x0 + width + 0.18, top + 0.18)
 
         # gates and the bar that joins them
         gates = [x0 + SD + index * pitch for index in range(len(strip.nets) - 1)]
@@ -295,7 +298,7 @@ class Band:
             self.up.append(End(middle, bar + 0.03, strip.gate, MET1))
 
         for index, net in enumerate(strip.nets):
-            self.stripe(x0 + SD / 2 + index * pitch, top, net, foot)
+            self.stripe(x0 + SD / 2 + index * pitch, top, net, foot, base)
         return width
 
     def dummy_gate(self, left, length, top, stripe_x):
@@ -309,25 +312,91 @@ class Band:
         paint.box(LI, min(stripe_x, centre) - 0.165, -0.5, max(stripe_x, centre) + 0.165, -0.17)
         paint.box(LI, stripe_x - 0.085, -0.5, stripe_x + 0.085, 0.2)
 
-    def stripe(self, centre, top, net, foot=0.0):
+    def stripe(self, centre, top, net, foot=0.0, base=0.0):
         paint = self.paint
-        paint.box(LI, centre - 0.085, 0.04, centre + 0.085, top - 0.04)
-        for y in spread(foot + 0.12, top - 0.12, 0.17, 0.34):
+        paint.box(LI, centre - 0.085, base + 0.04, centre + 0.085, top - 0.04)
+        for y in spread(max(foot, base) + 0.12, top - 0.12, 0.17, 0.34):
             paint.square(LICON, centre - 0.085, y, 0.17)
-        for y in spread(0.12, top - 0.12, 0.17, 0.36):
+        for y in spread(base + 0.12, top - 0.12, 0.17, 0.36):
             paint.square(MCON, centre - 0.085, y, 0.17)
-        paint.box(MET1, centre - STRIPE / 2, 0.04, centre + STRIPE / 2, top - 0.04)
-        self.down.append(End(centre, 0.04, net, MET1))
+        paint.box(MET1, centre - STRIPE / 2, base + 0.04, centre + STRIPE / 2, top - 0.04)
+        self.down.append(End(centre, base + 0.04, net, MET1))
 
     def devices(self, items, over=False):
-        """Strips and taps left to right. With over, the S/D tracks run over the diffusion and
-        the band grows as tall as its tracks need."""
-        height = max(item.w for item in items if isinstance(item, Strip))
+        """Strips and taps left to right. A list among them holds rows stacked bottom first
+        beside what comes before, the top row level with the band's top. With over, the S/D
+        tracks run over the diffusion and the rows grow as tall as their tracks need."""
+        main = [item for item in items if not isinstance(item, list)]
+        stack = [row for item in items if isinstance(item, list) for row in item]
+
+        # the main row and the stack's bottom row share their tracks' slots
+        levels = [main + (stack[0] if stack else [])] + stack[1:]
+        nets = [list(dict.fromkeys(net for item in level if not isinstance(item, float)
+                                   for net in (item.nets if isinstance(item, Strip) else [item.net])))
+                for level in levels]
+
+        def tall(row, level):
+            height = max(item.w for item in row if isinstance(item, Strip))
+            if over:
+                height = max(height, snap(0.3 + TRACK_PITCH * (len(nets[level]) - 1) + TRACK_W + 0.12))
+            return height
+
+        heights = [tall(row, index) for index, row in enumerate(stack)]
+        height = max([tall(main, 0), sum(heights) + ROW_GAP * (len(stack) - 1)])
+        bases = [0.0]
+        for lower in heights[:-1]:
+            bases.append(bases[-1] + lower + ROW_GAP)
+        if stack:
+            bases[-1] = height - heights[-1]
+
+        x = self.row(main, 0.0, 0.0, height, over)
+        ends = [self.down]
+        self.down = []
+        left = x + FLAVOUR_GAP
+        for index, row in enumerate(stack):
+            x = max(x, self.row(row, left, bases[index], bases[index] + heights[index], over))
+            if index == 0:
+                ends[0] += self.down
+            else:
+                ends.append(self.down)
+            self.down = []
+
+        # neighbours on one gate net share their bar and its contact
+        merged = []
+        for gate, low, high, bar in self.bars:
+            if merged and merged[-1][0] == gate and merged[-1][3] == bar:
+                self.paint.box(POLY, merged[-1][2], bar, low, bar + BAR_H)
+                merged[-1][2] = high
+            else:
+                merged.append([gate, low, high, bar])
+        pins = []
+        for pin in self.pins:
+            if pins and pins[-1][0] == pin[0] and pins[-1][3] == pin[3]:
+                pins[-1] = (pin[0], pins[-1][1], pin[2], pin[3])
+            else:
+                pins.append(pin)
+        self.pins = pins
+
         if over:
-            nets = set(net for item in items if not isinstance(item, float)
-                       for net in (item.nets if isinstance(item, Strip) else [item.net]))
-            height = max(height, snap(0.3 + TRACK_PITCH * (len(nets) - 1) + TRACK_W + 0.12))
-        x = 0.0
+            floors = [0.0] + bases[1:]
+            roofs = [min([height] + heights[:1])] + [base + tall for base, tall in zip(bases[1:], heights[1:])]
+            for level, level_ends in enumerate(ends):
+                for slot, net in enumerate(dict.fromkeys(end.net for end in level_ends)):
+                    y = floors[level] + 0.3 + TRACK_PITCH * slot + TRACK_W / 2
+                    assert y + TRACK_W / 2 < roofs[level] - 0.1, "fingers too short for their tracks"
+                    xs = [end.x for end in level_ends if end.net == net]
+                    for stripe_x in xs:
+                        self.paint.box(VIA, stripe_x - 0.075, y - 0.075, stripe_x + 0.075, y + 0.075)
+                    self.tracks.append((net, y, MET2, TRACK_W, min(xs), max(xs)))
+        else:
+            self.down = [end for level_ends in ends for end in level_ends]
+        dummies = any(isinstance(item, Strip) and item.dummies for item in main)
+        self.bottom = -0.55 if dummies else -ENDCAP
+        self.top = height + BAR_GAP + BAR_H
+        self.width = x
+
+    def row(self, items, x, base, top, over):
+        """One row of strips and taps from x, its diffusion up to top; returns its right end."""
         previous = None
         placed = []
         for item in items:
@@ -346,52 +415,22 @@ class Band:
                 same = (flavour == previous[0] or "tap" in (flavour, previous[0])) and pmos == previous[1]
                 x += ITEM_GAP if same else FLAVOUR_GAP
             if isinstance(item, Tap):
-                self.paint.box(TAP, x, 0, x + TAP_W, height)
-                self.stripe(x + TAP_W / 2, height, item.net)
+                self.paint.box(TAP, x, base, x + TAP_W, top)
+                self.stripe(x + TAP_W / 2, top, item.net, base, base)
             else:
-                self.strip(item, x, height, direct=over)
+                self.strip(item, x, top, direct=over, base=base)
             placed.append((implant, x, x + width, pmos))
             previous = (flavour, pmos)
             x += width
-
-        # neighbours on one gate net share their bar and its contact
-        merged = []
-        for gate, left, right, bar in self.bars:
-            if merged and merged[-1][0] == gate:
-                self.paint.box(POLY, merged[-1][2], bar, left, bar + BAR_H)
-                merged[-1][2] = right
-            else:
-                merged.append([gate, left, right])
-        pins = []
-        for pin in self.pins:
-            if pins and pins[-1][0] == pin[0]:
-                pins[-1] = (pin[0], pins[-1][1], pin[2], pin[3])
-            else:
-                pins.append(pin)
-        self.pins = pins
 
         # implants meet halfway between neighbours, the well covers the p devices and n taps
         for index, (implant, left, right, pmos) in enumerate(placed):
             low = left - 0.15 if index == 0 else (placed[index - 1][2] + left) / 2
             high = right + 0.15 if index == len(placed) - 1 else (right + placed[index + 1][1]) / 2
-            self.paint.box(implant, low, -0.15, high, height + 0.15)
+            self.paint.box(implant, low, base - 0.15, high, top + 0.15)
             if pmos:
-                self.wells.append((left - 0.18, -0.18, right + 0.18, height + 0.18))
-
-        if over:
-            nets = list(dict.fromkeys(end.net for end in self.down))
-            for slot, net in enumerate(nets):
-                y = 0.3 + TRACK_PITCH * slot + TRACK_W / 2
-                assert y + TRACK_W / 2 < height - 0.1, "fingers too short for their tracks"
-                xs = [end.x for end in self.down if end.net == net]
-                for stripe_x in xs:
-                    self.paint.box(VIA, stripe_x - 0.075, y - 0.075, stripe_x + 0.075, y + 0.075)
-                self.tracks.append((net, y, MET2, TRACK_W, min(xs), max(xs)))
-            self.down = []
-        dummies = any(isinstance(item, Strip) and item.dummies for item in items)
-        self.bottom = -0.55 if dummies else -ENDCAP
-        self.top = height + BAR_GAP + BAR_H
-        self.width = x
+                self.wells.append((left - 0.18, base - 0.18, right + 0.18, top + 0.18))
+        return x
 
     def kit_cells(self, cells):
         """Kit cells in one row between tap cells; each pin leaves on a met2 strap."""
