@@ -50,7 +50,9 @@ PIXEL_BUDGET_UM2 = 750.0
 
 # Rows of small devices from the bottom up, under the matched array and at its width. A name
 # is a device cut into its fingers, a pair of names two single fingers on a shared source, and
-# "n" or "p" a tap, and a number the least x (um) of the next device. Devices on one gate net
+# "n" or "p" a tap, and a number the least x (um) of the next device. A list holds shorter rows
+# stacked beside the row, so the mirror's select fingers (8 um wide, to stay out of the kit's
+# narrow-width bins) share their band with the cascode and bias rows. Devices on one gate net
 # sit side by side and share their bar. The pulser's switches gated from the drive start past
 # the kit row's last strap, so that their gates' trunks can run down to it. Their n devices
 # take their substrate tie from the kit row's tap cells, a few um away.
