@@ -344,7 +344,7 @@ class Band:
             return height
 
         heights = [tall(row, index) for index, row in enumerate(stack)]
-        height = max([tall(main, 0), sum(heights) + ROW_GAP * (len(stack) - 1)])
+        height = max(tall(main, 0), sum(heights) + ROW_GAP * (len(stack) - 1))
         bases = [0.0]
         for lower in heights[:-1]:
             bases.append(bases[-1] + lower + ROW_GAP)
@@ -381,7 +381,7 @@ class Band:
 
         if over:
             floors = [0.0] + bases[1:]
-            roofs = [min([height] + heights[:1])] + [base + tall for base, tall in zip(bases[1:], heights[1:])]
+            roofs = [min([height] + heights[:1])] + [base + size for base, size in zip(bases[1:], heights[1:])]
             for level, level_ends in enumerate(ends):
                 for slot, net in enumerate(dict.fromkeys(end.net for end in level_ends)):
                     y = floors[level] + 0.3 + TRACK_PITCH * slot + TRACK_W / 2
