@@ -46,6 +46,9 @@ PAIR_ROWS = 2
 
 # the select stage's kit cells are reserved, not drawn yet
 SELECT_STAGE_UM2 = 37.0
+
+# the select inverter of spice/pixel.spice, an inv_1 placed at the pixel's level (1.38 x 2.72 um)
+SELECT_INVERTER_UM2 = 3.75
 PIXEL_BUDGET_UM2 = 750.0
 
 # Rows of small devices from the bottom up, under the matched array and at its width. A name
@@ -814,9 +817,9 @@ def main():
 
     for name, (width, height) in areas.items():
         print(f"{name} drawn: {width * height:.1f} um2, bounding box {width:.2f} x {height:.2f} um")
-    total = sum(width * height for width, height in areas.values()) + SELECT_STAGE_UM2
-    print(f"pixel drawn: {total:.1f} um2 with {SELECT_STAGE_UM2:.0f} um2 reserved for the select stage, "
-          f"against {PIXEL_BUDGET_UM2:.0f} um2")
+    total = sum(width * height for width, height in areas.values()) + SELECT_STAGE_UM2 + SELECT_INVERTER_UM2
+    print(f"pixel drawn: {total:.1f} um2 with {SELECT_STAGE_UM2:.0f} um2 reserved for the select stage "
+          f"and {SELECT_INVERTER_UM2:.2f} um2 for the select inverter, against {PIXEL_BUDGET_UM2:.0f} um2")
 
 if __name__ == "__main__":
     main()

@@ -6,6 +6,11 @@
 * Its source is the mirror gate node, which XOFF clamps to VSSL in a deselected pixel with about
 * 1 nV across it (0.6 pA of leakage against 0.5 mS). The source is tied to VSSL here instead:
 * 62 clamp devices sitting at zero VDS kept Newton from converging between DC points.
-XSEL COL VSSL VSSL VSSL sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Drawn as five fingers of W=8 (layout/pixel.py), whose strips give COL 8.2 um2 and 50 um of
+* drain in Magic's extraction.
+XSEL COL VSSL VSSL VSSL sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.63 as=1.63 pd=10 ps=10 m=5
+
+* wiring of the drawn mirror from COL to IN (6.5 fF), VC (1.3 fF), SEL and VSSL, all held low
+CWIRE COL VSSL 8.7f
 
 .ends

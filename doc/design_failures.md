@@ -40,6 +40,15 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 - **The output noise stayed near 6.8 pA/rtHz.** The pixel alone gives 6.3 pA/rtHz at 1 MHz, and most of it comes from the output unit XOB (3.3 pA thermal, 4.1 pA flicker). The pulser pair at L=4 took it to 6.1 pA but lowered MID by 77 mV. A 5 kohm source resistor under each mirror unit took it to 3.6 pA but made the INL bow about three times as sensitive to a VT offset (0.44 against 0.16 LSB for 1 mV on XOB). Units at W=128 L=1 took it to 5.1 pA for 700 um2 more gate. None went in.
 
+## Pixel layout
+
+- **The self-cascode could not be drawn in 750 um2.** Its upper devices needed W/L 183 to leave the lower units 40 mV of headroom, 246 um2 of gate that matched nothing. The cascodes now take their gate VC from a small branch fed by the pixel's own current (a fifth-size copy XBN of a unit, a 1:1 PMOS pair and a standard-VT diode XC), so they shrink to W=4 L=0.5 and the units keep about 0.1 V above VDSAT. An XC with a longer channel let A climb past 0.3 V at full scale, so XC is W=0.42 L=0.5.
+- **The small cascodes opened an offset between A and B** in one sample of `linearity`, whose worst INL rose from 0.37 to 0.51 LSB at ss_cold (still under 1 LSB). Near 0.1 V the units' current still depends on their drain voltage, so the ratio moved by up to 2.7 % at code 0 against 0.8 % at full scale in that sample. Cascodes at W=8 (+22 um2) gave 0.50 LSB and a doubled XBN 0.51 LSB over 30 samples of `pixel_inl_tb`, so neither went in.
+- **The first drawing of the two leaves came to 2,251 um2** (mirror 1,129, pulser 1,086, with the 37 um2 reserved for the select stage). The matched arrays were fair, but the small devices and the drive sat in bands with routing channels that left about half of each leaf empty. The small devices now sit in rows at the array's width with their wires on met2 above them, and the mirror's array went to two rows of 12 um fingers: 1,431 um2. The rest is in `signoff/pending` (row pixel_area).
+- **Fingers of the select device narrower than 7 um leaked twelve times more.** Drawn as 20 fingers of W=2 (and also as 8 of W=5), the 62 idle pixels of the column bench leaked 37 to 39 nA at ff_hot instead of 3.2 nA, because the kit's narrow-width bins give such fingers a lower threshold. XSEL is five fingers of W=8 (2.7 nA), which costs 125 um2 of height in the mirror.
+- **A ground short drawn onto a layout net named `0` did nothing.** `signoff` renames a layout net labelled `0` or `gnd`, so the mirror's ground fault draws the output unit's source strips onto their own pin, which the patched pixel ties to node 0.
+- **Readings of the pixel's devices by instance name broke on the extraction**, whose devices are renumbered and cut into fingers. Benches and the error model now read nets: a 0 V source at MID, gm/Id from ln I against a gate voltage, margins against V* = 2 Id/gm. V* lies above the kit's VDSAT near weak inversion, so the margins read 31 to 39 mV lower than before for the same circuit.
+
 ## Testbenches
 
 - **The trim benches simulated the schematic array.** `trim`, `trim_range_low` and `trim_range_high` included `spice/dac_array.spice` in their decks and did not list `dac_array` among their cells, so they ran the array without its extracted wire capacitance while the README said that every bench simulates the extraction. They now list it and drop the include; row fs_trimmed stays met at every corner (25.37 to 25.66 uA in the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections").
