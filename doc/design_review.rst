@@ -1,7 +1,7 @@
 HOLSI design review
 ===================
 
-The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, and findings from building and reviewing the error model, the controller and their benches as E rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
+The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, findings from building and reviewing the error model, the controller and their benches as E rows, the review of the plan's steps beyond the specification as F rows, and findings from drawing the pixel as G rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - L8
      - Row inl missed in mismatch sample 5 at every corner on the extracted array: 1.50, 1.68 and 1.31 LSB (tt, ss_cold, ff_hot). The pixel's output unit sat 2.7 mV above its input units in VT, and XP3 1.4 mV above XP1. A VT offset moves the ratio by about dVT/(n UT) at low codes and by dVT gm/I at full scale, so the transfer curve bows.
      - high
-     - The mirror's ten input units and its output unit went from W=16 L=1 to W=64 L=0.5, which keeps them near weak inversion up to full scale. In ``pixel_inl_tb`` (the pixel on an ideal column current, 40 seeds, a design exploration) the worst |INL| at ss_cold fell from 1.15 to 0.94 LSB and the untrimmed full-scale sigma stayed at 1.6 to 1.7 %; the gate area rose by 176 um2 and the output's movement over 0.4 to 1.3 V from 0.86 to 1.64 %. Stronger inversion made the bow larger, and shorter upper devices left the lower ones in triode (``doc/design_failures.md``). The sample-5 miss itself went away with the change of ngspice compatibility mode, which moved every draw: on the same draws ``linearity`` at ss_cold reads 0.27 to 0.62 LSB with the old units and 0.08 to 0.42 LSB with the new.
+     - The mirror's ten input units and its output unit went from W=16 L=1 to W=64 L=0.5, which keeps them near weak inversion up to full scale. In ``pixel_inl_tb`` (the pixel on an ideal column current, 40 seeds, a design exploration) the worst ``|INL|`` at ss_cold fell from 1.15 to 0.94 LSB and the untrimmed full-scale sigma stayed at 1.6 to 1.7 %; the gate area rose by 176 um2 and the output's movement over 0.4 to 1.3 V from 0.86 to 1.64 %. Stronger inversion made the bow larger, and shorter upper devices left the lower ones in triode (``doc/design_failures.md``). The sample-5 miss itself went away with the change of ngspice compatibility mode, which moved every draw: on the same draws ``linearity`` at ss_cold reads 0.27 to 0.62 LSB with the old units and 0.08 to 0.42 LSB with the new.
      - ``linearity`` (rows inl, dnl), ``pixel_inl_tb``
    * - L9
      - A deselected pixel keeps injecting while INJ is high. Its pulser's gate node is left charged, so its own front end still receives a current that decays over microseconds: in ``retarget`` at tt, 246 nA 0.2 us and 42 nA 1 us after a deselection at full scale, and 80 nA falling to about 5 nA 5 us after one at code 0 or 1. INJ reaches every pixel of the column, so the next pulse also puts a few fC into the channel that was deselected.
@@ -232,3 +232,38 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - medium
      - Every slot's INJ must now rise 1.19 to 1.23 us and fall 1.79 to 1.83 us into its slot, and stay below half swing from 0.1 us to the first rise and between pulses; each measure starts from a preset that counts as misplaced. Any misplaced pulse sets the full scale and the gain ratio to 0 and adds 1000 LSB to the code error. ``signoff sim`` of ``whole`` at tt reads misplaced_inj = 0 and the same figures as the CI run to the last digit; a hand copy of the same run folder with the control block's prelude 40 ns early read misplaced_inj = 33, fs_ua = 0, code_err_lsb = 1000.2 and gain_ratio = 0.
      - ``whole`` at every corner in CI (rows function_tt, function, gain_bit)
+   * - F1
+     - The drawn pixel cannot fit 750 um2 with the self-cascoded mirror: its upper devices (W/L 183 for the lower units' headroom) take 246 um2 of gate that matches nothing, and the matched units 608 um2.
+     - high
+     - The cascodes take their gate VC from a branch fed by the pixel's own current (XBN, a fifth of a unit on IN, a 1:1 PMOS pair and the diode XC), so they shrink to W=4 L=0.5; every source stays on VSSL and nothing is distributed. The units went to W=48 L=0.45 and the pulser pair to W=160 L=0.5: 398 um2 of matched gate. The units now sit about 0.1 V above VDSAT (0.04 V before). The bow of the pixel alone on nominal devices (``pixel_inl_tb``, nominal) went from 0.169, 0.217 and 0.128 LSB (tt, ss_cold, ff_hot, schematic, before) to 0.104, 0.114 and 0.083 LSB on the extracted pixel. The output noise of the pixel alone at 1 MHz rose from 6.49, 6.55 and 6.42 to 7.18, 7.41 and 6.97 pA/rtHz (a scratch ``.noise`` deck of the schematic pixel, not in the repository), nearly all of it XOB's flicker noise on 21.6 um2 of gate instead of 32: the area was bought with noise, and the stretch row noise moves further from its goal (G5). Drawn, the pixel is 1,457.6 um2 after three recorded attempts (2,251.4, 1,460.1 and 1,431.1 um2, then 1,457.6 with the select device in wide fingers, G1); the row stays open.
+     - the areas printed by ``layout/pixel.py``; ``pixel_inl_tb`` over 300 samples a corner outside CI and 30 in CI (row pixel_inl); the error model's record of 64 pixels x 1,000 samples (``doc/results.md``)
+   * - F4
+     - Drawing the pixel breaks every bench that reads a pixel device by instance name (``linearity`` and ``column`` read XOT's vdsat, ``pixel_inl_tb`` XIB0, XOB, XOT, XP1 and XP3, the model XIB0 to XIB9, XOB, XP1 and XP3), since extracted devices are renumbered, and the planted ground fault patches a schematic that no bench simulates any more.
+     - medium
+     - A 0 V source VMID between the mirror's output and the pulser's input gives the mirror's output current. gm/Id is the slope of ln I against a gate voltage (the column current against IN for the units, against VC less B for the output cascode, the current against VDDP less MID for the pulser pair), margins are node voltages less V* = 2 Id/gm, and the model finds its matched devices by their nets and sums their fingers. The ground fault now draws the output unit's source strips onto a pin of their own that the patched pixel ties to node 0, and is built with the layout. V* lies above the kit's VDSAT near weak inversion, so the printed margins read 31 to 39 mV lower than before for the same circuit.
+     - rows dnl, inl, lsb_last_vs_first and model_inl on the extracted pixel in CI; the faults group (mirror_source_on_periphery_ground fails lsb_last_vs_first); ``tests/test_model.py`` on renumbered and fingered netlists in ``tests/cases/``
+   * - G1
+     - The select device drawn as 20 fingers of W=2 let the 62 idle pixels of the column bench leak 37 nA at ff_hot (8 fingers of W=5: 39 nA) against 3.2 nA for the schematic's single W=40 device, because the kit's narrow-width bins give such fingers a lower threshold.
+     - medium
+     - XSEL is five fingers of W=8 (2.7 nA), beside two stacked rows of the cascodes and the bias branch in one 8 um band (746.1 um2 for the mirror against 723.4 um2 with narrow fingers). The idle pixel model of the column benches follows the drawn device and carries its 8.7 fF of wiring from COL to nets held low: 2.3 nA at ff_hot.
+     - ``column`` at every corner in CI (idle_leak_na, row lsb_last_vs_first)
+   * - G2
+     - With the model's matched devices found by their nets and their offsets read from current ratios, the error model fits the systematic part of the pixel's ratio at every slot of the nominal run, so row model_inl checks the offsets, the interpolation between slots and the column model, but no longer an independent law for the drain steps.
+     - low
+     - Kept: the long records still draw every offset from the kit's threshold terms. The model's pixel-to-pixel sigma (2.35, 2.67 and 2.07 %) sits below the 300-sample figure of the transistors in every corner (``doc/results.md``), which the row does not catch.
+     - row model_inl in CI; the comparison of the record with ``pixel_inl_tb`` in ``doc/results.md``
+   * - G3
+     - The pulser's XNF and XND take their substrate tie from the taps of the drive's kit row a few um away, not from taps of their own. DRC and LVS pass, but the DRC decks do not check the distance to a tap.
+     - low
+     - Left as drawn: the distance is within the kit cells' own tap spacing. Drawn again when the select stage joins the pixel.
+     - not covered by a run; read from the layout script
+   * - G4
+     - The smaller cascodes mismatch, which opens an offset between A and B; near 0.1 V the units' current still depends on the drain, so one sample of ``linearity`` reached 0.51 LSB at ss_cold (0.37 before).
+     - low
+     - Kept: cascodes at W=8 (+22 um2) gave 0.50 LSB and a doubled XBN 0.51 LSB over 30 samples of ``pixel_inl_tb`` at ss_cold.
+     - ``linearity`` at every corner in CI (row inl)
+   * - G5
+     - Smaller matched units raise the flicker noise of the output unit XOB, and the stretch row noise moved further from its 5 pA/rtHz.
+     - low
+     - Kept, as a trade for the area (F1, L10). The noise bench's figures are in ``signoff/pending`` (noise_stretch).
+     - ``noise`` at every corner in CI (stretch row noise)

@@ -135,26 +135,26 @@ Because gm/Id falls from weak inversion at low codes to moderate inversion at fu
 
 ## In-pixel area and matching
 
-Only the last pixel is trimmed, so every other pixel carries the mismatch of its own mirror and pulser pair. The matched devices run near weak inversion to keep the INL bow small, and there a threshold offset moves the current by gm/Id times the offset (about 2 % per mV). The table below is from `tools/pixel_area.py`, which sums W x L of every device of the pixel's netlists and adds 0.29 um of diffusion to each gate's length for the drawn estimate. Kit cells count with their footprint.
+Only the last pixel is trimmed, so every other pixel carries the mismatch of its own mirror and pulser pair. The matched devices run near weak inversion to keep the INL bow small, and there a threshold offset moves the current by gm/Id times the offset (about 2 % per mV).
 
-| part | gate area (um2) | drawn estimate (um2) |
+The mirror's matched units are standard-VT nfet_01v8 (W=48 L=0.45) under small nfet_01v8_lvt cascodes (W=4 L=0.5). The VT step between the two keeps the units saturated with the cascode gate only a little above IN, and the units take the matched area because nfet_01v8 matches better than the lvt device (about 3.6 against 5.5 mV um in the kit's threshold terms). The cascode gate VC comes from a branch fed by the pixel's own current: XBN, a fifth of a unit on IN, feeds a 1:1 PMOS pair and the diode XC, which sets VC 0.13 V above IN at low codes and 0.24 V above it at full scale. Every source stays on VSSL and no bias voltage runs up the column. The branch cannot rest at zero current, because a low VC blocks the input leg and lets IN rise until XBN lifts VC. The pulser pair is XP1 and XP3 at W=160 L=0.5.
+
+`layout/pixel.py` draws both leaves and prints their areas. The mirror's eleven units are cut into 12 um fingers in two rows, with the output's finger pairs on the centre column so that both centroids coincide on both axes, and a dummy at each row end. XP1 and XP3 are interdigitated in two rows (B A A B B A A B B A in the first row, complemented in the second), also with end dummies. The small devices sit in one band under each array with their wires on met2 above them, and the pulser's drive is one row of kit cells.
+
+![Pixel leaves as drawn, with the finger maps of the mirror and the pulser pair](pixel_layout.png)
+
+| part | drawn (um2) | bounding box (um) |
 |---|---|---|
-| mirror units, matched (10 inputs and the output, W=64 L=0.5) | 352 | 556 |
-| mirror upper devices (W=64 L=0.35) | 246 | 451 |
-| select device and clamp, select inverter | 6 | 22 |
-| pulser pair, matched (XP1, XP3, W=128 L=1) | 256 | 330 |
-| pulser series device and switches | 13 | 21 |
-| pulser drive logic (kit cells) | 3 | 31 |
-| kill stage (flip-flop, latch and gate, kit cells; not in the netlists) | 4 | 41 |
-| total | 880 | 1,452 |
-| budget | | 750 |
+| `pix_mirror`: matched units about 560, select device, cascodes and bias branch about 185 | 746.1 | 20.88 x 35.73 |
+| `pulser`: matched pair about 385, switches about 105, drive about 180 | 670.7 | 20.69 x 32.42 |
+| select inverter (kit inv_1, placed at the pixel's level) | 3.75 | |
+| select stage of the column's select chain (reserved) | 37 | |
+| total | 1,457.6 | |
+| budget | 750 | |
 
-| matching figure (error model, 64 pixels x 1,000 samples) | tt | ss_cold | ff_hot | budget |
-|---|---|---|---|---|
-| untrimmed pixel-to-pixel sigma of the full scale (%) | 1.81 | 2.05 | 1.59 | 1.1 |
-| worst pixel after its own reading at DUMPP (%) | 0.00 | 1.53 | 1.52 | 2 |
+The matched gate is 398 um2 (eleven units of 21.6 um2 and two pulser devices of 80 um2), against 608 um2 before the cascode bias moved into the pixel. At these short channels a finger's contacts and spacing make a matched array about 2.4 times its gate area, and the small devices, the drive and the select stage take about 490 um2 without any matched gate. The 750 um2 would leave about 260 um2 for both arrays, or about 110 um2 of matched gate, which would raise the pixel-to-pixel sigma to about 4 %. The area stays open (`signoff/pending`, row pixel_area) and the count of the INL yield below holds.
 
-Neither the area nor the untrimmed sigma meets its budget, and both stay open. The per-pixel table holds every pixel of every sampled column within 2 %, so an integrator who needs the 2 % at every pixel reads each pixel's full scale at DUMPP at test (see "Production trim") and scales the code by it.
+MATCHING_TABLE_PLACEHOLDER
 
 ## Performance
 
@@ -220,8 +220,8 @@ These items of the specification are not met or not built; `signoff/pending` lis
 |---|---|---|
 | noise_stretch (stretch row noise, gates nothing) | the output noise at 1 MHz misses 5 pA/rtHz; the pixel's output unit runs near weak inversion, which row inl needs, and three attempts on the pixel either missed or brought the INL bow back | see the performance table |
 | pixel_sigma | the untrimmed pixel-to-pixel sigma of the full scale misses the 1.1 % budget; a per-pixel reading at DUMPP holds every pixel within 2 % | 1.81, 2.05 and 1.59 % (tt, ss_cold, ff_hot; error model, 64 pixels x 1,000 samples) |
-| pixel_area | the injection circuit's drawn estimate misses the 750 um2 budget; no pixel layout exists | 880 um2 of gate, 1,452 um2 estimated drawn |
-| kill_mask_column | the 64 kill-mask stages and their shadow latches are built in the controller in the periphery, one SEL line a pixel; the stage that the plan puts in each pixel has no netlist or layout of its own | about 41 um2 of kit cells a pixel (estimate) |
+| pixel_area | the drawn pixel misses the 750 um2 budget after three recorded attempts; see "In-pixel area and matching" | 1,457.6 um2 drawn (398 um2 of matched gate) |
+| kill_mask_column | the 64 kill-mask stages and their shadow latches are built in the controller in the periphery, one SEL line a pixel; the select stage that the plan puts in each pixel has no netlist or layout of its own | 37 um2 of kit cells a pixel reserved in the drawn area |
 | linearity_dc_sweep | the linearity sweep is a transient, because DC points do not reconverge along the codes; it costs more CPU than the plan's 1.5 min a sample | about 3.5 min of CPU a sample at ss_cold |
 
-No pixel layout exists, so every pixel figure comes from the schematic. The DAC array is the only extracted block.
+The DAC array and the pixel's two leaves are extracted in every bench; refgen, the OTAs and the cascodes are schematic.
