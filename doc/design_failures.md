@@ -47,6 +47,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The first drawing of the two leaves came to 2,251 um2** (mirror 1,129, pulser 1,086, with the 37 um2 reserved for the select stage). The matched arrays were fair, but the small devices and the drive sat in bands with routing channels that left about half of each leaf empty. The small devices now sit in rows at the array's width with their wires on met2 above them, and the mirror's array went to two rows of 12 um fingers: 1,431 um2. The rest is in `signoff/pending` (row pixel_area).
 - **Fingers of the select device narrower than 7 um leaked twelve times more.** Drawn as 20 fingers of W=2 (and also as 8 of W=5), the 62 idle pixels of the column bench leaked 37 to 39 nA at ff_hot instead of 3.2 nA, because the kit's narrow-width bins give such fingers a lower threshold. XSEL is five fingers of W=8 (2.7 nA), which costs 125 um2 of height in the mirror.
 - **A ground short drawn onto a layout net named `0` did nothing.** `signoff` renames a layout net labelled `0` or `gnd`, so the mirror's ground fault draws the output unit's source strips onto their own pin, which the patched pixel ties to node 0.
+- **The trim bench stopped on an unknown inv_1 once the pulser was drawn.** Its command lists the cells that signoff writes into its netlist, and the kit cells of the drive (inv_1, nand2_1, nor2_1, a21oi_1) had come in only with the pulser's schematic, which the periphery's test-switch inverter also used. The trim benches now list them, as the model bench does.
 - **Readings of the pixel's devices by instance name broke on the extraction**, whose devices are renumbered and cut into fingers. Benches and the error model now read nets: a 0 V source at MID, gm/Id from ln I against a gate voltage, margins against V* = 2 Id/gm. V* lies above the kit's VDSAT near weak inversion, so the margins read 31 to 39 mV lower than before for the same circuit.
 
 ## Testbenches
