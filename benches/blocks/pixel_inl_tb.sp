@@ -54,9 +54,9 @@ echo "ratio_err_pct_fs = $&ratio_err_pct_fs"
 * headroom at 296 uA, 29.6 uA a unit
 * A margin is VDS less V* = 2 Id/gm, with gm/Id from ln I against the gate voltage between 290
 * and 296 uA. V* is the overdrive in strong inversion and about 2n kT/q in weak inversion, above
-* the kit's VDSAT there. The output cascode is held to the units' V*, which covers its own while
-* it runs at least as deep in weak inversion.
-save v(VDDP) v(COL) v(XPIX.MID) v(XPIX.XMIRROR.IN) v(XPIX.XMIRROR.A) v(XPIX.XMIRROR.B) v(XPIX.XPULSER.A) v(XPIX.XPULSER.B) i(V.XPIX.VMID)
+* the kit's VDSAT there. The output cascode runs at a higher current density than the units, so
+* it is held to its own V*, from ln I against VC - B.
+save v(VDDP) v(COL) v(XPIX.MID) v(XPIX.XMIRROR.IN) v(XPIX.XMIRROR.A) v(XPIX.XMIRROR.B) v(XPIX.XMIRROR.VC) v(XPIX.XPULSER.A) v(XPIX.XPULSER.B) i(V.XPIX.VMID)
 dc ICOL 290u 296u 6u
 let mirror_gm_id = ln(296/290) / (v(XPIX.XMIRROR.IN)[1] - v(XPIX.XMIRROR.IN)[0])
 let pulser_gm_id = ln(i(V.XPIX.VMID)[1] / i(V.XPIX.VMID)[0]) / (v(XPIX.MID)[0] - v(XPIX.MID)[1])
@@ -67,7 +67,9 @@ let vcol = v(COL)[1]
 let vmid = v(XPIX.MID)[1]
 let lower_margin_in = v(XPIX.XMIRROR.A)[1] - mirror_vstar
 let lower_margin_out = v(XPIX.XMIRROR.B)[1] - mirror_vstar
-let upper_margin_out = v(XPIX.MID)[1] - v(XPIX.XMIRROR.B)[1] - mirror_vstar
+let cascode_vgs = v(XPIX.XMIRROR.VC) - v(XPIX.XMIRROR.B)
+let cascode_gm_id = ln(296/290) / (cascode_vgs[1] - cascode_vgs[0])
+let upper_margin_out = v(XPIX.MID)[1] - v(XPIX.XMIRROR.B)[1] - 2 / cascode_gm_id
 let p1_margin = v(VDDP)[1] - v(XPIX.XPULSER.A)[1] - pulser_vstar
 let p3_margin = v(VDDP)[1] - v(XPIX.XPULSER.B)[1] - pulser_vstar
 echo "vin_296 = $&vin"
