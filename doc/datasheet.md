@@ -154,7 +154,15 @@ The mirror's matched units are standard-VT nfet_01v8 (W=48 L=0.45) under small n
 
 The matched gate is 398 um2 (eleven units of 21.6 um2 and two pulser devices of 80 um2), against 608 um2 before the cascode bias moved into the pixel. At these short channels a finger's contacts and spacing make a matched array about 2.4 times its gate area, and the small devices, the drive and the select stage take about 490 um2 without any matched gate. The 750 um2 would leave about 260 um2 for both arrays, or about 110 um2 of matched gate, which would raise the pixel-to-pixel sigma to about 4 %. The area stays open (`signoff/pending`, row pixel_area) and the count of the INL yield below holds.
 
-MATCHING_TABLE_PLACEHOLDER
+| matching figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| samples of the pixel alone over 1 LSB of INL (`pixel_inl_tb`, 300 samples, extracted) | 0 | 0 | 0 | at most 1 of 300 |
+| worst INL of the pixel alone over the same samples (LSB) | 0.52 | 0.67 | 0.44 | |
+| full-scale sigma over the same samples (%) | 2.47 | 2.80 | 2.17 | |
+| untrimmed pixel-to-pixel sigma of the full scale (error model, 64 pixels x 1,000 samples, %) | 2.35 | 2.67 | 2.07 | 1.1 |
+| worst pixel after its own reading at DUMPP (error model, %) | 0.00 | 1.65 | 1.55 | 2 |
+
+Neither the area nor the untrimmed sigma meets its budget, and both stay open. The per-pixel table holds every pixel of every sampled column within 2 %, so an integrator who needs the 2 % at every pixel reads each pixel's full scale at DUMPP at test (see "Production trim") and scales the code by it. The model's sigma sits 4 to 5 % below that of the transistors; scaled by it, the worst pixel after its reading is about 1.73 % at ss_cold. The runs are listed in the results, under "The drawn pixel".
 
 ## Performance
 
@@ -219,7 +227,7 @@ These items of the specification are not met or not built; `signoff/pending` lis
 | item | what stands | figure |
 |---|---|---|
 | noise_stretch (stretch row noise, gates nothing) | the output noise at 1 MHz misses 5 pA/rtHz; the pixel's output unit runs near weak inversion, which row inl needs, and three attempts on the pixel either missed or brought the INL bow back | see the performance table |
-| pixel_sigma | the untrimmed pixel-to-pixel sigma of the full scale misses the 1.1 % budget; a per-pixel reading at DUMPP holds every pixel within 2 % | 1.81, 2.05 and 1.59 % (tt, ss_cold, ff_hot; error model, 64 pixels x 1,000 samples) |
+| pixel_sigma | the untrimmed pixel-to-pixel sigma of the full scale misses the 1.1 % budget; a per-pixel reading at DUMPP holds every pixel within 2 % | 2.35, 2.67 and 2.07 % (tt, ss_cold, ff_hot; error model, 64 pixels x 1,000 samples); 2.47, 2.80 and 2.17 % over 300 samples of the extracted pixel |
 | pixel_area | the drawn pixel misses the 750 um2 budget after three recorded attempts; see "In-pixel area and matching" | 1,457.6 um2 drawn (398 um2 of matched gate) |
 | kill_mask_column | the 64 kill-mask stages and their shadow latches are built in the controller in the periphery, one SEL line a pixel; the select stage that the plan puts in each pixel has no netlist or layout of its own | 37 um2 of kit cells a pixel reserved in the drawn area |
 | linearity_dc_sweep | the linearity sweep is a transient, because DC points do not reconverge along the codes; it costs more CPU than the plan's 1.5 min a sample | about 3.5 min of CPU a sample at ss_cold |

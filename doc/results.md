@@ -61,6 +61,40 @@ The trim needed three readings at every corner and picked code 15. The largest I
 
 ## Runs outside the sign-off run
 
+### The drawn pixel
+
+The pixel's leaves are drawn by `layout/pixel.py`, and every figure in this part comes from `signoff sim` runs with both leaves and the DAC array as their extractions, unless it says otherwise.
+
+**Leaf sign-off.** `signoff run signoff/pix_mirror.toml` and `signoff run signoff/pulser.toml` on the tree of the commit "Idle pixel model follows the drawn select device and its wiring; pixel total counts the select inverter; README and design failures for the drawn pixel" both ended in SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the row and the planted layout fault). The mirror's ratio error at codes 1, 16 and 255 was at most 0.61 % (limit 1.5 %) and the pulser pair's 2.84 % (limit 3.5 %), both at ff_hot. Drawn areas: 746.1 um2 and 670.7 um2.
+
+**INL yield of the pixel alone.** `signoff sim signoff/holsi.toml pixel_inl_tb --samples 300` at each corner (seeds 1 to 300), summarised by `tools/inl_yield.py`. These runs were made on the tree of the commit "Merge branch 'pixel-nets': benches and the error model read the pixel through its nets; the output cascode's margin against its own V*", whose drawing had the select device in 20 fingers of W=2; the select device carries the ideal column current of this bench and does not enter the ratio. The figures before the change are from the schematic with the earlier sizes (units W=64 L=0.5 under self-cascodes, pulser pair W=128 L=1), from the table below.
+
+| corner | samples over 1 LSB | worst INL (LSB) | signed peak, mean (LSB) | signed peak, sigma (LSB) | full-scale sigma (%) | before: over 1 LSB, worst, full-scale sigma |
+|---|---|---|---|---|---|---|
+| tt | 0 of 300 | 0.52 | +0.097 | 0.163 | 2.47 | 0, 0.66 LSB, 1.74 % |
+| ss_cold | 0 of 300 | 0.67 | +0.110 | 0.209 | 2.80 | 0, 0.87 LSB, 1.96 % |
+| ff_hot | 0 of 300 | 0.44 | +0.076 | 0.145 | 2.17 | 0, 0.55 LSB, 1.53 % |
+
+The count holds with less matched gate because the bow fell: the pixel alone on nominal devices (`pixel_inl_tb` with mismatch off) gives 0.104, 0.114 and 0.083 LSB (tt, ss_cold, ff_hot) against 0.169, 0.217 and 0.128 LSB on the schematic before. The full-scale sigma rose by somewhat more than the square root of the area ratio (1.24). gm/Id at 296 uA and tt is about what it was (20.9/V for the mirror and 16.6/V for the pulser pair, against about 21 and 16), so the rest most likely comes from the small cascodes: their mismatch moves B against A, and near 0.1 V of VDS the units still follow their drain (review row G4). In CI the row pixel_inl runs 30 of these samples a corner.
+
+**Output noise at 1 MHz of the pixel alone.** A scratch `.noise` deck of the schematic pixel (not in the repository) gave 6.49, 6.55 and 6.42 pA/rtHz before and 7.18, 7.41 and 6.97 pA/rtHz after (tt, ss_cold, ff_hot). Nearly all of the rise is the flicker noise of the output unit XOB on 21.6 um2 of gate instead of 32 um2. The noise bench of the whole circuit is in the sign-off run.
+
+**Error model records for the new sizes.** `make -j3 model-parameters` then `make model-records` (64 pixels, 1,000 samples, seed 1) on the tree of the same merge commit, with the pixel's leaves extracted in the nominal runs. Every figure here comes from the model.
+
+| record | tt | ss_cold | ff_hot | limit or budget |
+|---|---|---|---|---|
+| untrimmed pixel-to-pixel sigma, mean over 1,000 columns (%) | 2.352 | 2.667 | 2.065 | budget 1.1, missed |
+| the same, 95th percentile (%) | 2.685 | 3.049 | 2.359 | |
+| worst pixel after its own reading at DUMPP (%) | 0.000 | 1.645 | 1.545 | 2 |
+| columns with every pixel within 2 % (%) | 100.0 | 100.0 | 100.0 | |
+| INL, worst of 1,000 samples (LSB) | 0.540 | 0.692 | 0.422 | row inl, 1 |
+| DNL, worst of 1,000 samples (LSB) | 0.257 | 0.279 | 0.235 | row dnl, 0.5 |
+| production trim: trims refused as out of range | 9 | 9 | 10 | |
+| fs_trimmed yield (%) | 99.1 | 99.1 | 99.0 | |
+
+The model's sigma sits 4 to 5 % below the 300 transistor samples above (2.47, 2.80 and 2.17 %); the model draws the thresholds of the matched devices only, not those of the cascodes. Scaled by that ratio, the worst pixel after its reading would be about 1.73 % at ss_cold, still within 2 %. That figure is mostly the drift of each pixel's offset from the reading at 27 C to the corner. More trims are refused than before (2 of 1,000 at each corner) because the trimmed last pixel's own mismatch now adds more to the IBIAS spread that the 32 trim codes must cover.
+
+
 ### Settling after a change (retarget)
 
 `retarget` at each corner, `signoff sim` runs on the tree of the commit "Controller, error model, deselected pixel held off, datasheet" (schematic, DAC array extracted, the pulser gated by SEL with its pair at W=128 L=1). The current is the 100 ns mean of the pixel that is read; it has settled once it stays within 1 % of its final value or within 10 nA. Each run took 10 to 11 min of CPU.
@@ -104,7 +138,7 @@ Two complete pixels on an ideal 256 uA column current. The first is deselected a
 
 What is left is the front end's own junction leakage at the FE switch's drain. In scratch decks of the drive at 256 uA and 0.42 uA, the INJ edges moved no switch gate of a deselected pulser (at most 0.001 fC), and a never-selected pixel saw 0.2 nA at the other pixels' SEL edges, where the pulser before the gate gave 80 to 86 nA at each INJ edge.
 
-### Row inl margin of the pixel (pixel_inl_tb)
+### Row inl margin of the pixel (pixel_inl_tb), earlier pixel sizes
 
 The pixel alone on an ideal column current, 300 mismatch samples, `signoff sim` runs with 3 cores (a design exploration; its draws are not those of `linearity`).
 
@@ -131,7 +165,7 @@ The pixel alone on an ideal column current, 300 mismatch samples, `signoff sim` 
 
 Current-mode distribution holds the last pixel's LSB within 0.15 % at 50 mV of drop, where a gate voltage sent up the column loses 59 to 70 % of its current.
 
-### Error model records
+### Error model records, earlier pixel sizes
 
 `make -j3 model-parameters` then `make model-records` (seed 1, counts as given), on the same tree. Every figure here comes from the model. The nominal model of each corner takes its parameters from that corner's model bench run with mismatch off (DAC array extracted, everything else schematic); the mismatch is drawn by the model from the kit's threshold mismatch terms (0.644 mV for a mirror unit, 0.518 mV for XP1 and XP3, 0.756 mV for a DAC unit source). The trim steps are taken as ideal, the reading at DUMPP as the front-end current at the tester's condition, and the ground drop between pixels is left out.
 
