@@ -267,3 +267,8 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - low
      - Kept, as a trade for the area (F1, L10). The noise bench's figures are in ``signoff/pending`` (noise_stretch).
      - ``noise`` at every corner in CI (stretch row noise)
+   * - G6
+     - A 0.6 us pulse at code 0 carries 3.85 % less charge than I x T at tt (the main job's table, ``whole``), against 1.37 % before. Its rising edge dips below zero for a few ns and takes about 40 ns to reach 0.1 uA; from code 8 up the charge is within 0.3 %.
+     - low
+     - None yet. The short-pulse step of the plan measures Q against the pulse width at codes 0 to 8 and carries it into the model (F5); until then the datasheet gives the code-0 charge error with the pulse table.
+     - ``whole`` (charge of every slot, printed by ``make main``)

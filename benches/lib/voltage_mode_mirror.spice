@@ -1,6 +1,7 @@
 * Comparison only, not part of the macro: the pixel mirror split into a periphery diode and a
 * pixel output unit joined by a gate line up the column (voltage-mode distribution)
-* Device sizes are those of pix_mirror, so the two schemes differ only in where the ground is.
+* Device sizes are those of the earlier self-cascoded pix_mirror (units W=64 L=0.5 under lvt upper
+* devices on IN). A gate voltage sent up the column fails on the ground drop whatever the sizes.
 
 .subckt vm_diode IN VSS
 XIB0 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58

@@ -79,6 +79,21 @@ The count holds with less matched gate because the bow fell: the pixel alone on 
 
 **Output noise at 1 MHz of the pixel alone.** A scratch `.noise` deck of the schematic pixel (not in the repository) gave 6.49, 6.55 and 6.42 pA/rtHz before and 7.18, 7.41 and 6.97 pA/rtHz after (tt, ss_cold, ff_hot). Nearly all of the rise is the flicker noise of the output unit XOB on 21.6 um2 of gate instead of 32 um2. The noise bench of the whole circuit is in the sign-off run.
 
+**Settling after a change.** `retarget` at each corner on the tree of the commit "Pixel INL bench: the output cascode's margin against its own V*" (the drawn pixel as in the sign-off run; the middle pixel of this bench is extracted too). The events are those of "Settling after a change (retarget)" below, whose figures, on the schematic before the change, are given after the slash.
+
+| event | tt (us) | ss_cold (us) | ff_hot (us) |
+|---|---|---|---|
+| 8, select first to last, code 1, high gain | 0.85 / 1.68 | 0.85 / 1.77 | 0.96 / 1.69 |
+| 10, select last to first, code 0, high gain | 1.29 / 2.59 | 1.31 / 2.75 | 1.37 / 2.55 |
+| 12, select first to last, code 0, low gain | 2.31 / 4.24 | 2.39 / 4.54 | 2.31 / 4.06 |
+| 14, select last to first, code 1, low gain | 1.36 / 2.69 | 1.37 / 2.84 | 1.49 / 2.67 |
+| 16, select a pixel never selected before, code 0, low gain | 4.83 / 6.91 | 5.52 / 7.12 | 3.82 / 5.47 |
+| 17, un-kill after a 2.5 us kill | 1.09 / 0.52 | 1.01 / 0.93 | 1.24 / 1.23 |
+| 18, un-kill after a 20 us kill | 9.33 / 8.81 | 8.61 / 8.20 | 9.90 / 9.46 |
+| worst after CODE, GAIN or TRIM | 2.02 / 2.15 | 1.91 / 2.05 | 2.12 / 2.30 |
+
+The selections settle about twice as fast, because IN now carries the units' 238 um2 of gate alone, where the self-cascode's upper devices added 246 um2 and the units 352 um2 before. The un-kill after a long kill, which waits for the OTA to slew back, sets the select hold-off as before: 9.90 us at ff_hot against HOLD_SELECT = 11.84 us, and 2.12 us against HOLD_CONFIG = 2.88 us.
+
 **Error model records for the new sizes.** `make -j3 model-parameters` then `make model-records` (64 pixels, 1,000 samples, seed 1) on the tree of the same merge commit, with the pixel's leaves extracted in the nominal runs. Every figure here comes from the model.
 
 | record | tt | ss_cold | ff_hot | limit or budget |
@@ -151,17 +166,17 @@ The pixel alone on an ideal column current, 300 mismatch samples, `signoff sim` 
 
 ### Ground drop against a voltage-mode column (ground_drop)
 
-`make ground-drop` (`signoff sim` at the three corners, on the same tree). The front-end sinks on the column ground line are scaled so that the last pixel's ground rises from about 2 to 50 mV at full scale. The comparison circuit, which is not part of the macro, sends the mirror's gate voltage up the column from a diode on the periphery's ground instead of the current.
+`make ground-drop` (`signoff sim` at the three corners) on the tree of the commit "Pixel INL bench: the output cascode's margin against its own V*", with the drawn pixel extracted (before it, on the schematic with the earlier sizes, the last pixel's error at 51 mV was -0.106, -0.134 and -0.085 %). The front-end sinks on the column ground line are scaled so that the last pixel's ground rises from about 2 to 50 mV at full scale. The comparison circuit, which is not part of the macro, sends the mirror's gate voltage up the column from a diode on the periphery's ground instead of the current.
 
 | ground drop at the last pixel (mV, tt) | HOLSI, LSB error of the last pixel (%) tt / ss_cold / ff_hot | gate voltage up the column (%) tt / ss_cold / ff_hot |
 |---|---|---|
-| 2.4 | -0.005 / -0.006 / -0.004 | -4.9 / -5.3 / -4.1 |
-| 10.5 | -0.022 / -0.027 / -0.017 | -19.6 / -21.3 / -16.5 |
-| 18.7 | -0.038 / -0.048 / -0.031 | -32.2 / -34.8 / -27.4 |
-| 26.8 | -0.055 / -0.069 / -0.044 | -42.9 / -46.1 / -37.0 |
-| 34.9 | -0.072 / -0.090 / -0.058 | -52.1 / -55.6 / -45.3 |
-| 43.1 | -0.089 / -0.112 / -0.071 | -59.8 / -63.6 / -52.6 |
-| 51.2 | -0.106 / -0.134 / -0.085 | -66.4 / -70.2 / -59.0 |
+| 2.5 | -0.003 / -0.004 / -0.003 | -5.0 / -5.5 / -4.2 |
+| 10.6 | -0.013 / -0.016 / -0.012 | -19.7 / -21.4 / -16.6 |
+| 18.7 | -0.023 / -0.028 / -0.021 | -32.3 / -34.9 / -27.5 |
+| 26.9 | -0.034 / -0.040 / -0.029 | -43.0 / -46.2 / -37.0 |
+| 35.0 | -0.044 / -0.052 / -0.038 | -52.1 / -55.7 / -45.4 |
+| 43.1 | -0.054 / -0.065 / -0.047 | -59.9 / -63.6 / -52.7 |
+| 51.3 | -0.065 / -0.078 / -0.056 | -66.4 / -70.2 / -59.1 |
 
 Current-mode distribution holds the last pixel's LSB within 0.15 % at 50 mV of drop, where a gate voltage sent up the column loses 59 to 70 % of its current.
 
