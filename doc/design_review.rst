@@ -50,7 +50,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - R8
      - 64 full pixels make the whole bench 20 to 65 min a corner.
      - high
-     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5, D10), the circuit fault of the column is aimed at the ``column`` bench, and every bench changes its inputs by altering sources. The clean-clone CI run of the commit "Linearity at reltol 1e-3, trim range and retarget at every corner" took 20.1 min wall, against 61.3 min for the commit "Crossings recorded": signoff's default compatibility mode expands the extracted deck in about 5 s instead of 90 s, KLU halves the transient time, the supply noise is a behavioural source, and ``linearity`` runs at reltol 1e-3. With the model bench, the controller's benches and flow, the d_cosim prelude of ``whole``, ``pixel_deselect_tb`` and two more faults, the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections" took 36.8 min wall (spec group 25.2 min, faults group 10.4 min) and 202.6 min of user CPU, over the 30 min aimed at. Where the time goes, from that run's folder times with 8 runs side by side: ``linearity`` 3.4 to 4.0 min a sample (15 runs), ``model`` 3.8 to 4.3 min a sample (9 runs), ``step`` 9.4 to 10.5 min, ``whole`` 5.4 to 5.8 min, ``loop`` 4.0 to 5.1 min, ``ripple`` and ``startup`` 2.7 to 2.9 min, ``flow`` 4.3 min, ``column``, ``trim`` and ``noise`` about 1 min, ``pixel_deselect_tb`` 10 s, ``logic`` and ``reset`` about 1 s each. The spec group is bound by CPU (about 180 min of runs on 8 cores). The faults group is bound by ``gain_stack_always_on``, whose three ``whole`` runs signoff ran two at a time (10.4 min). Alone, ``whole`` at tt takes 280 s of CPU, 108 s of it in the 13.94 us prelude (reset, one frame, HOLD_SELECT), which the controller's own timing sets; a ``linearity`` sample takes 246 s. Two cuts were tried on copies of the CI run folders and dropped: ``.option bypass=1`` took ``linearity`` from 246 to 200 s with every code within 0.003 LSB, but moved ``whole``'s gain ratio from 0.5014 to 0.5057 and its code error from 0.21 to 0.47 LSB for no gain in time, and made ``step`` at ss_cold report its whole window (707 ns), so it is trusted nowhere; a 1 ns step limit in ``step`` (against 0.5 ns) took 40 % off its CPU alone at ss_cold (591 to 356 s, about 1.5 min of CI) but moved its settling from 7.3 to 7.7 ns and the code-8 falling edge from 10.5 to 11.1 ns, and was not taken.
+     - Idle pixels are their select device, VDD noise has 5 ns steps, linearity is one transient that counts the code up (D5, D10), the circuit fault of the column is aimed at the ``column`` bench, and every bench changes its inputs by altering sources. The clean-clone CI run of the commit "Linearity at reltol 1e-3, trim range and retarget at every corner" took 20.1 min wall, against 61.3 min for the commit "Crossings recorded": signoff's default compatibility mode expands the extracted deck in about 5 s instead of 90 s, KLU halves the transient time, the supply noise is a behavioural source, and ``linearity`` runs at reltol 1e-3. With the model bench, the controller's benches and flow, the d_cosim prelude of ``whole``, ``pixel_deselect_tb`` and two more faults, the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections" took 36.8 min wall (spec group 25.2 min, faults group 10.4 min) and 202.6 min of user CPU, over the 30 min aimed at. Where the time goes, from that run's folder times with 8 runs side by side: ``linearity`` 3.4 to 4.0 min a sample (15 runs), ``model`` 3.8 to 4.3 min a sample (9 runs), ``step`` 9.4 to 10.5 min, ``whole`` 5.4 to 5.8 min, ``loop`` 4.0 to 5.1 min, ``ripple`` and ``startup`` 2.7 to 2.9 min, ``flow`` 4.3 min, ``column``, ``trim`` and ``noise`` about 1 min, ``pixel_deselect_tb`` 10 s, ``logic`` and ``reset`` about 1 s each. The spec group is bound by CPU (about 180 min of runs on 8 cores). The faults group is bound by ``gain_stack_always_on``, whose three ``whole`` runs signoff ran two at a time (10.4 min). Alone, ``whole`` at tt takes 280 s of CPU, 108 s of it in the 13.94 us prelude (reset, one frame, HOLD_SELECT), which the controller's own timing sets; a ``linearity`` sample takes 246 s. Two cuts were tried on copies of the CI run folders and dropped: ``.option bypass=1`` took ``linearity`` from 246 to 200 s with every code within 0.003 LSB, but moved ``whole``'s gain ratio from 0.5014 to 0.5057 and its code error from 0.21 to 0.47 LSB for no gain in time, and made ``step`` at ss_cold report its whole window (707 ns), so it is trusted nowhere; a 1 ns step limit in ``step`` (against 0.5 ns) took 40 % off its CPU alone at ss_cold (591 to 356 s, about 1.5 min of CI) but moved its settling from 7.3 to 7.7 ns and the code-8 falling edge from 10.5 to 11.1 ns, and was not taken. Drawing the pixel put both leaves' extractions into every bench and added row pixel_inl (30 samples a corner) and the leaves' two configurations; the clean-clone CI run of the commit "Pulse plot from the main job on the drawn pixel" took 44.7 min wall (spec group 31.0 min, faults group 12.3 min). CPU of one run at ss_cold on the drawn pixel (``signoff sim`` one run at a time beside other work, user seconds from ``/usr/bin/time``): ``step`` about 11 min (run folder times), ``whole`` 343 s, ``linearity`` 264 s a sample (5 samples), ``loop`` 252 s, ``model`` 234 s a sample (3 samples), ``ripple`` 188 s, ``startup`` 178 s, ``power`` 93 s (tt only), ``column`` 71 s, ``trim`` 66 s, ``noise`` 45 s, ``pixel_deselect_tb`` 26 s and ``pixel_inl_tb`` 23 s a sample (30 samples): about 73 min at ss_cold, of which the new row takes 11.5 min. Two cuts were tried and neither went in. ``loop`` with 10 points a decade from 10 kHz instead of 20 from 100 Hz moved no margin by more than 0.08 deg but took as long (262 against 252 s), because its time goes into the 24 operating points, each ending in gmin stepping; ``.option noopiter`` took 10 % off it in a hand copy (244 to 221 s, same margins), but it changes how every operating point of every bench starts and was not taken without a run of them all. ``pixel_inl_tb`` spends 21 of its 22 s in gmin stepping at 239 of its 256 DC points in the compatibility mode that ``signoff`` runs (1.0 s without that mode, whose results differ, so the mode stands); ``itl2=200`` and ``rshunt=1e12`` did not help. So the new rows did not fit by a cut, and CI is 6 to 9 min longer than before, against the aim of 30 min and the limit of 120.
      - this table, the CI time of each landing
    * - R9
      - With a unit sigma of 1 %, 15 draws all pass the 0.25 LSB DNL stretch with probability 0.10.
@@ -272,3 +272,8 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - low
      - None yet. The short-pulse step of the plan measures Q against the pulse width at codes 0 to 8 and carries it into the model (F5); until then the datasheet gives the code-0 charge error with the pulse table.
      - ``whole`` (charge of every slot, printed by ``make main``)
+   * - G7
+     - The code-8 step (not a row) settles much later than before: in the sign-off run 85 and 91 ns on its rising edge and 256 and 416 ns on its falling edge at tt and ss_cold (25 and 10 ns at ff_hot), against 19 to 21 ns on the schematic with the earlier sizes. On the schematic with the new sizes the same bench gives 65.5 ns rising and 1.3 ns falling at tt. The rising edge creeps up over about 50 ns after a dip, which follows the larger overlap capacitance of the wider pulser pair (W=160 against 128) kicking MID at the switch edge; with the drawn pulser, the front-end current while INJ is low carries about 20 nA of supply noise at tt, above the 9 nA band, and that noise is the falling edge's figure.
+     - medium
+     - Open. The full-scale step (row settle) stays within 8.4 ns, and the select and configuration hold-offs are not affected (``retarget``). The short-pulse step of the plan measures the charge of short pulses at low codes (F5) and will show what the slower code-8 edge costs; the coupling path of the drawn pulser (VDDP and INJ wiring beside GF and FE) is to be traced there.
+     - ``step`` at every corner in CI (settle_ns_code8, printed, not a row)

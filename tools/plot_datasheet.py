@@ -84,7 +84,7 @@ def plot_linearity(spec, out):
     dnl_axis.set_xlabel("code")
     for axis in (curve, inl_axis, dnl_axis):
         axis.grid(alpha=0.3)
-    curve.set_title("Last pixel, high gain, extracted array, every mismatch sample")
+    curve.set_title("Last pixel, high gain, extracted array and pixel, every mismatch sample")
     save(figure, "transfer_inl_dnl.png", out)
 
 

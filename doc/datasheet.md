@@ -137,7 +137,7 @@ Because gm/Id falls from weak inversion at low codes to moderate inversion at fu
 
 Only the last pixel is trimmed, so every other pixel carries the mismatch of its own mirror and pulser pair. The matched devices run near weak inversion to keep the INL bow small, and there a threshold offset moves the current by gm/Id times the offset (about 2 % per mV).
 
-The mirror's matched units are standard-VT nfet_01v8 (W=48 L=0.45) under small nfet_01v8_lvt cascodes (W=4 L=0.5). The VT step between the two keeps the units saturated with the cascode gate only a little above IN, and the units take the matched area because nfet_01v8 matches better than the lvt device (about 3.6 against 5.5 mV um in the kit's threshold terms). The cascode gate VC comes from a branch fed by the pixel's own current: XBN, a fifth of a unit on IN, feeds a 1:1 PMOS pair and the diode XC, which sets VC 0.13 V above IN at low codes and 0.24 V above it at full scale. Every source stays on VSSL and no bias voltage runs up the column. The branch cannot rest at zero current, because a low VC blocks the input leg and lets IN rise until XBN lifts VC. The pulser pair is XP1 and XP3 at W=160 L=0.5.
+The specification names nfet_01v8_lvt for the pixel mirror. In HOLSI only the mirror's cascodes are that device (W=4 L=0.5), and its matched units are standard-VT nfet_01v8 (W=48 L=0.45). The VT step between the two keeps the units saturated with the cascode gate only a little above IN, and the units take the matched area because nfet_01v8 matches better than the lvt device (about 3.6 against 5.5 mV um in the kit's threshold terms). The cascode gate VC comes from a branch fed by the pixel's own current: XBN, a fifth of a unit on IN, feeds a 1:1 PMOS pair and the diode XC, which sets VC 0.13 V above IN at low codes and 0.24 V above it at full scale. Every source stays on VSSL and no bias voltage runs up the column. The branch cannot rest at zero current, because a low VC blocks the input leg and lets IN rise until XBN lifts VC. The pulser pair is XP1 and XP3 at W=160 L=0.5.
 
 `layout/pixel.py` draws both leaves and prints their areas. The mirror's eleven units are cut into 12 um fingers in two rows, with the output's finger pairs on the centre column so that both centroids coincide on both axes, and a dummy at each row end. XP1 and XP3 are interdigitated in two rows (B A A B B A A B B A in the first row, complemented in the second), also with end dummies. The small devices sit in one band under each array with their wires on met2 above them, and the pulser's drive is one row of kit cells.
 
@@ -166,31 +166,32 @@ Neither the area nor the untrimmed sigma meets its budget, and both stay open. T
 
 ## Performance
 
-Figures from the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections" (`signoff run`, SIGNOFF PASS; `doc/results.md`, "Sign-off run"). "schematic" means every analog block as kit transistors with junction areas and estimated wire loads, and the DAC array as its extraction; "model" is the error model of `model/holsi_model.py`. Mismatch rows give the range over their fixed-seed samples.
+Figures from the clean-clone CI run of the commit "Pulse plot from the main job on the drawn pixel" (`signoff run`, SIGNOFF PASS; `doc/results.md`, "Sign-off run"). "extracted" means the DAC array and the pixel's two leaves as their extractions, with refgen, the OTAs, the cascodes and the kit cells as kit transistors ("met on the schematic" in `signoff`'s words, because those blocks have no layout); "model" is the error model of `model/holsi_model.py`. Mismatch rows give the range over their fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| injected full scale, high gain, trim 16, last pixel (uA) | 24.225 to 26.775, tt | 25.765 | | | `whole` | schematic |
-| worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.206 | 0.256 | 0.156 | `whole` | schematic |
-| low gain over high gain | 0.49 to 0.51 | 0.5014 | 0.5015 | 0.5013 | `whole` | schematic |
-| full scale after the production trim (uA) | 24.99 to 26.01 | 25.524 | 25.374 | 25.663 | `trim` | schematic |
-| largest DNL, 256 codes, 5 samples (LSB) | at most 0.5 (stretch 0.25) | 0.022 to 0.111 | 0.025 to 0.122 | 0.020 to 0.102 | `linearity` | schematic |
-| largest INL, 256 codes, 5 samples (LSB) | at most 1 | 0.117 to 0.279 | 0.135 to 0.366 | 0.105 to 0.204 | `linearity` | schematic |
-| pixel LSB, last pixel against first, 10 mV ground drop (%) | -1 to 1 | -0.021 | -0.027 | -0.017 | `column` | schematic |
-| shift of the full scale under 50 mV, 10 MHz ripple on VDD (%) | -0.5 to 0.5 | 0.0017 | 0.0019 | 0.0028 | `ripple` | schematic |
-| settling of the full-scale step, worse INJ edge (ns) | at most 100 | 5.4 | 7.3 | 3.7 | `step` | schematic |
-| power from VDD, high gain, full scale (mW) | at most 1.6, tt | 0.760 | | | `power` | schematic |
-| phase margin of the regulation loops, worst condition (deg) | at least 60 | 71.8 | 73.2 | 70.2 | `loop` | schematic |
-| start-up after a 1 us VDD ramp, to 1 % (us) | at most 10 | 2.76 | 2.81 | 2.76 | `startup` | schematic |
-| model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | -0.0099 to 0.0004 | 0.0039 to 0.0226 | -0.0077 to 0.0048 | `model` | model against schematic |
-| charge into a deselected front end, 100 us after deselection (fC) | -2 to 2 (HOLSI's own row) | 0.179 | 0.153 | 0.269 | `pixel_deselect_tb` | schematic |
-| output current noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 5, stretch | 6.97, missed | 7.07, missed | 6.88, missed | `noise` | schematic |
+| injected full scale, high gain, trim 16, last pixel (uA) | 24.225 to 26.775, tt | 25.775 | | | `whole` | extracted |
+| worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.137 | 0.138 | 0.091 | `whole` | extracted |
+| low gain over high gain | 0.49 to 0.51 | 0.5011 | 0.5011 | 0.5009 | `whole` | extracted |
+| full scale after the production trim (uA) | 24.99 to 26.01 | 25.534 | 25.434 | 25.634 | `trim` | extracted |
+| largest DNL, 256 codes, 5 samples (LSB) | at most 0.5 (stretch 0.25) | 0.026 to 0.111 | 0.030 to 0.120 | 0.023 to 0.102 | `linearity` | extracted |
+| largest INL, 256 codes, 5 samples (LSB) | at most 1 | 0.061 to 0.397 | 0.081 to 0.502 | 0.068 to 0.369 | `linearity` | extracted |
+| largest INL of the pixel alone, 30 samples (LSB) | at most 1 (HOLSI's own row) | 0.030 to 0.359 | 0.016 to 0.457 | 0.016 to 0.372 | `pixel_inl_tb` | extracted pixel |
+| pixel LSB, last pixel against first, 10 mV ground drop (%) | -1 to 1 | -0.013 | -0.016 | -0.012 | `column` | extracted |
+| shift of the full scale under 50 mV, 10 MHz ripple on VDD (%) | -0.5 to 0.5 | 0.0030 | 0.0022 | 0.0042 | `ripple` | extracted |
+| settling of the full-scale step, worse INJ edge (ns) | at most 100 | 7.2 | 8.4 | 6.5 | `step` | extracted |
+| power from VDD, high gain, full scale (mW) | at most 1.6, tt | 0.777 | | | `power` | extracted |
+| phase margin of the regulation loops, worst condition (deg) | at least 60 | 71.8 | 73.2 | 70.2 | `loop` | extracted |
+| start-up after a 1 us VDD ramp, to 1 % (us) | at most 10 | 2.76 | 2.80 | 2.76 | `startup` | extracted |
+| model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | 0.0002 to 0.0031 | -0.0034 to 0.0015 | 0.0000 to 0.0026 | `model` | model against extracted |
+| charge into a deselected front end, 100 us after deselection (fC) | -2 to 2 (HOLSI's own row) | 0.364 | 0.327 | 0.477 | `pixel_deselect_tb` | extracted |
+| output current noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 5, stretch | 7.56, missed | 7.80, missed | 7.36, missed | `noise` | extracted |
 | controller: failures of the self-checking bench | 0 | 0 in 59,089 cycles | | | `logic` | RTL in Icarus |
 | controller: unknown outputs after reset | 0 | 0 in 2,082 checks | | | `reset` | RTL in Icarus |
 | controller: route violations | 0 | 0 | | | `flow` | stock OpenROAD flow, sky130hd |
 | controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 7.180 and 0.086 | | | `flow` | routed, stock flow |
 
-Other figures of the same run: the pulse charge lies within 0.2 % of I x T from code 8 up (-1.0 to -1.6 % at code 0, whose pulse carries about 61 fC); the code-8 step settles in 19 to 21 ns; the full scale at trim 0 is 21.5 to 21.8 uA. The error model's records over 1,000 mismatch samples are in "In-pixel area and matching" above and in `doc/results.md`.
+Other figures of the same run: the pulse charge lies within 0.3 % of I x T from code 8 up, and a 0.6 us pulse at code 0 (about 59 fC) carries 3.9, 5.2 and 3.0 % less (tt, ss_cold, ff_hot; review row G6); the code-0 current at ff_hot is 0.090 uA (0.1 LSB low). The full-scale step settles in 6.5 to 8.4 ns, but the code-8 step takes 85 to 91 ns on its rising edge and 256 and 416 ns on its falling edge at tt and ss_cold (25 and 10 ns at ff_hot), against 19 to 21 ns before the pixel was drawn (review row G7). The error model's records over 1,000 mismatch samples are in "In-pixel area and matching" above and in `doc/results.md`.
 
 ## Plots
 
@@ -198,23 +199,23 @@ Made by `tools/plot_datasheet.py` (`make plots`) from the run folders of the sig
 
 ![Transfer curve, INL and DNL](transfer_inl_dnl.png)
 
-The transfer curve at the last pixel, high gain, with the INL and DNL of every mismatch sample at the three corners (`linearity`, schematic with the DAC array extracted). The INL is a smooth bow with steps at codes 64, 128 and 192, where the bit mismatch of the array shows.
+The transfer curve at the last pixel, high gain, with the INL and DNL of every mismatch sample at the three corners (`linearity`, the DAC array and the pixel extracted, from the sign-off run above). The INL is a smooth bow with steps at codes 64, 128 and 192, where the bit mismatch of the array shows.
 
 ![LSB error against the column ground drop](ground_drop.png)
 
-The last pixel's LSB error against the ground drop at the last pixel, from about 2 to 50 mV at full scale (`ground_drop`, `signoff sim` at the three corners, schematic). Beside it, the same pixel mirror fed a gate voltage up the column from a diode on the periphery's ground: a comparison circuit in the bench only. At 50 mV HOLSI's error is -0.09 to -0.13 %, and the gate voltage loses 59 to 70 % of the current (`doc/results.md`, "Ground drop against a voltage-mode column").
+The last pixel's LSB error against the ground drop at the last pixel, from about 2 to 50 mV at full scale (`ground_drop`, `signoff sim` at the three corners, the DAC array and the pixel extracted). Beside it, the same pixel mirror fed a gate voltage up the column from a diode on the periphery's ground: a comparison circuit in the bench only. At 50 mV HOLSI's error is -0.09 to -0.13 %, and the gate voltage loses 59 to 70 % of the current (`doc/results.md`, "Ground drop against a voltage-mode column").
 
 ![Pulses at codes 8, 64 and 255](pulses.png)
 
-Injected pulses of 0.6 us at codes 8, 64 and 255 at tt, with their charge error against I x T (`whole`, schematic, INJ and SEL from the controller's RTL by d_cosim through the kit's output cells).
+Injected pulses of 0.6 us at codes 8, 64 and 255 at tt, with their charge error against I x T (`whole`, the DAC array and the pixel extracted, INJ and SEL from the controller's RTL by d_cosim through the kit's output cells).
 
 ![Full scale under the 10 MHz ripple](ripple.png)
 
-The injected full scale under the seeded supply noise alone and with a 50 mV, 10 MHz square ripple on VDD added (`ripple` at tt, schematic). The mean moves by 0.002 %.
+The injected full scale under the seeded supply noise alone and with a 50 mV, 10 MHz square ripple on VDD added (`ripple` at tt, the DAC array and the pixel extracted). The mean moves by 0.003 %.
 
 ![Noise spectrum](noise.png)
 
-The output current noise into FE at full scale, high gain, at the three corners, an estimate from `.noise` on the schematic (`noise`). It misses the stretch row's 5 pA/rtHz at 1 MHz.
+The output current noise into FE at full scale, high gain, at the three corners, an estimate from `.noise` with the DAC array and the pixel extracted (`noise`). It misses the stretch row's 5 pA/rtHz at 1 MHz.
 
 ![DAC array units by bit](dac_array_bits.png) ![DAC array layout](dac_array_layout.png)
 
@@ -230,6 +231,6 @@ These items of the specification are not met or not built; `signoff/pending` lis
 | pixel_sigma | the untrimmed pixel-to-pixel sigma of the full scale misses the 1.1 % budget; a per-pixel reading at DUMPP holds every pixel within 2 % | 2.35, 2.67 and 2.07 % (tt, ss_cold, ff_hot; error model, 64 pixels x 1,000 samples); 2.47, 2.80 and 2.17 % over 300 samples of the extracted pixel |
 | pixel_area | the drawn pixel misses the 750 um2 budget after three recorded attempts; see "In-pixel area and matching" | 1,457.6 um2 drawn (398 um2 of matched gate) |
 | kill_mask_column | the 64 kill-mask stages and their shadow latches are built in the controller in the periphery, one SEL line a pixel; the select stage that the plan puts in each pixel has no netlist or layout of its own | 37 um2 of kit cells a pixel reserved in the drawn area |
-| linearity_dc_sweep | the linearity sweep is a transient, because DC points do not reconverge along the codes; it costs more CPU than the plan's 1.5 min a sample | about 3.5 min of CPU a sample at ss_cold |
+| linearity_dc_sweep | the linearity sweep is a transient, because DC points do not reconverge along the codes; it costs more CPU than the plan's 1.5 min a sample | about 4.4 min of CPU a sample at ss_cold with the pixel drawn |
 
 The DAC array and the pixel's two leaves are extracted in every bench; refgen, the OTAs and the cascodes are schematic.

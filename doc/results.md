@@ -2,31 +2,31 @@
 
 The latest clean-clone CI run is described under "Sign-off run" below, and the README's results table and the datasheet's performance table come from it. The runs outside CI follow; each names its own tree.
 
-Every figure of the sign-off run is from the schematic with the DAC array as its extraction (capacitance only): every other analog block is kit transistors with junction areas and estimated wire loads, in the testbench environment of `benches/lib/` (column ground ladder 10 mV up at the last pixel, seeded supply noise, IBIAS from a source with finite resistance, 1 kohm driver resistance on every digital input). Rows model_inl compare the error model with the transistors of the same deck. No pixel layout exists.
+Every figure of the sign-off run has the DAC array and the pixel's two leaves (`pix_mirror`, `pulser`) as their extractions (capacitance only). refgen, the OTAs, the cascodes and the kit cells are kit transistors with junction areas, in the testbench environment of `benches/lib/` (column ground ladder 10 mV up at the last pixel, seeded supply noise, 62 idle pixels as their drawn select device with its wiring). `signoff` words such rows "met on the schematic", because those blocks have no layout.
 
 ## Sign-off run
 
-One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 36.8 min wall on 8 cores (spec group 25.2 min, faults group 10.4 min, the set-up, the tests and the array's configuration the remaining 1.2 min) and 202.6 min of user CPU. A second clean-clone CI run, of the commit "Datasheet performance table, plots and open rows; results of the clean-clone CI run; review rows E1, E2 and CI time", which changes only the documents and the plot script, wrote the same values.csv to the last digit in 35.6 min wall (spec group 23.8 min, faults group 10.6 min, 192.9 min of user CPU). A third clean-clone CI run, of the commit "Whole bench: every INJ pulse checked in place, a misplaced one fails every row", whose `whole` now also checks that every INJ pulse lies where the controller should put it (misplaced_inj = 0 at every corner, and in the gain fault's copy too), gave the same figures in every row that was compared (function_tt, function, gain_bit, settle, model_inl, noise, deselect_charge, slack_setup and slack_hold, every corner and sample) and took 38.9 min wall (spec group 26.6 min, faults group 11.1 min, 214.7 min of user CPU). `signoff/dac_array.toml` ended in SIGNOFF PASS and `signoff/holsi.toml` in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all four planted faults were caught (pedestal_steered_to_dump, in the drawn array, by row bit_weight of the array's configuration; mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only by row logic_bench).
+One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Pulse plot from the main job on the drawn pixel", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 44.7 min wall on 8 cores (spec group 31.0 min, faults group 12.3 min, the set-up, the tests and the three leaf configurations the rest). `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml` and `signoff/holsi.toml` each ended in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all six planted faults were caught (pedestal_steered_to_dump by row bit_weight of the array's configuration, mirror_output_twins_on_inputs and pulser_fe_switch_on_dump_gate by the leaves' ratio rows, mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only by row logic_bench).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.765 | | |
-| function, worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.206 | 0.256 | 0.156 |
-| gain_bit, low over high gain | 0.49 to 0.51 | 0.5014 | 0.5015 | 0.5013 |
-| fs_trimmed, after the tester's trim (uA) | 24.99 to 26.01 | 25.524 | 25.374 | 25.663 |
-| trim code picked at 27 C and 1.8 V | | 15 | 15 | 15 |
-| dnl, 5 samples (LSB) | at most 0.5 | 0.022 to 0.111 | 0.025 to 0.122 | 0.020 to 0.102 |
+| function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.775 | | |
+| function, worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.137 | 0.138 | 0.091 |
+| gain_bit, low over high gain | 0.49 to 0.51 | 0.5011 | 0.5011 | 0.5009 |
+| fs_trimmed, after the tester's trim (uA) | 24.99 to 26.01 | 25.534 | 25.434 | 25.634 |
+| dnl, 5 samples (LSB) | at most 0.5 | 0.026 to 0.111 | 0.030 to 0.120 | 0.023 to 0.102 |
 | dnl_stretch, same figure | at most 0.25 | met | met | met |
-| inl, 5 samples (LSB) | at most 1 | 0.117 to 0.279 | 0.135 to 0.366 | 0.105 to 0.204 |
-| lsb_last_vs_first (%) | -1 to 1 | -0.021 | -0.027 | -0.017 |
-| ripple_shift (%) | -0.5 to 0.5 | 0.0017 | 0.0019 | 0.0028 |
-| settle, worse INJ edge at full scale (ns) | at most 100 | 5.4 | 7.3 | 3.7 |
-| power (mW) | at most 1.6, tt | 0.760 | | |
+| inl, 5 samples (LSB) | at most 1 | 0.061 to 0.397 | 0.081 to 0.502 | 0.068 to 0.369 |
+| pixel_inl, the pixel alone, 30 samples (LSB) | at most 1 (our own row) | 0.030 to 0.359 | 0.016 to 0.457 | 0.016 to 0.372 |
+| lsb_last_vs_first (%) | -1 to 1 | -0.013 | -0.016 | -0.012 |
+| ripple_shift (%) | -0.5 to 0.5 | 0.0030 | 0.0022 | 0.0042 |
+| settle, worse INJ edge at full scale (ns) | at most 100 | 7.2 | 8.4 | 6.5 |
+| power (mW) | at most 1.6, tt | 0.777 | | |
 | loop_pm, worst of the conditions stepped (deg) | at least 60 | 71.8 | 73.2 | 70.2 |
-| startup, worse of trim 0 and 16 (us) | at most 10 | 2.76 | 2.81 | 2.76 |
-| model_inl, model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | 0.0004, -0.0044, -0.0099 | 0.0226, 0.0101, 0.0039 | -0.0045, 0.0048, -0.0077 |
-| deselect_charge, into a deselected front end over 100 us (fC) | -2 to 2 (our own row) | 0.179 | 0.153 | 0.269 |
-| noise at 1 MHz, estimate from .noise, stretch, missed (pA/rtHz) | at most 5 | 6.97 | 7.07 | 6.88 |
+| startup, worse of trim 0 and 16 (us) | at most 10 | 2.76 | 2.80 | 2.76 |
+| model_inl, model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | 0.0002 to 0.0031 | -0.0034 to 0.0015 | 0.0000 to 0.0026 |
+| deselect_charge, into a deselected front end over 100 us (fC) | -2 to 2 (our own row) | 0.364 | 0.327 | 0.477 |
+| noise at 1 MHz, estimate from .noise, stretch, missed (pA/rtHz) | at most 5 | 7.56 | 7.80 | 7.36 |
 
 | row (no corner: Icarus and the stock flow) | limit | figure |
 |---|---|---|
@@ -36,28 +36,25 @@ One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit
 | slack_setup, worst of the slow and fast corners with a 5 % derate (ns) | at least 0 | 7.180 |
 | slack_hold, the same (ns) | at least 0 | 0.086 |
 
-The trim needed three readings at every corner and picked code 15. The largest INL of every corner is in sample 4; sample 2 at ff_hot is the only one whose largest INL is negative.
+The leaves' own rows: the mirror's ratio error at codes 1, 16 and 255 at most 0.61 % (limit 1.5 %) and the pulser pair's ratio 2.84 % (limit 3.5 %), drawn areas 746.15 and 670.71 um2.
 
 ## Other figures of the same run
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| current at code 0, 5 samples (uA) | 0.098 to 0.103 | 0.098 to 0.103 | 0.096 to 0.100 | linearity |
-| movement of X over all codes, 5 samples (mV) | 0.057 to 0.058 | 0.073 to 0.075 | 0.078 to 0.081 | linearity |
-| DUMP less X at code 255, 5 samples (mV) | -15.0 to 31.0 | -15.8 to 32.7 | -14.3 to 29.6 | linearity |
-| idle leakage from the column, last pixel selected, full scale (nA) | 0.09 | 0.04 | 2.63 | column |
+| current at code 0, 5 samples (uA) | 0.097 to 0.110 | 0.096 to 0.110 | 0.092 to 0.103 | linearity |
+| idle leakage from the column, last pixel selected, full scale (nA) | 0.25 | 0.22 | 2.30 | column |
 | VDS less VDSAT of a bit-7 cascode M2 at code 255 (V) | 0.146 | 0.100 | 0.183 | column |
 | drop across a bit-7 steering switch M3 at code 255 (mV) | 10.7 | 24.6 | 6.5 | column |
-| VSD less VDSAT of MC at code 255 (V) | 0.402 | 0.347 | 0.442 | column |
-| VDS less VDSAT of the last pixel's output cascode at code 255 (V) | 0.581 | 0.410 | 0.769 | column |
-| settling of the code-8 step, worse edge (ns) | 19.8 | 21.3 | 18.8 | step |
-| pulse charge against I x T at codes 0, 8, 64 and 255 (%) | -1.37, -0.17, -0.07, -0.09 | -1.64, -0.08, 0.01, 0.00 | -1.02, -0.07, -0.04, -0.07 | whole |
-| the same in low gain at code 255 (%) | 0.06 | 0.09 | 0.17 | whole |
-| full scale at trim 0 after start-up (uA) | 21.67 | 21.54 | 21.80 | startup |
-| charge into the deselected front end over a later 1 us pulse (fC) | 0.0025 | 0.0022 | 0.0038 | pixel_deselect_tb |
-| model's worst INL against the transistors', 3 samples (LSB at code) | 0.150@134 / 0.150@134, 0.113@44 / 0.117@44, 0.170@47 / 0.180@47 | 0.194@134 / 0.171@134, 0.146@44 / 0.136@44, 0.236@103 / 0.232@47 | 0.123@134 / 0.127@134, -0.117@146 / -0.112@147, 0.098@39 / 0.105@47 | model |
+| VSD less VDSAT of MC at code 255 (V) | 0.391 | 0.333 | 0.432 | column |
+| VDS less V* of the last pixel's output cascode at code 255 (V) | 0.509 | 0.317 | 0.722 | column |
+| settling of the code-8 step, rising and falling edge (ns) | 85.0, 255.5 | 90.6, 415.5 | 24.6, 10.3 | step |
+| pulse charge against I x T at codes 0, 8 and 255 (%) | -3.85, -0.28, -0.08 | -5.19, -0.22, 0.07 | -3.03, -0.13, -0.10 | whole |
+| the same in low gain at code 255 (%) | 0.10 | 0.12 | 0.16 | whole |
+| full scale at trim 0 after start-up (uA) | 21.68 | 21.59 | 21.77 | startup |
+| charge into the deselected front end over a later 1 us pulse (fC) | 0.0052 | 0.0046 | 0.0069 | pixel_deselect_tb |
 
-`linearity` also prints the four headroom figures at code 255 for each mismatch sample; the table gives the `column` figures, which have nominal devices. The pulses of `whole` last 0.6 us, so the code-0 charge is about 61 fC and its -1.4 % at tt is about 0.8 fC.
+The output cascode's margin is now its VDS less its own V* = 2 Id/gm (gm/Id 11.8, 12.9 and 10.9 /V), read from nets, where the earlier runs took the kit's VDSAT of the device by name. The code-8 step and the code-0 charge are review rows G6 and G7. The earlier clean-clone CI runs, of the tree before the pixel was drawn (last of them of the commit "Whole bench: every INJ pulse checked in place, a misplaced one fails every row"), took 35.6 to 38.9 min; where this run's figures differ from theirs, the README and the datasheet give the new ones, and the review rows F1 and G1 to G7 say why.
 
 ## Runs outside the sign-off run
 
