@@ -23,8 +23,10 @@ vdump dumpp 0 0.55
 
 .control
 set num_threads=1
+let vdd_level = @vddp[dc]
 
-* a tenth of the column current of codes 1, 16 and 255
+* a tenth of the column current of codes 1, 16 and 255, into FE with INJ high and into DUMPP
+* with INJ low, so that both sides of the steering are judged
 set tags = ( c1 c16 c255 )
 set currents = ( 0.2e-6 1.7e-6 25.6e-6 )
 let worst = 0
@@ -32,9 +34,17 @@ foreach k 1 2 3
   set tag = $tags[$k]
   set iin = $currents[$k]
   alter iin dc = $iin
+  alter vinj dc = $&vdd_level
   op
   let err = (i(vfe)/$iin - 1)*100
   echo "ratio_err_pct_$tag = $&err"
+  if abs(err) > worst
+    let worst = abs(err)
+  end
+  alter vinj dc = 0
+  op
+  let err = (i(vdump)/$iin - 1)*100
+  echo "dump_ratio_err_pct_$tag = $&err"
   if abs(err) > worst
     let worst = abs(err)
   end
