@@ -62,7 +62,7 @@ The output cascode's margin is now its VDS less its own V* = 2 Id/gm (gm/Id 11.8
 
 The pixel's leaves are drawn by `layout/pixel.py`, and every figure in this part comes from `signoff sim` runs with both leaves and the DAC array as their extractions, unless it says otherwise.
 
-**Leaf sign-off.** `signoff run signoff/pix_mirror.toml` and `signoff run signoff/pulser.toml` on the tree of the commit "Idle pixel model follows the drawn select device and its wiring; pixel total counts the select inverter; README and design failures for the drawn pixel" both ended in SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the row and the planted layout fault). The mirror's ratio error at codes 1, 16 and 255 was at most 0.61 % (limit 1.5 %) and the pulser pair's 2.84 % (limit 3.5 %), both at ff_hot. Drawn areas: 746.1 um2 and 670.7 um2.
+**Leaf sign-off.** `signoff run signoff/pix_mirror.toml` and `signoff run signoff/pulser.toml` on the tree of the commit "Idle pixel model follows the drawn select device and its wiring; pixel total counts the select inverter; README and design failures for the drawn pixel" both ended in SIGNOFF PASS (DRC in KLayout and Magic, LVS, extraction, the row and the planted layout fault). The mirror's ratio error at codes 1, 16 and 255 was at most 0.61 % (limit 1.5 %) and the pulser pair's 2.84 % (limit 3.5 %), both at ff_hot. Drawn areas: 746.1 um2 and 670.7 um2. The leaf rows were then made to judge more: the mirror with OUT held at both ends of MID's range (0.55 and 1.32 V, where it had one point at 0.75 V) and the pulser with INJ low as well, its current then read at DUMPP. `signoff run` of both configurations on the commit "Leaf rows judge the mirror at both ends of MID's range and the pulser on both sides of its steering; size reasons for the select device, the units and the bias branch's supply current" ended in SIGNOFF PASS, the mirror at worst 1.18 % (code 1, OUT at 1.32 V, ff_hot) and the pulser at 2.84 % either way (code 1, ff_hot), with both planted faults caught.
 
 **INL yield of the pixel alone.** `signoff sim signoff/holsi.toml pixel_inl_tb --samples 300` at each corner (seeds 1 to 300), summarised by `tools/inl_yield.py`. These runs were made on the tree of the commit "Merge branch 'pixel-nets': benches and the error model read the pixel through its nets; the output cascode's margin against its own V*", whose drawing had the select device in 20 fingers of W=2; the select device carries the ideal column current of this bench and does not enter the ratio. The figures before the change are from the schematic with the earlier sizes (units W=64 L=0.5 under self-cascodes, pulser pair W=128 L=1), from the table below.
 
