@@ -15,9 +15,10 @@ LAYER_PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky13
 SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
 
 
-def main():
+def layout_view(gds, shown):
+    """A KLayout view of GDS with only the layers in SHOWN visible, on white, without grid or text."""
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     if LAYER_PROPERTIES.exists():
         view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
@@ -27,12 +28,17 @@ def main():
     while not node.at_end():
         props = node.current()
         info = layout.get_info(props.layer_index()) if props.layer_index() >= 0 else None
-        props.visible = info is not None and (info.layer, info.datatype) in SHOWN
+        props.visible = info is not None and (info.layer, info.datatype) in shown
         node.next()
 
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    return view, layout
+
+
+def main():
+    view, _ = layout_view(GDS, SHOWN)
     view.zoom_fit()
     view.save_image(str(PNG), 560, 1360)
     print(f"wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Generates doc/pixel_layout.png from build/gds/pix_mirror.gds and pulser.gds (run layout/pixel.py first)."""
 
-import os
 import pathlib
 import sys
 
 import klayout.db as kdb
-import klayout.lay as lay
 import matplotlib
 
 matplotlib.use("Agg")
@@ -18,10 +16,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import pixel  # noqa: E402
+from plot_dac_array import layout_view  # noqa: E402
 
 GDS = ROOT / "build" / "gds"
 PNG = ROOT / "doc" / "pixel_layout.png"
-LAYER_PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # drawn layers worth seeing at this scale
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
@@ -30,21 +28,7 @@ PIXELS_PER_UM = 14
 
 def render(name):
     """The block's layout as an image, and its extent in um."""
-    view = lay.LayoutView()
-    view.load_layout(str(GDS / f"{name}.gds"), True)
-    if LAYER_PROPERTIES.exists():
-        view.load_layer_props(str(LAYER_PROPERTIES))
-    view.max_hier()
-    layout = view.active_cellview().layout()
-    node = view.begin_layers()
-    while not node.at_end():
-        props = node.current()
-        info = layout.get_info(props.layer_index()) if props.layer_index() >= 0 else None
-        props.visible = info is not None and (info.layer, info.datatype) in SHOWN
-        node.next()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view, layout = layout_view(GDS / f"{name}.gds", SHOWN)
     box = layout.cell(name).dbbox()
     view.zoom_box(kdb.DBox(box.left, box.bottom, box.right, box.top))
     image = GDS / f"{name}_view.png"
