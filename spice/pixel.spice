@@ -11,3 +11,12 @@ VMID MID MIRROR_OUT 0
 XPULSER VDDP VSSL MID FE DUMPP INJ SEL pulser
 
 .ends
+
+* pixel as placed in the column: the select stage ahead of the injection circuit
+* (also needs pix_select)
+.subckt column_pixel VDDP VSSL COL INJ FE DUMPP SCLK SDI SUPD RST_N SDO
+
+XSELECT SCLK SDI SUPD RST_N VDDP VSSL SDO SEL pix_select
+XINJECT VDDP VSSL COL SEL INJ FE DUMPP pixel
+
+.ends
