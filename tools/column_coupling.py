@@ -23,7 +23,7 @@ SHIELDED = {
     "inj": (8.0, 8.5, MET3),
     "supd": (10.0, 10.5, MET3),
     "sclk": (12.0, 13.0, MET3),
-    "rst_n": (14.5, 15.0, MET3),
+    "srst_n": (14.5, 15.0, MET3),
     "sdata": (16.5, 16.8, MET3),
     "strap": (-7.5, 7.5, MET5),
 }
@@ -36,7 +36,7 @@ UNSHIELDED = {
     "inj": (1.3, 1.8, MET3),
     "supd": (2.1, 2.6, MET3),
     "sclk": (2.9, 3.9, MET3),
-    "rst_n": (4.2, 4.7, MET3),
+    "srst_n": (4.2, 4.7, MET3),
     "sdata": (5.0, 5.3, MET3),
 }
 
@@ -107,7 +107,7 @@ def main():
     print("|---|---|---|")
     shielded = solve(SHIELDED, "col", args.iterations)
     unshielded = solve(UNSHIELDED, "col", args.iterations)
-    for name in ("dumpp", "inj", "supd", "sclk", "rst_n", "sdata"):
+    for name in ("dumpp", "inj", "supd", "sclk", "srst_n", "sdata"):
         print(f"| {name} | {-shielded[name]:.4f} | {-unshielded[name]:.2f} |")
     ground = sum(-shielded[name] for name in GROUNDED) - shielded["substrate"]
     print(f"| COL total | {shielded['col']:.2f} | {unshielded['col']:.2f} |")
@@ -116,7 +116,7 @@ def main():
     print()
     print("| line | total, shielded routing (aF/um) |")
     print("|---|---|")
-    for name in ("inj", "supd", "sclk", "rst_n", "sdata"):
+    for name in ("inj", "supd", "sclk", "srst_n", "sdata"):
         print(f"| {name} | {solve(SHIELDED, name, args.iterations)[name]:.1f} |")
 
 
