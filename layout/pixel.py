@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the pixel's leaf blocks pix_mirror and pulser into build/gds/{cell}.gds."""
+"""Draws the pixel's leaf blocks pix_mirror, pulser and pix_select into build/gds/{cell}.gds."""
 
 import argparse
 import collections
@@ -44,9 +44,6 @@ PULSER_DEVICES = {
 }
 PAIR_ROWS = 2
 
-# the select stage's kit cells are reserved, not drawn yet
-SELECT_STAGE_UM2 = 37.0
-
 # the select inverter of spice/pixel.spice, an inv_1 placed at the pixel's level (1.38 x 2.72 um)
 SELECT_INVERTER_UM2 = 3.75
 PIXEL_BUDGET_UM2 = 750.0
@@ -79,6 +76,16 @@ DRIVE = [
     ("inv_1", {"A": "OND", "Y": "OFFD_LATE"}),
     ("nand2_1", {"A": "OFFF", "B": "SEL", "Y": "PARKF"}),
 ]
+
+# select stage, left to right: kit cell and its pins' nets
+SELECT = [
+    ("dfxtp_1", {"CLK": "SCLK", "D": "SDI", "Q": "SDO"}),
+    ("dlrtp_1", {"D": "SDO", "GATE": "SUPD", "RESET_B": "RST_N", "Q": "SEL"}),
+]
+SELECT_PORTS = ["SCLK", "SDI", "SUPD", "RST_N", "VDDP", "VSSL", "SDO", "SEL"]
+# The chain's pins go to opposite ends of the row, where the stages of the pixels below and
+# above meet them.
+SELECT_EDGES = {"SDI": "left", "SDO": "right"}
 
 # GDS layer and datatype
 NWELL = (64, 20)
@@ -478,6 +485,7 @@ class Band:
 def pin_spots(layout, kit, pins):
     """A contact point inside each pin's li1 shape, and whether its strap leaves upwards."""
     shapes = kdb.Region(kit.begin_shapes_rec(layout.layer(*LI))).merged()
+    metal = kdb.Region(kit.begin_shapes_rec(layout.layer(*MET1))).merged()
     points = collections.defaultdict(list)
     for shape in kit.shapes(layout.layer(*LI_LABEL)).each():
         if shape.is_text():
@@ -490,10 +498,12 @@ def pin_spots(layout, kit, pins):
                 for sign in (1, -1):
                     cy = snap(y + sign * 0.02 * step)
                     cut = kdb.Region(dbox(x - 0.085, cy - 0.085, x + 0.085, cy + 0.085))
-                    # met1 pads clear of both rails and of the pads already placed
+                    # met1 pads clear of both rails, of the cell's own met1 and of the pads already placed
                     crowded = any(abs(x - other_x) < 0.4 and abs(cy - other_y) < 0.5
                                   for other_x, other_y in spots.values())
-                    if 0.55 <= cy <= 2.1 and not crowded and (cut - shapes).is_empty():
+                    pad = kdb.Region(dbox(x - 0.13, cy - 0.17, x + 0.13, cy + 0.17)).sized(139)
+                    if (0.55 <= cy <= 2.1 and not crowded and (cut - shapes).is_empty()
+                            and (pad & metal).is_empty()):
                         if best is None or abs(cy - 1.19) < best[2]:
                             best = (snap(x), cy, abs(cy - 1.19))
         assert best, f"no contact point on pin {pin}"
@@ -514,12 +524,13 @@ class Block:
     """Bands stacked upwards with a channel of tracks below, between and above them, and one
     met3 trunk for each net that has more than one track or is labelled."""
 
-    def __init__(self, layout, name, ports, probes):
+    def __init__(self, layout, name, ports, probes, edges=None):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.paint = Painter(layout, self.cell)
         self.ports = ports
         self.probes = probes
+        self.edges = edges or {}
         self.tracks = collections.defaultdict(list)
         self.straps = []
         self.y = 0.0
@@ -632,6 +643,11 @@ class Block:
                 middle = (low + high) / 2
                 steps = int((high - low) / 0.1) + 1
                 candidates = [middle + sign * 0.05 * step for step in range(steps) for sign in (1, -1)]
+            elif net in self.edges:
+                # a pin at an end of the block, its trunk as far out as the others allow
+                edge = 0.2 if self.edges[net] == "left" else self.width - TRUNK_W - 0.2
+                sign = 1 if self.edges[net] == "left" else -1
+                candidates = [edge + sign * 0.05 * step for step in range(2000)]
             else:
                 middle = sum((track[3] + track[4]) / 2 for track in self.tracks[net]) / len(self.tracks[net])
                 middle = min(max(middle - TRUNK_W / 2, 0.2), self.width - TRUNK_W - 0.2)
@@ -734,8 +750,8 @@ def centroid(grid, drain):
             sum(row for _, row in places) / len(places) - (len(grid) - 1) / 2)
 
 
-def build_block(layout, name, bands, ports, probes):
-    block = Block(layout, name, ports, probes)
+def build_block(layout, name, bands, ports, probes, edges=None):
+    block = Block(layout, name, ports, probes, edges)
     width = 0.0
     for index, band in enumerate(bands):
         drawn = Band(layout, f"{name}_band{index}")
@@ -791,21 +807,26 @@ def main():
     args.output.mkdir(parents=True, exist_ok=True)
 
     areas = {}
-    for name in ("pix_mirror", "pulser"):
+    for name in ("pix_mirror", "pulser", "pix_select"):
         layout = kdb.Layout()
         layout.dbu = 0.001
+        grid = None
         if name == "pulser":
             layout.read(str(KIT_CELLS))
             grid = pair_map()
             block = build_block(layout, name, pulser_bands(grid), PULSER_PORTS, PULSER_PROBES)
             print_map("pulser pair, finger pairs by drain, top row first (A: XP1, B: XP3, d: dummy)", grid)
-        else:
+        elif name == "pix_mirror":
             grid = mirror_map()
             block = build_block(layout, name, mirror_bands(grid), MIRROR_PORTS, MIRROR_PROBES)
             print_map("pix_mirror units, finger pairs by drain, top row first (A: inputs, B: output, d: dummy)", grid)
-        for drain in ("A", "B"):
-            dx, dy = centroid(grid, drain)
-            print(f"  {drain} centroid offset from the centre: {dx:+.3f} {dy:+.3f} pairs")
+        else:
+            layout.read(str(KIT_CELLS))
+            block = build_block(layout, name, [("cells", SELECT)], SELECT_PORTS, [], SELECT_EDGES)
+        if grid:
+            for drain in ("A", "B"):
+                dx, dy = centroid(grid, drain)
+                print(f"  {drain} centroid offset from the centre: {dx:+.3f} {dy:+.3f} pairs")
 
         # drop the kit cells that are not placed
         for index in list(layout.each_top_cell()):
@@ -817,9 +838,10 @@ def main():
 
     for name, (width, height) in areas.items():
         print(f"{name} drawn: {width * height:.1f} um2, bounding box {width:.2f} x {height:.2f} um")
-    total = sum(width * height for width, height in areas.values()) + SELECT_STAGE_UM2 + SELECT_INVERTER_UM2
-    print(f"pixel drawn: {total:.1f} um2 with {SELECT_STAGE_UM2:.0f} um2 reserved for the select stage "
-          f"and {SELECT_INVERTER_UM2:.2f} um2 for the select inverter, against {PIXEL_BUDGET_UM2:.0f} um2")
+    total = sum(width * height for width, height in areas.values()) + SELECT_INVERTER_UM2
+    print(f"pixel drawn: {total:.1f} um2 with {SELECT_INVERTER_UM2:.2f} um2 for the select inverter, "
+          f"against {PIXEL_BUDGET_UM2:.0f} um2")
+
 
 if __name__ == "__main__":
     main()
