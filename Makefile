@@ -1,10 +1,10 @@
 # HOLSI: testbenches through signoff, product-code tests and generated files
 CONFIG := signoff/holsi.toml
 ARRAY_CONFIG := signoff/dac_array.toml
-LEAF_CONFIGS := signoff/pix_mirror.toml signoff/pulser.toml
+LEAF_CONFIGS := signoff/pix_mirror.toml signoff/pulser.toml signoff/pix_select.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
-GDS := build/gds/dac_array.gds build/gds/pix_mirror.gds build/gds/pulser.gds
+GDS := build/gds/dac_array.gds build/gds/pix_mirror.gds build/gds/pulser.gds build/gds/pix_select.gds
 BENCHES := trim linearity column ripple step power loop startup whole noise
 
 .PHONY: all main test pytest signoff pending env gds retarget block trim-range $(BENCHES)
@@ -22,12 +22,12 @@ gds: $(GDS)
 build/gds/dac_array.gds: layout/dac_array.py
 	$(PYTHON_EXE) layout/dac_array.py
 
-# one run writes both leaves
-build/gds/pulser.gds: build/gds/pix_mirror.gds
+# one run writes the three leaves
+build/gds/pulser.gds build/gds/pix_select.gds: build/gds/pix_mirror.gds
 build/gds/pix_mirror.gds: layout/pixel.py
 	$(PYTHON_EXE) layout/pixel.py
 
-doc/pixel_layout.png: layout/plot_pixel.py build/gds/pix_mirror.gds build/gds/pulser.gds
+doc/pixel_layout.png: layout/plot_pixel.py build/gds/pix_mirror.gds build/gds/pulser.gds build/gds/pix_select.gds
 	python3 layout/plot_pixel.py
 
 $(BENCHES): $(GDS)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/pixel_layout.png from build/gds/pix_mirror.gds and pulser.gds (run layout/pixel.py first)."""
+"""Generates doc/pixel_layout.png from build/gds/pix_mirror.gds, pulser.gds and pix_select.gds (run layout/pixel.py first)."""
 
 import pathlib
 import sys
@@ -52,11 +52,17 @@ def finger_map(axis, grid, title, names):
 
 
 def main():
-    images = {name: render(name) for name in ("pix_mirror", "pulser")}
+    images = {name: render(name) for name in ("pix_mirror", "pulser", "pix_select")}
     figure = plt.figure(figsize=(9.0, 6.0), dpi=110)
     grid = figure.add_gridspec(2, 3, width_ratios=[1, 1, 1.1], height_ratios=[1, 1])
-    for column, (name, (image, box)) in enumerate(images.items()):
-        axis = figure.add_subplot(grid[:, column])
+
+    # the select stage is a single row, so it goes under the pulser
+    pulser_height = images["pulser"][1].height()
+    select_height = images["pix_select"][1].height()
+    middle = grid[:, 1].subgridspec(2, 1, height_ratios=[pulser_height, select_height + 8.0], hspace=0.6)
+    places = {"pix_mirror": grid[:, 0], "pulser": middle[0], "pix_select": middle[1]}
+    for name, (image, box) in images.items():
+        axis = figure.add_subplot(places[name])
         axis.imshow(image, extent=(box.left, box.right, box.bottom, box.top))
         axis.set_title(f"{name}: {box.width():.1f} x {box.height():.1f} um", fontsize=9)
         axis.set_xlabel("um", fontsize=8)
