@@ -41,16 +41,17 @@ let vdd_level = @vddp[dc]
 let high = 0.9*vdd_level
 let low = 0.1*vdd_level
 let half = vdd_level/2
-set half = "$&half"
+set mid = "$&half"
 
-* Expected levels between the events, each window clear of the edges. SEL must hold its 1
-* through the shift of the 0 at 260 ns.
-set nodes = ( sel sdo sel sdo sel sdo sel sel sdo sel sdo )
-set levels = ( 0 1 1 1 0 0 1 0 1 0 1 )
-set starts = ( 2n 30n 190n 30n 310n 270n 430n 490n 390n 310n 490n )
-set stops = ( 178n 118n 298n 258n 418n 378n 478n 518n 478n 418n 518n )
+* Expected levels between the events in time order, each window clear of the edges: SEL low
+* under reset through a strobe with SDO high, the 1 latched and held through the shift of the 0,
+* the 0 latched, a 1 latched, reset again.
+set nodes = ( sel sdo sel sdo sel sdo sel sel )
+set levels = ( 0 1 1 0 0 1 1 0 )
+set starts = ( 2n 30n 190n 270n 310n 390n 430n 490n )
+set stops = ( 178n 258n 298n 378n 418n 518n 478n 518n )
 let wrong = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11
+foreach k 1 2 3 4 5 6 7 8
   set node = $nodes[$k]
   set from = $starts[$k]
   set to = $stops[$k]
@@ -78,11 +79,11 @@ echo "wrong_levels = $&wrong"
 
 * Delays for the datasheet, in seconds, printed by the measures alone. The flip-flop wakes up
 * in either state, so the clock-to-Q rise is taken at the fourth shift.
-meas tran clk_to_q_rise trig v(sclk) val=$half td=370n rise=1 targ v(sdo) val=$half td=370n rise=1
-meas tran clk_to_q_fall trig v(sclk) val=$half td=250n rise=1 targ v(sdo) val=$half td=250n fall=1
-meas tran supd_to_sel_rise trig v(supd) val=$half td=170n rise=1 targ v(sel) val=$half td=170n rise=1
-meas tran supd_to_sel_fall trig v(supd) val=$half td=290n rise=1 targ v(sel) val=$half td=290n fall=1
-meas tran reset_to_sel trig v(rst_n) val=$half fall=1 targ v(sel) val=$half fall=last
+meas tran clk_to_q_rise trig v(sclk) val=$mid td=370n rise=1 targ v(sdo) val=$mid td=370n rise=1
+meas tran clk_to_q_fall trig v(sclk) val=$mid td=250n rise=1 targ v(sdo) val=$mid td=250n fall=1
+meas tran supd_to_sel_rise trig v(supd) val=$mid td=170n rise=1 targ v(sel) val=$mid td=170n rise=1
+meas tran supd_to_sel_fall trig v(supd) val=$mid td=290n rise=1 targ v(sel) val=$mid td=290n fall=1
+meas tran reset_to_sel trig v(rst_n) val=$mid fall=1 targ v(sel) val=$mid fall=last
 .endc
 
 .end
