@@ -78,14 +78,24 @@ DRIVE = [
 ]
 
 # select stage, left to right: kit cell and its pins' nets
+# One tap cell between the two keeps every device within 7.4 um of a well tie.
 SELECT = [
     ("dfxtp_1", {"CLK": "SCLK", "D": "SDI", "Q": "SDO"}),
+    ("tapvpwrvgnd_1", {}),
     ("dlrtp_1", {"D": "SDO", "GATE": "SUPD", "RESET_B": "RST_N", "Q": "SEL"}),
 ]
-SELECT_PORTS = ["SCLK", "SDI", "SUPD", "RST_N", "VDDP", "VSSL", "SDO", "SEL"]
-# The chain's pins go to opposite ends of the row, where the stages of the pixels below and
-# above meet them.
-SELECT_EDGES = {"SDI": "left", "SDO": "right"}
+# Each net runs on a met2 track over the row to its pin at one end: edge and height (um). The
+# chain's pins sit at opposite ends, where the stages of the pixels below and above meet them.
+# The heights keep every contact's met1 pad clear of the rails and of the cells' own met1
+# straps, which hold both D contacts below 1.1 um, and tracks that reach one end 0.4 um apart.
+SELECT_TRACKS = {
+    "SCLK": ("left", 1.5),
+    "SDI": ("left", 1.07),
+    "SDO": ("right", 1.07),
+    "SUPD": ("right", 1.5),
+    "RST_N": ("right", 0.6),
+    "SEL": ("right", 1.95),
+}
 
 # GDS layer and datatype
 NWELL = (64, 20)
@@ -102,6 +112,7 @@ LI = (67, 20)
 LI_LABEL = (67, 5)
 MCON = (67, 44)
 MET1 = (68, 20)
+MET1_LABEL = (68, 5)
 VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
@@ -520,17 +531,36 @@ def pin_spots(layout, kit, pins):
     return result
 
 
+def pin_contact(layout, kit, pin, y):
+    """x of a contact on the pin's li1 at height y whose met1 pad clears the cell's own met1."""
+    shapes = kdb.Region(kit.begin_shapes_rec(layout.layer(*LI))).merged()
+    metal = kdb.Region(kit.begin_shapes_rec(layout.layer(*MET1))).merged()
+    labels = [kdb.Point(shape.text.x, shape.text.y) for shape in kit.shapes(layout.layer(*LI_LABEL)).each()
+              if shape.is_text() and shape.text.string == pin]
+    pin_shape = kdb.Region([polygon for polygon in shapes.each()
+                            if any(polygon.inside(point) for point in labels)])
+    box = pin_shape.bbox()
+    fits = []
+    for step in range(box.width() // 5 + 1):
+        x = snap(box.left / 1000 + 0.005 * step)
+        cut = kdb.Region(dbox(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+        pad = kdb.Region(dbox(x - 0.13, y - 0.17, x + 0.13, y + 0.17)).sized(139)
+        if (cut - pin_shape).is_empty() and (pad & metal).is_empty():
+            fits.append(x)
+    assert fits, f"no contact on pin {pin} at {y} um"
+    return fits[len(fits) // 2]
+
+
 class Block:
     """Bands stacked upwards with a channel of tracks below, between and above them, and one
     met3 trunk for each net that has more than one track or is labelled."""
 
-    def __init__(self, layout, name, ports, probes, edges=None):
+    def __init__(self, layout, name, ports, probes):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.paint = Painter(layout, self.cell)
         self.ports = ports
         self.probes = probes
-        self.edges = edges or {}
         self.tracks = collections.defaultdict(list)
         self.straps = []
         self.y = 0.0
@@ -643,11 +673,6 @@ class Block:
                 middle = (low + high) / 2
                 steps = int((high - low) / 0.1) + 1
                 candidates = [middle + sign * 0.05 * step for step in range(steps) for sign in (1, -1)]
-            elif net in self.edges:
-                # a pin at an end of the block, its trunk as far out as the others allow
-                edge = 0.2 if self.edges[net] == "left" else self.width - TRUNK_W - 0.2
-                sign = 1 if self.edges[net] == "left" else -1
-                candidates = [edge + sign * 0.05 * step for step in range(2000)]
             else:
                 middle = sum((track[3] + track[4]) / 2 for track in self.tracks[net]) / len(self.tracks[net])
                 middle = min(max(middle - TRUNK_W / 2, 0.2), self.width - TRUNK_W - 0.2)
@@ -750,8 +775,8 @@ def centroid(grid, drain):
             sum(row for _, row in places) / len(places) - (len(grid) - 1) / 2)
 
 
-def build_block(layout, name, bands, ports, probes, edges=None):
-    block = Block(layout, name, ports, probes, edges)
+def build_block(layout, name, bands, ports, probes):
+    block = Block(layout, name, ports, probes)
     width = 0.0
     for index, band in enumerate(bands):
         drawn = Band(layout, f"{name}_band{index}")
@@ -794,6 +819,37 @@ def pulser_bands(grid):
     return bands
 
 
+def select_block(layout):
+    """The select stage's kit cells in one row with their nets on met2 over the row."""
+    cell = layout.create_cell("pix_select")
+    paint = Painter(layout, cell)
+    contacts = collections.defaultdict(list)
+    x = 0.0
+    for name, pins in SELECT:
+        kit = layout.cell(f"sky130_fd_sc_hd__{name}")
+        cell.insert(kdb.DCellInstArray(kit.cell_index(), kdb.DTrans(x, 0)))
+        for pin, net in pins.items():
+            contacts[net].append(x + pin_contact(layout, kit, pin, SELECT_TRACKS[net][1]))
+        x += round(kit.dbbox().width() - 0.38, 3)
+
+    # Tracks end at the ends of the kit cells' n-well, which bound the block.
+    left, right = -0.19, x + 0.19
+    for net, (edge, y) in SELECT_TRACKS.items():
+        xs = contacts[net]
+        for contact_x in xs:
+            paint.square(MCON, contact_x - 0.085, y - 0.085, 0.17)
+            paint.box(MET1, contact_x - 0.13, y - 0.17, contact_x + 0.13, y + 0.17)
+            paint.square(VIA, contact_x - 0.075, y - 0.075, 0.15)
+        low, high = (left, max(xs) + 0.2) if edge == "left" else (min(xs) - 0.2, right)
+        paint.box(MET2, low, y - 0.13, high, y + 0.13)
+        paint.label(MET2_LABEL, net, low + 0.1 if edge == "left" else high - 0.1, y)
+
+    # supplies on the cells' rails
+    paint.label(MET1_LABEL, "VSSL", x / 2, 0.0)
+    paint.label(MET1_LABEL, "VDDP", x / 2, CELL_HEIGHT)
+    return cell
+
+
 def print_map(title, grid):
     print(title)
     for line in reversed(grid):
@@ -814,15 +870,15 @@ def main():
         if name == "pulser":
             layout.read(str(KIT_CELLS))
             grid = pair_map()
-            block = build_block(layout, name, pulser_bands(grid), PULSER_PORTS, PULSER_PROBES)
+            top = build_block(layout, name, pulser_bands(grid), PULSER_PORTS, PULSER_PROBES).cell
             print_map("pulser pair, finger pairs by drain, top row first (A: XP1, B: XP3, d: dummy)", grid)
         elif name == "pix_mirror":
             grid = mirror_map()
-            block = build_block(layout, name, mirror_bands(grid), MIRROR_PORTS, MIRROR_PROBES)
+            top = build_block(layout, name, mirror_bands(grid), MIRROR_PORTS, MIRROR_PROBES).cell
             print_map("pix_mirror units, finger pairs by drain, top row first (A: inputs, B: output, d: dummy)", grid)
         else:
             layout.read(str(KIT_CELLS))
-            block = build_block(layout, name, [("cells", SELECT)], SELECT_PORTS, [], SELECT_EDGES)
+            top = select_block(layout)
         if grid:
             for drain in ("A", "B"):
                 dx, dy = centroid(grid, drain)
@@ -830,9 +886,9 @@ def main():
 
         # drop the kit cells that are not placed
         for index in list(layout.each_top_cell()):
-            if index != block.cell.cell_index():
+            if index != top.cell_index():
                 layout.cell(index).prune_cell()
-        box = block.cell.dbbox()
+        box = top.dbbox()
         areas[name] = (box.width(), box.height())
         layout.write(str(args.output / f"{name}.gds"))
 
