@@ -13,9 +13,6 @@ CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
 # source and drain beside each gate of our own devices, shared with the next gate in a row
 DIFFUSION_UM = 0.29
 
-# the kill-mask stage is not in the netlists: a shift stage, its shadow latch and the SEL gate
-KILL_STAGE = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__and2_1")
-
 # device groups by instance name, first match wins
 GROUPS = (
     ("mirror", r"^XI[B]\d|^XOB$", "mirror units, matched"),
@@ -85,13 +82,19 @@ def cell_footprints(lef: Path, names) -> dict:
     return footprints
 
 
+# netlists and the group of each one's devices
+BLOCKS = {"pix_mirror": "mirror", "pulser": "pulser", "pix_select": "select", "pixel": "mirror"}
+KIT_PART = {"mirror": "select inverter", "pulser": "drive logic, kit cells",
+            "select": "shift stage and shadow latch, kit cells"}
+
+
 def measure(pdk_root: Path) -> list:
     """Rows of (group, part, gate area um2, drawn estimate um2)."""
     ours = {}
-    for name in ("pixel", "pix_mirror", "pulser"):
+    for name in BLOCKS:
         ours.update(subcircuits((ROOT / "spice" / f"{name}.spice").read_text()))
     kit = subcircuits((pdk_root / CELLS / "spice" / "sky130_fd_sc_hd.spice").read_text())
-    for name in ("pixel", "pix_mirror", "pulser"):
+    for name in BLOCKS:
         if name not in ours:
             raise AreaError(f"spice/{name}.spice holds no subcircuit {name}")
 
@@ -103,8 +106,7 @@ def measure(pdk_root: Path) -> list:
         rows[key] = (old[0] + gate, old[1] + drawn)
 
     cells_used = []
-    for block in ("pix_mirror", "pulser", "pixel"):
-        group = "mirror" if block in ("pix_mirror", "pixel") else "pulser"
+    for block, group in BLOCKS.items():
         for words in ours[block]:
             size = device_size(words, 1.0)
             if size is not None:
@@ -130,19 +132,15 @@ def measure(pdk_root: Path) -> list:
             cells_used.append((group, cell, gate))
 
     lef = pdk_root / CELLS / "lef" / "sky130_fd_sc_hd.lef"
-    footprints = cell_footprints(lef, {cell for _, cell, _ in cells_used} | set(KILL_STAGE))
+    footprints = cell_footprints(lef, {cell for _, cell, _ in cells_used})
     for group, cell, gate in cells_used:
-        part = "select inverter" if group == "mirror" else "drive logic, kit cells"
-        add(group, part, gate, footprints[cell])
-    for cell in KILL_STAGE:
-        gate = sum(device_size(device, 1.0)[0] * device_size(device, 1.0)[1] for device in kit[cell])
-        add("kill stage", "shift stage, shadow latch, SEL gate (kit cells, not in the netlists)",
-            gate, footprints[cell])
+        add(group, KIT_PART[group], gate, footprints[cell])
     return [(group, part, gate, drawn) for (group, part), (gate, drawn) in rows.items()]
 
 
 # drawn leaves (layout/pixel.py) and the groups whose devices they hold
-LEAVES = {"pix_mirror": ("mirror", "pix_mirror"), "pulser": ("pulser", "pulser")}
+LEAVES = {"pix_mirror": ("mirror", "pix_mirror"), "pulser": ("pulser", "pulser"),
+          "pix_select": ("select", "pix_select")}
 
 
 def leaf_parts(block: str) -> set:
@@ -150,7 +148,7 @@ def leaf_parts(block: str) -> set:
     parts = set()
     for words in subcircuits((ROOT / "spice" / f"{block}.spice").read_text())[block]:
         if device_size(words, 1.0) is None:
-            parts.add("drive logic, kit cells")
+            parts.add(KIT_PART[LEAVES[block][0]])
             continue
         for group, pattern, part in GROUPS:
             if group == LEAVES[block][0] and re.search(pattern, words[0]):
