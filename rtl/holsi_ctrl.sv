@@ -1,8 +1,10 @@
 // HOLSI injection controller, in the column periphery on one 50 MHz clock (20 ns period).
 // A serial port sampled in the CLK domain shifts frames into a shadow register, and a frame
 // either configures the DAC, the pulse width and the pixel address or loads the 64-bit kill mask.
-// The live registers and the kill latches take a frame only while INJ is low, and a trigger
-// gives one INJ pulse of the loaded width once the hold-off that follows every change has run out.
+// Whenever the selection they give differs from what the pixels' select latches hold, the new
+// pattern is shifted up the column's chain on SCLK and SDATA and taken by every latch at SUPD.
+// Frames, shifts and strobes wait for INJ low, and a trigger gives one INJ pulse of the loaded
+// width once the column is up to date and the hold-off that follows every change has run out.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -18,7 +20,10 @@ module holsi_ctrl #(
   input  wire        SLOAD,
   input  wire        TRIG,
   output logic       INJ,
-  output logic [63:0] SEL,
+  output logic       SCLK,
+  output logic       SDATA,
+  output logic       SUPD,
+  output logic       SRST_N,
   output logic [7:0] CODE,
   output logic       GAIN,
   output logic [4:0] TRIM,
@@ -40,6 +45,7 @@ module holsi_ctrl #(
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
+  assign SRST_N  = reset_n;
 
   // input synchronisers, with one more stage on the strobes for edge detection
   logic [2:0] sck_sync, sload_sync, trig_sync;
@@ -83,7 +89,7 @@ module holsi_ctrl #(
   wire kill_frame   = sload_rise && bit_count == KILL_BITS
                       && shifter[KILL_BITS-1 -: 8] == HEADER_KILL;
 
-  // shadow of the last accepted frames, waiting for INJ low
+  // shadow of the last accepted frames, waiting for INJ low and an idle chain
   logic [29:0] config_shadow;
   logic [63:0] kill_shadow;
   logic        config_pending, kill_pending;
@@ -99,28 +105,29 @@ module holsi_ctrl #(
   logic [9:0]            remaining;
   logic                  trigger_pending;
 
-  wire apply = (config_pending || kill_pending) && !INJ;
+  // column chain state
+  localparam logic [1:0] CHAIN_IDLE   = 2'd0;
+  localparam logic [1:0] CHAIN_SHIFT  = 2'd1;
+  localparam logic [1:0] CHAIN_WAIT   = 2'd2;
+  localparam logic [1:0] CHAIN_UPDATE = 2'd3;
 
-  // the frame fields as the live registers will hold them
-  wire [7:0]  next_code      = config_pending ? config_shadow[29:22] : CODE;
-  wire        next_gain      = config_pending ? config_shadow[21]    : GAIN;
-  wire [4:0]  next_trim      = config_pending ? config_shadow[20:16] : TRIM;
-  wire [9:0]  next_width     = config_pending ? config_shadow[15:6]  : width;
-  wire [5:0]  next_address   = config_pending ? config_shadow[5:0]   : address;
-  wire        next_addressed = config_pending ? 1'b1                 : addressed;
-  wire [63:0] next_killed    = kill_pending   ? kill_shadow          : killed;
+  logic [1:0]  chain_state;
+  logic [5:0]  chain_bit;
+  logic [63:0] column;  // what the pixels' latches hold
 
-  logic [63:0] next_sel;
+  logic [63:0] pattern;
   always_comb begin
-    next_sel = '0;
-    if (next_addressed) next_sel[next_address] = 1'b1;
-    next_sel = next_sel & ~next_killed;
+    pattern = '0;
+    if (addressed) pattern[address] = 1'b1;
+    pattern = pattern & ~killed;
   end
 
-  // the longer count wins when both apply
-  wire [HOLD_WIDTH-1:0] hold_start =
-      next_sel != SEL ? HOLD_WIDTH'(HOLD_SELECT) :
-      config_pending  ? HOLD_WIDTH'(HOLD_CONFIG) : '0;
+  wire column_stale = pattern != column;
+  wire chain_busy   = chain_state != CHAIN_IDLE || column_stale;
+  wire shift_start  = chain_state == CHAIN_IDLE && column_stale && !INJ;
+
+  // A frame waits for the chain as well, so that the pattern never changes during a shift.
+  wire apply = (config_pending || kill_pending) && !INJ && !chain_busy;
 
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
@@ -143,7 +150,7 @@ module holsi_ctrl #(
       end
     end
 
-  // live registers and kill latches, changed only while INJ is low
+  // live registers and kill latches
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
       CODE      <= '0;
@@ -153,29 +160,82 @@ module holsi_ctrl #(
       address   <= '0;
       addressed <= 1'b0;
       killed    <= '0;
-      SEL       <= '0;
     end else if (apply) begin
-      CODE      <= next_code;
-      GAIN      <= next_gain;
-      TRIM      <= next_trim;
-      width     <= next_width;
-      address   <= next_address;
-      addressed <= next_addressed;
-      killed    <= next_killed;
-      SEL       <= next_sel;
+      if (config_pending) begin
+        CODE      <= config_shadow[29:22];
+        GAIN      <= config_shadow[21];
+        TRIM      <= config_shadow[20:16];
+        width     <= config_shadow[15:6];
+        address   <= config_shadow[5:0];
+        addressed <= 1'b1;
+      end
+      if (kill_pending) killed <= kill_shadow;
     end
+
+  // shift, bit 63 first, then the strobe
+  // The pattern is frozen from the shift's start to the strobe, so SDATA is read from it bit by
+  // bit instead of from a copy. SDATA moves only on the CLK edge where SCLK falls.
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      chain_state <= CHAIN_IDLE;
+      chain_bit   <= '0;
+      SCLK        <= 1'b0;
+      SDATA       <= 1'b0;
+      SUPD        <= 1'b0;
+      column      <= '0;
+    end else begin
+      case (chain_state)
+        CHAIN_IDLE:
+          if (shift_start) begin
+            chain_state <= CHAIN_SHIFT;
+            chain_bit   <= 6'd63;
+            SDATA       <= pattern[63];
+          end
+        CHAIN_SHIFT:
+          if (!SCLK) begin
+            SCLK <= 1'b1;
+          end else begin
+            SCLK <= 1'b0;
+            if (chain_bit == 0) begin
+              chain_state <= CHAIN_WAIT;
+              SDATA       <= 1'b0;
+            end else begin
+              chain_bit <= chain_bit - 6'd1;
+              SDATA     <= pattern[chain_bit - 6'd1];
+            end
+          end
+        // One CLK each for the wait and the strobe is ample, because the column's lines
+        // settle within a few ns against the 20 ns period.
+        CHAIN_WAIT: begin
+          chain_state <= CHAIN_UPDATE;
+          SUPD        <= 1'b1;
+          column      <= pattern;
+        end
+        default: begin
+          chain_state <= CHAIN_IDLE;
+          SUPD        <= 1'b0;
+        end
+      endcase
+    end
+
+  // The select count starts with SUPD, when the column's SELs change, and the configuration
+  // count when its frame applies. The longer wins.
+  wire [HOLD_WIDTH-1:0] hold_start =
+      chain_state == CHAIN_WAIT ? HOLD_WIDTH'(HOLD_SELECT) :
+      apply && config_pending   ? HOLD_WIDTH'(HOLD_CONFIG) : '0;
 
   // hold-off: leaving reset counts as a SEL change
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n)
       hold <= HOLD_WIDTH'(HOLD_SELECT);
-    else if (apply && hold_start > hold)
+    else if (hold_start > hold)
       hold <= hold_start;
     else if (hold != 0)
       hold <= hold - 1'b1;
 
   // trigger and pulse; a trigger during a pulse is dropped
-  wire fire = trigger_pending && hold == 0 && !config_pending && !kill_pending && !INJ;
+  wire fire = trigger_pending && hold == 0 && !config_pending && !kill_pending && !INJ
+              && !chain_busy;
 
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
@@ -195,7 +255,8 @@ module holsi_ctrl #(
       end
     end
 
-  assign BUSY = INJ || hold != 0 || config_pending || kill_pending || trigger_pending;
+  assign BUSY = INJ || hold != 0 || config_pending || kill_pending || trigger_pending
+                || chain_busy;
 
 endmodule
 

@@ -5,20 +5,19 @@
 module holsi_ctrl_reset_tb;
 
   logic CLK = 1'bx, RST_N = 1'bx, SCK = 1'bx, SDI = 1'bx, SLOAD = 1'bx, TRIG = 1'bx;
-  wire INJ, GAIN, BUSY;
-  wire [63:0] SEL;
+  wire INJ, SCLK, SDATA, SUPD, SRST_N, GAIN, BUSY;
   wire [7:0] CODE;
   wire [4:0] TRIM;
 
   holsi_ctrl dut (.*);
 
-  wire [79:0] outputs = {INJ, SEL, CODE, GAIN, TRIM, BUSY};
-  logic [79:0] unknown = '0;
+  wire [19:0] outputs = {INJ, SCLK, SDATA, SUPD, SRST_N, CODE, GAIN, TRIM, BUSY};
+  logic [19:0] unknown = '0;
   int checks = 0;
   int seed = 7;
 
   task automatic check();
-    for (int i = 0; i < 80; i++)
+    for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown[i] = 1'b1;
     checks++;
   endtask
@@ -65,7 +64,7 @@ module holsi_ctrl_reset_tb;
       check();
     end
 
-    for (int i = 0; i < 80; i++)
+    for (int i = 0; i < $bits(outputs); i++)
       if (unknown[i]) $display("unknown output bit %0d", i);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", $countones(unknown));

@@ -9,16 +9,32 @@ module holsi_ctrl_tb;
   localparam real PERIOD = 20.0;
   localparam logic [7:0] HEADER_CONFIG = 8'hC5;
   localparam logic [7:0] HEADER_KILL = 8'h3A;
+  localparam int PIXELS = 64;
+  // from a frame's apply to SUPD's rise: the shift starts on the next edge, takes two cycles
+  // a pixel and leaves SCLK low for one cycle before the strobe
+  localparam int APPLY_TO_UPDATE = 1 + 2 * PIXELS + 1;
 
   logic CLK = 0, RST_N = 1, SCK = 0, SDI = 0, SLOAD = 0, TRIG = 0;
-  wire INJ, GAIN, BUSY;
-  wire [63:0] SEL;
+  wire INJ, SCLK, SDATA, SUPD, SRST_N, GAIN, BUSY;
   wire [7:0] CODE;
   wire [4:0] TRIM;
 
   holsi_ctrl dut (.*);
 
   always #(PERIOD / 2) CLK = ~CLK;
+
+  // ---------------------------------------------------------------- column
+  // Pixel k's flip-flop is chain[k], and pixel 0 takes SDATA. The flip-flops power up unknown,
+  // and SEL is what the pixels' latches pass on, so an X reaching SEL is a fault of the sequence.
+  logic [PIXELS-1:0] chain;
+  logic [PIXELS-1:0] SEL;
+
+  always @(posedge SCLK) chain <= {chain[PIXELS-2:0], SDATA};
+
+  always @(SRST_N or SUPD or chain)
+    if (SRST_N === 1'b0) SEL = '0;
+    else if (SRST_N !== 1'b1 || SUPD === 1'bx || SUPD === 1'bz) SEL = 'x;
+    else if (SUPD) SEL = chain;
 
   int failures = 0;
   int printed = 0;
@@ -54,7 +70,9 @@ module holsi_ctrl_tb;
   int m_code, m_gain, m_trim, m_width, m_address;
   bit m_addressed;
   bit [63:0] m_killed;
-  bit [63:0] m_sel;
+  bit [63:0] m_column, m_shifting;
+  int m_shift;
+  bit m_sclk, m_sdata, m_supd;
 
   function automatic bit [63:0] select_of(int address, bit addressed, bit [63:0] killed);
     bit [63:0] sel = 0;
@@ -68,29 +86,40 @@ module holsi_ctrl_tb;
     m_inj = 0; m_left = 0; m_hold = HOLD_SELECT; m_trigger = 0;
     m_config_wait = 0; m_kill_wait = 0; m_config_frame = 0; m_kill_frame = 0;
     m_code = 0; m_gain = 0; m_trim = 16; m_width = 0; m_address = 0; m_addressed = 0;
-    m_killed = 0; m_sel = 0;
+    m_killed = 0; m_column = 0; m_shifting = 0;
+    m_shift = -1; m_sclk = 0; m_sdata = 0; m_supd = 0;
   endtask
 
+  function automatic bit [63:0] model_pattern();
+    return select_of(m_address, m_addressed, m_killed);
+  endfunction
+
+  function automatic bit model_chain_busy();
+    return m_shift >= 0 || model_pattern() != m_column;
+  endfunction
+
   task automatic model_step();
-    bit sck_edge, sload_edge, trig_edge, apply, fire, take_config, take_kill;
+    bit sck_edge, sload_edge, trig_edge, apply, fire, take_config, take_kill, busy;
     bit [29:0] config_frame;
-    bit [63:0] kill_frame, sel_next;
+    bit [63:0] kill_frame, pattern;
     int hold_next, start;
 
     sck_edge = m_sck[1] && !m_sck[2];
     sload_edge = m_sload[1] && !m_sload[2];
     trig_edge = m_trig[1] && !m_trig[2];
-    take_config = m_config_wait && !m_inj;
-    take_kill = m_kill_wait && !m_inj;
+    pattern = model_pattern();
+    busy = model_chain_busy();
+    take_config = m_config_wait && !m_inj && !busy;
+    take_kill = m_kill_wait && !m_inj && !busy;
     apply = take_config || take_kill;
-    fire = m_trigger && m_hold == 0 && !m_config_wait && !m_kill_wait && !m_inj;
+    fire = m_trigger && m_hold == 0 && !m_config_wait && !m_kill_wait && !m_inj && !busy;
     config_frame = m_config_frame;
     kill_frame = m_kill_frame;
-
-    // live registers, kill latches and hold-off, from the frames held before this edge
     hold_next = m_hold > 0 ? m_hold - 1 : 0;
+    start = 0;
+
+    // live registers and kill latches, from the frames held before this edge
     if (apply) begin
-      start = 0;
       if (take_config) begin
         m_code = config_frame[29:22];
         m_gain = config_frame[21];
@@ -101,13 +130,31 @@ module holsi_ctrl_tb;
         start = HOLD_CONFIG;
       end
       if (take_kill) m_killed = kill_frame;
-      sel_next = select_of(m_address, m_addressed, m_killed);
-      if (sel_next != m_sel) start = HOLD_SELECT;
-      if (start > m_hold) hold_next = start;
-      m_sel = sel_next;
       m_config_wait = 0;
       m_kill_wait = 0;
     end
+
+    // Column sequence, counted in cycles from the shift's start: SDATA takes bit 63 - c / 2 on
+    // even cycles c below 128, SCLK is high on the odd ones, SUPD is high on cycle 129.
+    if (m_shift >= 0) begin
+      m_shift++;
+    end else if (pattern != m_column && !m_inj) begin
+      m_shift = 0;
+      m_shifting = pattern;
+    end
+    if (m_shift == 2 * PIXELS + 2) m_shift = -1;
+    m_sclk = m_shift >= 0 && m_shift < 2 * PIXELS && m_shift % 2 == 1;
+    if (m_shift >= 0 && m_shift < 2 * PIXELS && m_shift % 2 == 0)
+      m_sdata = m_shifting[PIXELS - 1 - m_shift / 2];
+    else if (m_shift == 2 * PIXELS)
+      m_sdata = 0;
+    m_supd = m_shift == 2 * PIXELS + 1;
+    if (m_supd) begin
+      m_column = m_shifting;
+      start = HOLD_SELECT;
+    end
+
+    if (start > m_hold) hold_next = start;
     m_hold = hold_next;
 
     // frames: header first, 38 bits configure, 72 bits load the kill mask
@@ -161,24 +208,52 @@ module holsi_ctrl_tb;
   end
 
   // ---------------------------------------------------------------- comparison and monitors
-  int since_select = 0, since_config = 0;
-  int mismatches = 0;
+  int since_select = 0, since_config = 0, since_update = 0;
+  int sclk_rises = 0;
   logic [63:0] last_sel;
   logic [7:0] last_code;
-  logic last_gain, last_inj;
+  logic last_gain, last_inj, last_sclk, last_sdata, last_supd;
   logic [4:0] last_trim;
   bit checking = 0;
 
   always @(negedge CLK) begin
     if (checking) begin
-      if (INJ !== m_inj || SEL !== m_sel || CODE !== m_code[7:0] || GAIN !== m_gain[0]
-          || TRIM !== m_trim[4:0])
-        fail($sformatf("outputs INJ=%b SEL=%h CODE=%0d GAIN=%b TRIM=%0d, model %b %h %0d %0d %0d",
-                       INJ, SEL, CODE, GAIN, TRIM, m_inj, m_sel, m_code, m_gain, m_trim));
-      if (BUSY !== (m_inj || m_hold != 0 || m_config_wait || m_kill_wait || m_trigger))
+      if (INJ !== m_inj || CODE !== m_code[7:0] || GAIN !== m_gain[0] || TRIM !== m_trim[4:0])
+        fail($sformatf("outputs INJ=%b CODE=%0d GAIN=%b TRIM=%0d, model %b %0d %0d %0d",
+                       INJ, CODE, GAIN, TRIM, m_inj, m_code, m_gain, m_trim));
+      if (SCLK !== m_sclk || SDATA !== m_sdata || SUPD !== m_supd || SRST_N !== m_reset[1])
+        fail($sformatf("column lines SCLK=%b SDATA=%b SUPD=%b SRST_N=%b, model %b %b %b %b",
+                       SCLK, SDATA, SUPD, SRST_N, m_sclk, m_sdata, m_supd, m_reset[1]));
+      if (SEL !== m_column) fail($sformatf("column SEL=%h, model %h", SEL, m_column));
+      if (BUSY !== (m_inj || m_hold != 0 || m_config_wait || m_kill_wait || m_trigger
+                    || model_chain_busy()))
         fail($sformatf("BUSY=%b against the model", BUSY));
       if ($countones(SEL) > 1) fail($sformatf("more than one SEL: %h", SEL));
-      if ((SEL & m_killed) != 0) fail($sformatf("a killed pixel is selected: %h", SEL));
+      if (!model_chain_busy() && (SEL & m_killed) != 0)
+        fail($sformatf("a killed pixel is selected: %h", SEL));
+
+      // column lines: quiet around every pulse, SDATA moving only with SCLK low
+      if ((INJ || last_inj) && (SCLK !== last_sclk || SDATA !== last_sdata || SUPD !== last_supd))
+        fail("SCLK, SDATA or SUPD moved with INJ high");
+      if (SDATA !== last_sdata && SCLK !== 1'b0) fail("SDATA moved with SCLK high");
+      if (SCLK === 1'b1 && last_sclk === 1'b1) fail("SCLK high for more than one cycle");
+      if (SRST_N === 1'b0) begin
+        sclk_rises = 0;
+        since_update = 0;
+      end
+      if (SCLK === 1'b1 && last_sclk === 1'b0) begin
+        sclk_rises++;
+        if (SUPD !== 1'b0) fail("SCLK rose with SUPD high");
+        if (sclk_rises > PIXELS) fail("more SCLK edges than pixels before a strobe");
+      end
+      if (SUPD === 1'b1 && last_supd === 1'b0) begin
+        if (sclk_rises != PIXELS) fail($sformatf("SUPD after %0d SCLK edges", sclk_rises));
+        if (SCLK !== 1'b0 || last_sclk !== 1'b0) fail("SUPD less than a cycle after SCLK fell");
+        sclk_rises = 0;
+        since_update = 0;
+      end else begin
+        since_update++;
+      end
 
       if (last_inj && INJ && (SEL !== last_sel || CODE !== last_code || GAIN !== last_gain
                               || TRIM !== last_trim))
@@ -188,8 +263,15 @@ module holsi_ctrl_tb;
       if (CODE !== last_code || GAIN !== last_gain || TRIM !== last_trim) since_config = 0;
       else since_config++;
       if (INJ && !last_inj) begin
+        if (sclk_rises != 0 || SUPD !== 1'b0)
+          fail($sformatf("INJ rose during a shift or before its strobe (%0d SCLK edges)",
+                         sclk_rises));
+        if (SEL !== model_pattern())
+          fail($sformatf("INJ rose with SEL=%h, pattern %h", SEL, model_pattern()));
         if (since_select < HOLD_SELECT)
           fail($sformatf("INJ rose %0d cycles after a SEL change", since_select));
+        if (since_update < HOLD_SELECT)
+          fail($sformatf("INJ rose %0d cycles after SUPD", since_update));
         if (since_config < HOLD_CONFIG)
           fail($sformatf("INJ rose %0d cycles after a configuration change", since_config));
       end
@@ -199,6 +281,9 @@ module holsi_ctrl_tb;
     last_gain = GAIN;
     last_trim = TRIM;
     last_inj = INJ;
+    last_sclk = SCLK;
+    last_sdata = SDATA;
+    last_supd = SUPD;
   end
 
   // ---------------------------------------------------------------- stimulus
@@ -208,7 +293,7 @@ module holsi_ctrl_tb;
     #($urandom_range(3, 16));
   endtask
 
-  task automatic shift(input logic [71:0] bits, input int count);
+  task automatic send_bits(input logic [71:0] bits, input int count);
     for (int i = count - 1; i >= 0; i--) begin
       SDI = bits[i];
       wait_cycles(2);
@@ -217,10 +302,18 @@ module holsi_ctrl_tb;
       SCK = 0;
     end
     wait_cycles(1);
+  endtask
+
+  task automatic send_load();
     SLOAD = 1;
     wait_cycles(3);
     SLOAD = 0;
     wait_cycles(1);
+  endtask
+
+  task automatic shift(input logic [71:0] bits, input int count);
+    send_bits(bits, count);
+    send_load();
   endtask
 
   function automatic logic [71:0] config_bits(int code, int gain, int trim, int width,
@@ -287,22 +380,34 @@ module holsi_ctrl_tb;
     return $rtoi((to - from) / PERIOD + 0.5);
   endfunction
 
-  task automatic reset_pulse();
-    RST_N = 0;
-    wait_cycles(3);
-    RST_N = 1;
-    wait_cycles(3);
+  // the next strobe of the column, then two cycles
+  task automatic wait_update(input string name);
+    int n = 0;
+    while (SUPD !== 1 && n < 4 * PIXELS) begin
+      @(negedge CLK);
+      n++;
+    end
+    if (SUPD !== 1) fail($sformatf("%s: no SUPD", name));
+    wait_cycles(2);
   endtask
 
-  realtime t_sel, t_code, t_inj, t_inj_fall;
+  realtime t_sel, t_code, t_inj, t_inj_fall, t_supd;
+  int updates = 0;
   always @(SEL) t_sel = $realtime;
   always @(CODE or GAIN or TRIM) t_code = $realtime;
   always @(posedge INJ) t_inj = $realtime;
   always @(negedge INJ) t_inj_fall = $realtime;
+  always @(posedge SUPD) begin
+    t_supd = $realtime;
+    updates++;
+  end
 
   initial begin
-    int delay, width, wanted;
+    int delay, width, wanted, updates_before;
     int widths[6];
+    int edges[6];
+    logic [63:0] mask;
+    realtime load_at;
     logic [63:0] sel_before;
     logic [7:0] code_before;
 
@@ -322,6 +427,9 @@ module holsi_ctrl_tb;
     checking = 1;
     if (SEL !== 0 || INJ !== 0 || CODE !== 0 || GAIN !== 0 || TRIM !== 16 || BUSY !== 1)
       fail("state after reset");
+    if (SCLK !== 0 || SDATA !== 0 || SUPD !== 0 || SRST_N !== 1)
+      fail("column lines after reset");
+    if (!$isunknown(chain)) fail("the column's flip-flops should still be unknown");
     trigger_pulse(delay, width, 1000);
     if (width != 0) fail("a pulse with width 0 after reset");
     wait_idle(1000);
@@ -386,12 +494,23 @@ module holsi_ctrl_tb;
     if (cycles_between(t_code, t_inj) != HOLD_CONFIG + 1) fail("hold-off after a trim change");
     wait_idle(1000);
 
-    // select hold-off: a new address and a trigger at once
+    // select hold-off: a new address and a trigger at once, counted from SUPD
     load_config(64, 0, 3, 30, 10);
     trigger_pulse(delay, width, 2000);
     if (cycles_between(t_sel, t_inj) != HOLD_SELECT + 1)
       fail($sformatf("select hold-off: INJ %0d cycles after SEL, count %0d",
                      cycles_between(t_sel, t_inj), HOLD_SELECT));
+    if (cycles_between(t_supd, t_inj) != HOLD_SELECT + 1)
+      fail($sformatf("select hold-off: INJ %0d cycles after SUPD", cycles_between(t_supd, t_inj)));
+    wait_idle(1000);
+
+    // both counts: the configuration's from the frame, the select count from SUPD
+    load_config(90, 1, 12, 30, 47);
+    trigger_pulse(delay, width, 2000);
+    if (cycles_between(t_code, t_supd) != APPLY_TO_UPDATE)
+      fail($sformatf("SUPD %0d cycles after the frame applied", cycles_between(t_code, t_supd)));
+    if (cycles_between(t_supd, t_inj) != HOLD_SELECT + 1 || SEL !== 64'h1 << 47)
+      fail("select hold-off after a new code and address");
     wait_idle(1000);
 
     // a trigger during a hold-off waits; a second one there gives no second pulse
@@ -432,17 +551,63 @@ module holsi_ctrl_tb;
     if (cycles_between(t_inj, t_inj_fall) != 300)
       fail($sformatf("pulse of %0d cycles under a load, loaded 300", cycles_between(t_inj, t_inj_fall)));
     if (SEL !== sel_before || CODE !== code_before) fail("SEL or CODE changed with INJ");
-    wait_cycles(3);
+    wait_update("load during a pulse");
     if (SEL !== 64'h1 << 12 || CODE !== 17) fail("the load did not take effect after the pulse");
-    if (cycles_between(t_inj_fall, t_sel) != 1) fail("the load did not follow INJ's fall by a cycle");
+    if (cycles_between(t_inj_fall, t_code) != 1) fail("the load did not follow INJ's fall by a cycle");
+    if (cycles_between(t_inj_fall, t_supd) != 1 + APPLY_TO_UPDATE)
+      fail($sformatf("SUPD %0d cycles after INJ fell", cycles_between(t_inj_fall, t_supd)));
     trigger_pulse(delay, width, 2000);
     if (cycles_between(t_sel, t_inj) != HOLD_SELECT + 1 || width != 40)
       fail("hold-off or width after a load during a pulse");
     wait_idle(1000);
 
+    // a frame during the shift waits for its strobe, then shifts again
+    load_config(55, 1, 16, 500, 12);
+    wait_idle(1000);
+    trigger();
+    wait_cycles(10);
+    load_config(50, 1, 16, 40, 20);
+    send_bits(config_bits(60, 1, 16, 40, 30), 38);
+    if (INJ !== 1 || CODE !== 55) fail("the pulse ended before the second frame");
+    updates_before = updates;
+    @(negedge INJ);
+    wait_cycles(40);
+    send_load();
+    if (sclk_rises == 0 || updates != updates_before) fail("the second frame missed the shift");
+    if (CODE !== 50) fail("the frame during a shift was taken");
+    wait_update("first of two frames");
+    if (SEL !== 64'h1 << 20) fail("first of two frames");
+    wait_update("second of two frames");
+    if (SEL !== 64'h1 << 30 || CODE !== 60) fail("second of two frames");
+    if (cycles_between(t_code, t_supd) != APPLY_TO_UPDATE)
+      fail("the second frame's shift did not follow its apply");
+    trigger_pulse(delay, width, 2000);
+    if (cycles_between(t_supd, t_inj) != HOLD_SELECT + 1 || width != 40)
+      fail("hold-off or width after two frames");
+    wait_idle(1000);
+
+    // a second frame taken a few cycles either side of the first one's apply after a pulse
+    for (int offset = -3; offset <= 3; offset++) begin
+      load_config(55, 1, 16, 400, 63);
+      wait_idle(1000);
+      trigger();
+      wait_cycles(10);
+      load_config(50, 1, 16, 40, 0);
+      send_bits(config_bits(60, 1, 16, 40, 31 + offset), 38);
+      load_at = t_inj + (398 + offset) * PERIOD + $urandom_range(3, 16);
+      if (load_at < $realtime) fail("the second frame's bits outlasted the pulse");
+      else #(load_at - $realtime);
+      send_load();
+      wait_idle(2000);
+      if (SEL !== 64'h1 << (31 + offset) || CODE !== 60)
+        fail($sformatf("a second frame %0d cycles from the first one's apply", offset));
+    end
+    load_config(20, 1, 16, 40, 12);
+    wait_idle(1000);
+
     // B2: killing the addressed pixel drops SEL and restarts the select count
     load_kill(64'h1 << 12);
-    wait_cycles(3);
+    wait_update("kill");
     if (SEL !== 0) fail("the killed addressed pixel is still selected");
     trigger_pulse(delay, width, 2000);
     if (cycles_between(t_sel, t_inj) != HOLD_SELECT + 1)
@@ -456,19 +621,42 @@ module holsi_ctrl_tb;
 
     // un-kill reselects under the select count
     load_kill(64'h0);
-    wait_cycles(3);
+    wait_update("un-kill");
     if (SEL !== 64'h1 << 12) fail("un-kill did not reselect");
     trigger_pulse(delay, width, 2000);
     if (cycles_between(t_sel, t_inj) != HOLD_SELECT + 1)
       fail($sformatf("un-kill: INJ %0d cycles after SEL rose", cycles_between(t_sel, t_inj)));
     wait_idle(1000);
 
-    // a kill of another pixel changes no SEL and starts no hold-off
+    // a kill of another pixel changes no SEL, shifts nothing and starts no hold-off
+    updates_before = updates;
     load_kill(64'h1 << 40);
     wait_cycles(3);
     trigger_pulse(delay, width, 20);
     if (width != 40 || delay > 10) fail("a kill of another pixel delayed the pulse");
+    if (updates != updates_before) fail("a kill of another pixel gave a strobe");
     wait_idle(1000);
+
+    // After a kill frame no count runs until SUPD, so only the chain holds back a trigger
+    // given during the shift or between its last SCLK edge and the strobe.
+    edges = '{1, 2, 32, 62, 63, 64};
+    foreach (edges[i]) begin
+      mask = SEL != 0 ? 64'h1 << 12 : 64'h0;
+      fork
+        load_kill(mask);
+        begin
+          repeat (edges[i]) @(posedge SCLK);
+          #($urandom_range(3, 16));
+          trigger();
+        end
+      join
+      measure_pulse(delay, width, 2000);
+      if (width != 40 || cycles_between(t_supd, t_inj) != HOLD_SELECT + 1)
+        fail($sformatf("a trigger at SCLK edge %0d: INJ %0d cycles after SUPD", edges[i],
+                       cycles_between(t_supd, t_inj)));
+      wait_idle(1000);
+    end
+    if (SEL !== 64'h1 << 12) fail("the pixel was not restored after the triggers during shifts");
 
     // a kill strobe during a pulse waits for INJ low
     load_config(33, 1, 16, 400, 12);
@@ -478,7 +666,7 @@ module holsi_ctrl_tb;
     load_kill(64'h1 << 12);
     if (SEL !== 64'h1 << 12 || INJ !== 1) fail("a kill strobe during a pulse changed SEL");
     @(negedge INJ);
-    wait_cycles(3);
+    wait_update("kill after a pulse");
     if (SEL !== 0) fail("the kill strobe did not follow the pulse");
     load_kill(64'h0);
     wait_idle(1000);
@@ -501,6 +689,7 @@ module holsi_ctrl_tb;
     RST_N = 0;
     #1;
     if (INJ !== 0 || SEL !== 0 || CODE !== 0 || TRIM !== 16) fail("reset during a pulse");
+    if (SRST_N !== 0 || SCLK !== 0 || SDATA !== 0 || SUPD !== 0) fail("column lines under reset");
     wait_cycles(3);
     RST_N = 1;
     wait_cycles(3);
@@ -519,6 +708,21 @@ module holsi_ctrl_tb;
     load_config(7, 1, 8, 20, 9);
     trigger_pulse(delay, width, 2000);
     if (width != 20 || SEL !== 64'h1 << 9) fail("first pulse after a reset");
+    wait_idle(1000);
+
+    // reset in the middle of a shift leaves the chain half shifted, and the next frame mends it
+    load_config(7, 1, 8, 20, 50);
+    repeat (20) @(posedge SCLK);
+    RST_N = 0;
+    #1;
+    if (SEL !== 0 || SRST_N !== 0 || SCLK !== 0) fail("reset during a shift");
+    wait_cycles(3);
+    RST_N = 1;
+    wait_cycles(3);
+    if (SEL !== 0) fail("a pixel selected after a reset during a shift");
+    load_config(7, 1, 8, 20, 33);
+    trigger_pulse(delay, width, 2000);
+    if (width != 20 || SEL !== 64'h1 << 33) fail("first pulse after a reset during a shift");
     wait_idle(1000);
 
     // random frames, kills and triggers, checked against the model every cycle
