@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Serial prelude of the whole bench: reset, one configuration frame, and the wait for HOLD_SELECT."""
+"""Serial prelude of the whole bench: reset, one configuration frame, its column shift and strobe, and HOLD_SELECT."""
 import argparse
 import math
 import re
@@ -17,8 +17,13 @@ CODE, GAIN, TRIM, WIDTH, ADDRESS = 255, 1, 16, 30, 63
 
 RESET_END = 50e-9
 FRAME_START = 100e-9
-# from SLOAD's rise to SEL: at most one cycle to the first synchroniser edge, then three more
-SLOAD_TO_SEL = 4 * PERIOD
+PIXELS = 64
+# from SLOAD's rise to the frame's apply: at most one cycle to the first synchroniser edge,
+# then three more
+SLOAD_TO_APPLY = 4 * PERIOD
+# from the apply to SUPD's rise: the shift starts one cycle later, takes two cycles a pixel,
+# and SCLK stays low for one cycle before the strobe
+APPLY_TO_UPDATE = (1 + 2 * PIXELS + 1) * PERIOD
 # slot 0's INJ rises 1.2 us into the first slot
 SLOT_PULSE = 1.2e-6
 
@@ -67,8 +72,9 @@ def main():
              (sload_rise + SCK_PERIOD, high), (sload_rise + SCK_PERIOD + edge, 0)]
     rst_n = [(0, 0), (RESET_END, 0), (RESET_END + edge, high)]
 
-    # slot 0 may trigger once the select count after the frame has run out
-    ready = sload_rise + SLOAD_TO_SEL + (hold_select(Path(args.rtl)) + 1) * PERIOD
+    # slot 0 may trigger once the select count from SUPD has run out
+    update = sload_rise + SLOAD_TO_APPLY + APPLY_TO_UPDATE
+    ready = update + (hold_select(Path(args.rtl)) + 1) * PERIOD
     prelude = math.ceil((ready - SLOT_PULSE) / PERIOD + 1) * PERIOD
 
     out = Path(args.out)

@@ -1,4 +1,4 @@
-// holsi_ctrl as the whole bench co-simulates it: the two complete pixels' SEL and INJ leave.
+// holsi_ctrl as the whole bench co-simulates it: INJ and the four column lines leave.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -10,19 +10,17 @@ module holsi_ctrl_whole (
   input  wire SLOAD,
   input  wire TRIG,
   output wire INJ,
-  output wire SEL_FIRST,
-  output wire SEL_LAST
+  output wire SCLK,
+  output wire SDATA,
+  output wire SUPD,
+  output wire SRST_N
 );
-
-  wire [63:0] sel;
 
   holsi_ctrl ctrl (
     .CLK(CLK), .RST_N(RST_N), .SCK(SCK), .SDI(SDI), .SLOAD(SLOAD), .TRIG(TRIG),
-    .INJ(INJ), .SEL(sel), .CODE(), .GAIN(), .TRIM(), .BUSY()
+    .INJ(INJ), .SCLK(SCLK), .SDATA(SDATA), .SUPD(SUPD), .SRST_N(SRST_N),
+    .CODE(), .GAIN(), .TRIM(), .BUSY()
   );
-
-  assign SEL_FIRST = sel[0];
-  assign SEL_LAST = sel[63];
 
 endmodule
 
