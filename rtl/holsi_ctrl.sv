@@ -122,12 +122,24 @@ module holsi_ctrl #(
     pattern = pattern & ~killed;
   end
 
-  wire column_stale = pattern != column;
-  wire chain_busy   = chain_state != CHAIN_IDLE || column_stale;
-  wire shift_start  = chain_state == CHAIN_IDLE && column_stale && !INJ;
+  // The compare is registered to keep the 64-bit decode off the trigger's path. The pattern
+  // moves only when a frame applies, and the cycle after an apply counts as busy, so the lag
+  // is never seen by a trigger.
+  logic column_stale, applied;
+  wire  chain_busy  = chain_state != CHAIN_IDLE || applied || column_stale;
+  wire  shift_start = chain_state == CHAIN_IDLE && column_stale && !INJ;
 
   // A frame waits for the chain as well, so that the pattern never changes during a shift.
   wire apply = (config_pending || kill_pending) && !INJ && !chain_busy;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      column_stale <= 1'b0;
+      applied      <= 1'b0;
+    end else begin
+      column_stale <= pattern != column;
+      applied      <= apply;
+    end
 
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin

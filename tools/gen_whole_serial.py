@@ -21,9 +21,9 @@ PIXELS = 64
 # from SLOAD's rise to the frame's apply: at most one cycle to the first synchroniser edge,
 # then three more
 SLOAD_TO_APPLY = 4 * PERIOD
-# from the apply to SUPD's rise: the shift starts one cycle later, takes two cycles a pixel,
+# from the apply to SUPD's rise: the shift starts two cycles later, takes two cycles a pixel,
 # and SCLK stays low for one cycle before the strobe
-APPLY_TO_UPDATE = (1 + 2 * PIXELS + 1) * PERIOD
+APPLY_TO_UPDATE = (2 + 2 * PIXELS + 1) * PERIOD
 # slot 0's INJ rises 1.2 us into the first slot
 SLOT_PULSE = 1.2e-6
 

@@ -1,4 +1,4 @@
-// Self-checking testbench of holsi_ctrl against a cycle model of the controller.
+// Self-checking testbench of holsi_ctrl against a cycle model of the controller and a model column.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -10,9 +10,9 @@ module holsi_ctrl_tb;
   localparam logic [7:0] HEADER_CONFIG = 8'hC5;
   localparam logic [7:0] HEADER_KILL = 8'h3A;
   localparam int PIXELS = 64;
-  // from a frame's apply to SUPD's rise: the shift starts on the next edge, takes two cycles
-  // a pixel and leaves SCLK low for one cycle before the strobe
-  localparam int APPLY_TO_UPDATE = 1 + 2 * PIXELS + 1;
+  // from a frame's apply to SUPD's rise: the shift starts two edges later, takes two cycles a
+  // pixel and leaves SCLK low for one cycle before the strobe
+  localparam int APPLY_TO_UPDATE = 2 + 2 * PIXELS + 1;
 
   logic CLK = 0, RST_N = 1, SCK = 0, SDI = 0, SLOAD = 0, TRIG = 0;
   wire INJ, SCLK, SDATA, SUPD, SRST_N, GAIN, BUSY;
@@ -72,7 +72,7 @@ module holsi_ctrl_tb;
   bit [63:0] m_killed;
   bit [63:0] m_column, m_shifting;
   int m_shift;
-  bit m_sclk, m_sdata, m_supd;
+  bit m_sclk, m_sdata, m_supd, m_applied, m_stale;
 
   function automatic bit [63:0] select_of(int address, bit addressed, bit [63:0] killed);
     bit [63:0] sel = 0;
@@ -87,19 +87,21 @@ module holsi_ctrl_tb;
     m_config_wait = 0; m_kill_wait = 0; m_config_frame = 0; m_kill_frame = 0;
     m_code = 0; m_gain = 0; m_trim = 16; m_width = 0; m_address = 0; m_addressed = 0;
     m_killed = 0; m_column = 0; m_shifting = 0;
-    m_shift = -1; m_sclk = 0; m_sdata = 0; m_supd = 0;
+    m_shift = -1; m_sclk = 0; m_sdata = 0; m_supd = 0; m_applied = 0; m_stale = 0;
   endtask
 
   function automatic bit [63:0] model_pattern();
     return select_of(m_address, m_addressed, m_killed);
   endfunction
 
+  // The controller compares the pattern with the column one edge late, and holds everything
+  // for the cycle after an apply to cover that.
   function automatic bit model_chain_busy();
-    return m_shift >= 0 || model_pattern() != m_column;
+    return m_shift >= 0 || m_applied || m_stale;
   endfunction
 
   task automatic model_step();
-    bit sck_edge, sload_edge, trig_edge, apply, fire, take_config, take_kill, busy;
+    bit sck_edge, sload_edge, trig_edge, apply, fire, take_config, take_kill, busy, stale;
     bit [29:0] config_frame;
     bit [63:0] kill_frame, pattern;
     int hold_next, start;
@@ -108,6 +110,7 @@ module holsi_ctrl_tb;
     sload_edge = m_sload[1] && !m_sload[2];
     trig_edge = m_trig[1] && !m_trig[2];
     pattern = model_pattern();
+    stale = pattern != m_column;
     busy = model_chain_busy();
     take_config = m_config_wait && !m_inj && !busy;
     take_kill = m_kill_wait && !m_inj && !busy;
@@ -138,7 +141,7 @@ module holsi_ctrl_tb;
     // even cycles c below 128, SCLK is high on the odd ones, SUPD is high on cycle 129.
     if (m_shift >= 0) begin
       m_shift++;
-    end else if (pattern != m_column && !m_inj) begin
+    end else if (m_stale && !m_inj) begin
       m_shift = 0;
       m_shifting = pattern;
     end
@@ -156,6 +159,8 @@ module holsi_ctrl_tb;
 
     if (start > m_hold) hold_next = start;
     m_hold = hold_next;
+    m_applied = apply;
+    m_stale = stale;
 
     // frames: header first, 38 bits configure, 72 bits load the kill mask
     if (sload_edge) begin
