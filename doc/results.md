@@ -8,6 +8,8 @@ Every figure of the sign-off run has the DAC array and the pixel's two leaves (`
 
 One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Pulse plot from the main job on the drawn pixel", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 44.7 min wall on 8 cores (spec group 31.0 min, faults group 12.3 min, the set-up, the tests and the three leaf configurations the rest). `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml` and `signoff/holsi.toml` each ended in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all six planted faults were caught (pedestal_steered_to_dump by row bit_weight of the array's configuration, mirror_output_twins_on_inputs and pulser_fe_switch_on_dump_gate by the leaves' ratio rows, mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only by row logic_bench).
 
+A second such run, of the commit "Pixel layout picture reuses the array picture's KLayout view instead of a copy of it" (the benches' tree unchanged since the run above), exited 0 after 54 min wall, with other simulations sharing the 8 cores. All four configurations ended in SIGNOFF PASS with every row's worst figure equal to the table below.
+
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.775 | | |
