@@ -103,40 +103,56 @@ def column(complete, chain=False):
         for line in ("sclk", "supd", "srst_n"):
             out += ["", f"* {line.upper()} up the column, with every pixel's select stage on it"]
             out += line_segments(line, line, {k: 0.0 if k in index else PIN_FF[line] for k in range(1, PIXELS + 1)})
-        out += ["", "* SDATA from each pixel's stage to the next one's, one pitch each"]
-        for k in range(1, PIXELS + 1):
-            load = 0.0 if (k + 1) in index or k == PIXELS else PIN_FF["sdata"]
-            out.append(f"csdata{k} sdata_{k} 0 {LINE_CAP_FF_UM * SEGMENT_UM - coupling_ff('sdata') + load:.2f}f")
-            out.append(f"ccsdata{k} sdata_{k} col_{k} {coupling_ff('sdata') * 1e3:.3f}a")
+        out += ["", "* SDATA into each complete pixel, one pitch from the stage below"]
+        for name, k in complete.items():
+            out.append(f"csdata{k} {data_in(k)} 0 {LINE_CAP_FF_UM * SEGMENT_UM - coupling_ff('sdata'):.2f}f")
+            out.append(f"ccsdata{k} {data_in(k)} col_{k} {coupling_ff('sdata') * 1e3:.3f}a")
 
     out += ["", "* complete pixels, each into a front-end input cascode"]
     for name, k in complete.items():
         out.append(f"vcol_{name} col_{k} col_{name} 0")
         if chain:
             out.append(f"xpixel_{name} vdd gnd_{k} col_{name} inj_{k} fe_{name} dmp_{k} "
-                       f"sclk_{k} {data_in(k)} supd_{k} srst_n_{k} sdata_{k} column_pixel")
+                       f"sclk_{k} {data_in(k)} supd_{k} srst_n_{k} sdo_{k} column_pixel")
+            out.append(f"csdo{k} sdo_{k} 0 {LINE_CAP_FF_UM * SEGMENT_UM + PIN_FF['sdata']:.2f}f")
         else:
             out.append(f"xpixel_{name} vdd gnd_{k} col_{name} sel_{name} inj_{k} fe_{name} dmp_{k} pixel")
         out.append(f"vfe_{name} fe_{name} fe_{name}_in 0")
         out.append(f"xfe_{name} vddfe gnd_{k} fe_{name}_in fe_cascode")
 
     out += ["", "* idle pixels: column-facing devices, front-end current as a sink on the ground line"]
-    if chain:
-        out += ["* Their select stages run as logic on the lines' voltages at their own row, and each",
-                "* one's SDO and SEL come back as voltages (SEL only for the benches to read)."]
     for k in range(1, PIXELS + 1):
-        if k in index:
-            continue
-        out.append(f"xidle{k} col_{k} vdd gnd_{k} pixel_idle")
-        out.append(f"ife{k} vddfe gnd_{k} {FRONT_END_UA}u")
-        if chain:
-            out.append(f"aline{k} [sclk_{k} supd_{k} srst_n_{k} {data_in(k)}] "
-                       f"[sclk_d{k} supd_d{k} srst_n_d{k} sdi_d{k}] stage_in")
-            out.append(f"areset{k} srst_n_d{k} reset_d{k} stage_not")
-            out.append(f"ashift{k} sdi_d{k} sclk_d{k} null null sdo_d{k} null stage_shift")
-            out.append(f"ahold{k} sdo_d{k} supd_d{k} null reset_d{k} sel_d{k} null stage_hold")
-            out.append(f"aout{k} [sdo_d{k} sel_d{k}] [sdata_{k} sel_{k}] stage_out")
+        if k not in index:
+            out.append(f"xidle{k} col_{k} vdd gnd_{k} pixel_idle")
+            out.append(f"ife{k} vddfe gnd_{k} {FRONT_END_UA}u")
+
     if chain:
+        out += [
+            "",
+            "* The chain as logic: one stage for every pixel below the last, each complete pixel's",
+            "* transistor stage taking its SDI from the logic stage below it. Fed from one pixel's",
+            "* transistors, a logic stage could see its clock and its data cross in one analog time",
+            "* step and shift the wrong bit, so the logic chain runs on its own from SDATA at the",
+            "* foot. It reads the lines at the middle of the column; their skew along the column is",
+            "* the chain bench's, and an idle pixel's SDATA, 0.02 aF from COL, is left out.",
+            f"aline [sclk_{PIXELS // 2} supd_{PIXELS // 2} srst_n_{PIXELS // 2} sdata] "
+            "[sclk_d supd_d srst_n_d sdata_d] stage_in",
+            "areset srst_n_d reset_d stage_not",
+        ]
+        for k in range(1, PIXELS):
+            before = "sdata_d" if k == 1 else f"sdo_d{k - 1}"
+            out.append(f"ashift{k} {before} sclk_d null null sdo_d{k} null stage_shift")
+            if k + 1 in index:
+                out.append(f"asdo{k} [sdo_d{k}] [sdata_{k}] stage_out")
+        out += ["", "* idle pixels' SEL as voltages, for the benches to read"]
+        for k in range(1, PIXELS + 1):
+            if k in index:
+                continue
+            data = f"sdo_d{k}"
+            if k == PIXELS:
+                out.append(f"ashift{k} sdo_d{k - 1} sclk_d null null sdo_d{k} null stage_shift")
+            out.append(f"ahold{k} {data} supd_d null reset_d sel_d{k} null stage_hold")
+            out.append(f"asel{k} [sel_d{k}] [sel_{k}] stage_out")
         out += [
             "",
             "* kit cells' typical delays at 1.8 V",
