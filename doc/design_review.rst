@@ -235,7 +235,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - F1
      - The drawn pixel cannot fit 750 um2 with the self-cascoded mirror: its upper devices (W/L 183 for the lower units' headroom) take 246 um2 of gate that matches nothing, and the matched units 608 um2.
      - high
-     - The cascodes take their gate VC from a branch fed by the pixel's own current (XBN, a fifth of a unit on IN, a 1:1 PMOS pair and the diode XC), so they shrink to W=4 L=0.5; every source stays on VSSL and nothing is distributed. The units went to W=48 L=0.45 and the pulser pair to W=160 L=0.5: 398 um2 of matched gate. The units now sit about 0.1 V above VDSAT (0.04 V before). The bow of the pixel alone on nominal devices (``pixel_inl_tb``, nominal) went from 0.169, 0.217 and 0.128 LSB (tt, ss_cold, ff_hot, schematic, before) to 0.104, 0.114 and 0.083 LSB on the extracted pixel. The output noise of the pixel alone at 1 MHz rose from 6.49, 6.55 and 6.42 to 7.18, 7.41 and 6.97 pA/rtHz (a scratch ``.noise`` deck of the schematic pixel, not in the repository), nearly all of it XOB's flicker noise on 21.6 um2 of gate instead of 32: the area was bought with noise, and the stretch row noise moves further from its goal (G5). Drawn, the pixel is 1,457.6 um2 after three recorded attempts (2,251.4, 1,460.1 and 1,431.1 um2, then 1,457.6 with the select device in wide fingers, G1); the row stays open.
+     - The cascodes take their gate VC from a branch fed by the pixel's own current (XBN, a fifth of a unit on IN, a 1:1 PMOS pair and the diode XC), so they shrink to W=4 L=0.5; every source stays on VSSL and nothing is distributed. The units went to W=48 L=0.45 and the pulser pair to W=160 L=0.5: 398 um2 of matched gate. The units now sit about 0.1 V above VDSAT (0.04 V before). The bow of the pixel alone on nominal devices (``pixel_inl_tb``, nominal) went from 0.169, 0.217 and 0.128 LSB (tt, ss_cold, ff_hot, schematic, before) to 0.104, 0.114 and 0.083 LSB on the extracted pixel. The output noise of the pixel alone at 1 MHz rose from 6.49, 6.55 and 6.42 to 7.18, 7.41 and 6.97 pA/rtHz (a scratch ``.noise`` deck of the schematic pixel, not in the repository), nearly all of it XOB's flicker noise on 21.6 um2 of gate instead of 32: the area was bought with noise, and the stretch row noise moves further from its goal (G5). Drawn, the pixel is 1,457.6 um2 after three recorded attempts (2,251.4, 1,460.1 and 1,431.1 um2, then 1,457.6 with the select device in wide fingers, G1), and 1,466.0 um2 with the select stage drawn in place of its 37 um2 reserve; the row stays open.
      - the areas printed by ``layout/pixel.py``; ``pixel_inl_tb`` over 300 samples a corner outside CI and 30 in CI (row pixel_inl); the error model's record of 64 pixels x 1,000 samples (``doc/results.md``)
    * - F4
      - Drawing the pixel breaks every bench that reads a pixel device by instance name (``linearity`` and ``column`` read XOT's vdsat, ``pixel_inl_tb`` XIB0, XOB, XOT, XP1 and XP3, the model XIB0 to XIB9, XOB, XP1 and XP3), since extracted devices are renumbered, and the planted ground fault patches a schematic that no bench simulates any more.
@@ -255,7 +255,7 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
    * - G3
      - The pulser's XNF and XND take their substrate tie from the taps of the drive's kit row a few um away, not from taps of their own. DRC and LVS pass, but the DRC decks do not check the distance to a tap.
      - low
-     - Left as drawn: the distance is within the kit cells' own tap spacing. Drawn again when the select stage joins the pixel.
+     - Left as drawn: the distance is within the kit cells' own tap spacing. The select stage, drawn as its own leaf, carries a tap cell between its two kit cells, so it leans on no neighbour's taps; the pulser's XNF and XND are unchanged.
      - not covered by a run; read from the layout script
    * - G4
      - The smaller cascodes mismatch, which opens an offset between A and B; near 0.1 V the units' current still depends on the drain, so one sample of ``linearity`` reached 0.51 LSB at ss_cold (0.37 before).

@@ -5,13 +5,13 @@ HOLSI is a calibration-injection hard macro on SKY130 for a hybrid pixel readout
 The column carries current, not a gate voltage. The ground drop along the column only moves the voltage at which the selected pixel's input diode sits, and both sides of that pixel's mirror are referred to the same local ground, so the injected current does not move with the drop.
 
 ```
- SCK SDI SLOAD TRIG --> holsi_ctrl --> CODE[7:0], GAIN, TRIM[4:0], INJ, SEL[63:0]
+ SCK SDI SLOAD TRIG --> holsi_ctrl --> CODE[7:0], GAIN, TRIM[4:0], INJ, SCLK SDATA SUPD SRST_N (select chain up the column)
  IBIAS 10 uA --> refgen --VBP, VBPC--> dac_array (255 units + 1 pedestal) --X--> MC --COL (m3, 3.5 mm)--+
  TRIM[4:0], GAIN   |                   CODE[7:0] through kit bit drivers      ^                           |
                    +--VBN, VXREF--> ota (holds X at VXREF) --------------------+     selected pixel      v
                                     ota (holds DUMP at VXREF) --> MD                 pix_mirror 10:1 on VSSL
                                                                                           | sink
-                                                  INJ, SEL --> pulser: cascoded 1:1 PMOS mirror,
+                                     INJ, SEL from pix_select --> pulser: cascoded 1:1 PMOS mirror,
                                                                   switch pair doubling as its cascode
                                                                       |                      |
                                                               front-end node FE      DUMPP column line to a pin
@@ -28,8 +28,9 @@ The column carries current, not a gate voltage. The ground drop along the column
 | `spice/cascode.spice` | MC from X to the column, MD from DUMP to ground |
 | `spice/pix_mirror.spice` | 10:1 cascoded mirror on VSSL (units W=48 L=0.45 under small lvt cascodes), whose cascode gate VC comes from a bias branch fed by the pixel's own current, with a standard-VT select device; drawn by `layout/pixel.py` |
 | `spice/pulser.spice` | cascoded 1:1 PMOS polarity mirror (W=160 L=0.5 pair), switch pair as the cascode, make-before-break drive gated by the pixel's own SEL; a deselected pulser holds its FE switch off at VDDP; drawn by `layout/pixel.py` with its drive as placed kit cells |
-| `rtl/holsi_ctrl.sv` | controller: serial port into a shadow register, live CODE, GAIN, TRIM, pulse width and address taken only while INJ is low, one INJ pulse a trigger, hold-offs after every change, 64-stage kill mask with shadow latches |
-| `spice/periphery.spice`, `spice/pixel.spice` | levels above the leaves, included by the testbenches; the periphery also holds the keep-alive unit that keeps MD conducting at code 255, and the DUMPP holder with its test switch to the dump pin |
+| `spice/pix_select.spice` | the pixel's select stage: a kit flip-flop in the column's shift chain and a kit latch with reset whose output is the pixel's SEL; drawn by `layout/pixel.py` as placed kit cells |
+| `rtl/holsi_ctrl.sv` | controller: serial port into a shadow register, live CODE, GAIN, TRIM, pulse width, address and kill mask taken only while INJ is low, the selection shifted up the column's select chain and strobed while INJ is low, one INJ pulse a trigger, hold-offs after every change |
+| `spice/periphery.spice`, `spice/pixel.spice` | levels above the leaves, included by the testbenches; the periphery also holds the keep-alive unit that keeps MD conducting at code 255, and the DUMPP holder with its test switch to the dump pin; `column_pixel` is the pixel as placed in the column, its select stage ahead of the injection circuit |
 
 `doc/datasheet.md` is the datasheet: pins, operating conditions, the controller's frames and timing, the trim procedure, the error model, every row with its figures, the main curves and the open rows.
 

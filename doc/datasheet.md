@@ -8,11 +8,12 @@ Because both sides of the pixel's mirror sit on the pixel's local ground, the gr
 
 ```
                  periphery                                             pixel k (one of 64)
- SCK SDI SLOAD -->+------------+ CODE[7:0] GAIN TRIM[4:0]
- TRIG CLK RST_N ->| holsi_ctrl |-------------------+                   SEL[k] ---+-----------+
-         BUSY <---|            |-- INJ ------------|-------------------------+   |           |
-                  |            |-- SEL[63:0] ------|-------------------------|---+           |
-                  +------------+                   v                         v   v           |
+ SCK SDI SLOAD -->+------------+ CODE[7:0] GAIN TRIM[4:0]              SDATA from pixel k-1
+ TRIG CLK RST_N ->| holsi_ctrl |-------------------+                      |
+         BUSY <---|            |-- SCLK SUPD SRST_N ---------------> pix_select --SDATA--> pixel k+1
+                  |            |-- SDATA to pixel 0 |                     | SEL
+                  |            |-- INJ ------------|-----------------+   +-----------+
+                  +------------+                   v                 v   v           |
  IBIAS 10 uA --> refgen --VBP,VBPC--> dac_array (255 units + pedestal) --X--> MC --COL-->  pix_mirror 10:1 on VSSL
                     |                                   ^                                      |
                     +--VBN,VXREF--> ota (holds X) ------+                                   pulser (INJ gated by SEL)
@@ -34,13 +35,13 @@ The DAC array is drawn common-centroid (plot below). Each unit is a cascoded PMO
 | RST_N | input | VDD | asynchronous reset, active low, released on CLK |
 | SCK, SDI, SLOAD | input | VDD | serial port; each is synchronised to CLK |
 | TRIG | input | VDD | rising edge starts one injection pulse |
-| BUSY | output | VDD | high while a pulse, a load or a hold-off is in progress |
+| BUSY | output | VDD | high while a pulse, a load, a column shift or strobe, or a hold-off is in progress |
 | DUMP_TEST | input | VDD | high hands DUMPP to DUMP_PIN for the tester's reading |
 | DUMP_PIN | analog | VDD | tester's access to DUMPP; pulled low while DUMP_TEST is low |
 | VDDP, VSSL | supply | pixel | the pixel's own supply and local ground |
 | FE | output | pixel | injected current into the front end's input node |
 
-COL, INJ, SEL[63:0] and DUMPP are column lines inside the macro. The holder at the foot of DUMPP is a diode-connected nfet_01v8_lvt (W=8 L=0.5) that keeps the dump line near the front end's voltage (0.60, 0.65 and 0.55 V at full scale at tt, ss_cold and ff_hot), so the selected pulser's dump side stays a saturated cascode while INJ is low. With DUMP_TEST high the holder is switched off and DUMPP reaches DUMP_PIN through an nfet (W=4 L=0.15, about 6 mV at full scale).
+COL, INJ, SCLK, SDATA, SUPD, SRST_N and DUMPP are column lines inside the macro (see "Column routing"). The holder at the foot of DUMPP is a diode-connected nfet_01v8_lvt (W=8 L=0.5) that keeps the dump line near the front end's voltage (0.60, 0.65 and 0.55 V at full scale at tt, ss_cold and ff_hot), so the selected pulser's dump side stays a saturated cascode while INJ is low. With DUMP_TEST high the holder is switched off and DUMPP reaches DUMP_PIN through an nfet (W=4 L=0.15, about 6 mV at full scale).
 
 ## Operating conditions
 
@@ -64,9 +65,34 @@ The injected current in high gain is
 
 and half of that in low gain. The +1 is the pedestal unit. At TRIM 16 the nominal full scale is 25.6 uA.
 
+## Column routing
+
+COL is a high-impedance node at low codes. At code 0 the selected pixel's input diode holds it with about 30 uS against 3.2 pF, and the mirror passes a tenth of any charge that an edge couples onto it, which the pulser sends into FE while INJ is high. 10 fF from a 1.8 V edge would put 1.8 fC into FE, 3 % of a 0.6 us pulse at code 0. The column's lines are therefore routed as below, and the benches' column model (`tools/gen_bench_env.py`) carries the coupling of this routing from every line to COL.
+
+| track | layer | width | place |
+|---|---|---|---|
+| COL | m3 | 2 um | |
+| VSSL shields | m3 | 1 um | 1 um either side of COL |
+| DUMPP | m3 | 1 um | beyond one shield |
+| INJ, SUPD, SCLK, SRST_N | m3 | 0.5, 0.5, 1 and 0.5 um | at least 5 um beyond the other shield |
+| SDATA | m3 | 0.3 um | from each pixel's stage to the next, beyond the other lines |
+| VSSL strap | m5 | 15 um | over COL and both shields |
+
+No other line may cross over or under COL on m2 or m4 along the column. The shields sit 1 um from COL, not at minimum spacing, where they would nearly double COL's capacitance and slow the select settling at code 0.
+
+| line | coupling to COL, this routing (aF/um) | over 3.5 mm (fF) | same line at minimum spacing beside COL, no shields (aF/um) |
+|---|---|---|---|
+| DUMPP | 2.41 | 8.4 | 155 |
+| INJ | 0.164 | 0.57 | 142 |
+| SUPD | 0.013 | 0.045 | 9.2 |
+| SCLK | 0.0024 | 0.008 | 5.5 |
+| SRST_N, SDATA | 0.0005, 0.0003 | below 0.002 | 1.8, 2.0 |
+
+The figures come from a two-dimensional field solution of the cross-section (`tools/column_coupling.py`, uniform oxide of relative permittivity 4, the shields, the strap and the substrate grounded). COL's own capacitance is 0.20 fF/um with this routing. SCLK, SDATA and SUPD switch only while INJ is low, before the select hold-off, so INJ and DUMPP are the only lines that move during a pulse. INJ's 0.57 fF puts about 0.1 fC into FE on each edge. Run beside COL without shields, INJ alone would couple 0.5 pF, and its edge would put more charge into FE than a code-0 pulse carries.
+
 ## Controller
 
-`rtl/holsi_ctrl.sv` runs on CLK. The serial port shifts SDI on each rising edge of SCK, most significant bit first, and a rising edge of SLOAD ends the frame. A frame whose length and header match is kept in a shadow register, and any other frame is dropped. The live registers (CODE, GAIN, TRIM, width, address) and the kill latches take the shadow only while INJ is low, so a load never changes a pulse in flight. After each change the controller waits a hold-off before it lets a trigger through, and a trigger that arrives during a load or a hold-off waits for it to end.
+`rtl/holsi_ctrl.sv` runs on CLK. The serial port shifts SDI on each rising edge of SCK, most significant bit first, and a rising edge of SLOAD ends the frame. A frame whose length and header match is kept in a shadow register, and any other frame is dropped. The live registers (CODE, GAIN, TRIM, width, address) and the kill mask take the shadow only while INJ is low and no column shift is running, so a load never changes a pulse in flight. After each change the controller waits a hold-off before it lets a trigger through, and a trigger that arrives during a load or a hold-off waits for it to end.
 
 | frame | length | bits, first to last |
 |---|---|---|
@@ -82,8 +108,6 @@ and half of that in low gain. The +1 is the pedestal unit. At TRIM 16 the nomina
 | address | none | selected pixel; no pixel is selected until the first configuration frame |
 | kill mask | 0 | a killed pixel is never selected |
 
-The kill mask is a 64-stage shift register with a shadow latch per stage. The kill frame's SLOAD is the update strobe, which the controller applies only while INJ is low.
-
 | timing | value |
 |---|---|
 | SCK high, SCK low | at least 2 CLK cycles (40 ns) |
@@ -91,9 +115,30 @@ The kill mask is a 64-stage shift register with a shadow latch per stage. The ki
 | SLOAD high, TRIG high | at least 3 CLK cycles |
 | TRIG to INJ | 3 to 4 CLK cycles once no hold-off runs |
 | hold-off after a change of CODE, GAIN or TRIM (HOLD_CONFIG) | 144 CLK cycles (2.88 us at 50 MHz) |
-| hold-off after any change of a SEL, by address or by kill strobe, and after reset (HOLD_SELECT) | 592 CLK cycles (11.84 us at 50 MHz) |
+| hold-off after any change of a SEL, by address or by kill mask, counted from SUPD, and after reset (HOLD_SELECT) | 592 CLK cycles (11.84 us at 50 MHz) |
 
 The bench `logic` exercises exactly this timing. Both hold-offs come from the worst settling that `retarget` measured at the three corners, with about 25 % margin (see "Settling after a change" below).
+
+### Select chain
+
+Each pixel takes its SEL from its own select stage (`spice/pix_select.spice`): a kit flip-flop (dfxtp_1) that is one link of a shift chain up the column, and a kit latch with reset (dlrtp_1) whose output is the pixel's SEL. Four column lines serve all 64 pixels. The controller keeps the address and the kill mask and forms the pattern one-hot(address) and not killed. Whenever that pattern differs from what the latches hold, it shifts the pattern up the chain, the bit of pixel 63 first, and then raises SUPD, so that every latch takes its flip-flop's bit at once. The select hold-off starts at SUPD.
+
+Shifts and strobes run only while INJ is low, because every edge on a column line couples into COL, and a trigger waits while a shift or a strobe is pending. The latches hold every SEL through a shift. SRST_N is low while the controller is in reset and holds every SEL low, so no pixel can inject before the first configuration frame, although the flip-flops wake up in any state.
+
+| column line | timing at 50 MHz |
+|---|---|
+| SCLK | period 2 CLK (40 ns), high for 1 CLK, 64 rising edges a shift, low at all other times |
+| SDATA | into pixel 0's flip-flop; changes on the CLK edge where SCLK falls, so it has 20 ns of setup and hold at each SCLK rise |
+| SUPD | high for 1 CLK (20 ns), 1 CLK after the last SCLK fall |
+| SRST_N | low at once with RST_N, high on the second CLK edge after RST_N rises |
+
+A configuration frame that changes the address applies on the 4th CLK edge after SLOAD rises, SUPD rises on the 135th, and the first pulse can start 593 CLK cycles after SUPD (about 14.6 us after SLOAD). A frame that changes only CODE, GAIN or TRIM starts no shift.
+
+| pixel stage delay (pix_select extracted, `pix_select` bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SCLK to SDO, rise / fall (ns) | 0.51 / 0.48 | 0.76 / 0.74 | 0.37 / 0.34 |
+| SUPD to SEL with the pixel's 60 fF of SEL load, rise / fall (ns) | 0.88 / 0.61 | 1.38 / 0.86 | 0.69 / 0.46 |
+| SRST_N to SEL low (ns) | 0.54 | 0.71 | 0.41 |
 
 ## Production trim
 
@@ -139,7 +184,7 @@ Only the last pixel is trimmed, so every other pixel carries the mismatch of its
 
 The specification names nfet_01v8_lvt for the pixel mirror. In HOLSI only the mirror's cascodes are that device (W=4 L=0.5), and its matched units are standard-VT nfet_01v8 (W=48 L=0.45). The VT step between the two keeps the units saturated with the cascode gate only a little above IN, and the units take the matched area because nfet_01v8 matches better than the lvt device (about 3.6 against 5.5 mV um in the kit's threshold terms). The cascode gate VC comes from a branch fed by the pixel's own current: XBN, a fifth of a unit on IN, feeds a 1:1 PMOS pair and the diode XC, which sets VC 0.13 V above IN at low codes and 0.24 V above it at full scale. Every source stays on VSSL and no bias voltage runs up the column. The branch cannot rest at zero current, because a low VC blocks the input leg and lets IN rise until XBN lifts VC. The pulser pair is XP1 and XP3 at W=160 L=0.5.
 
-`layout/pixel.py` draws both leaves and prints their areas. The mirror's eleven units are cut into 12 um fingers in two rows, with the output's finger pairs on the centre column so that both centroids coincide on both axes, and a dummy at each row end. XP1 and XP3 are interdigitated in two rows (B A A B B A A B B A in the first row, complemented in the second), also with end dummies. The small devices sit in one band under each array with their wires on met2 above them, and the pulser's drive is one row of kit cells.
+`layout/pixel.py` draws the three leaves and prints their areas. The mirror's eleven units are cut into 12 um fingers in two rows, with the output's finger pairs on the centre column so that both centroids coincide on both axes, and a dummy at each row end. XP1 and XP3 are interdigitated in two rows (B A A B B A A B B A in the first row, complemented in the second), also with end dummies. The small devices sit in one band under each array with their wires on met2 above them, and the pulser's drive is one row of kit cells. The select stage is one row of its two kit cells with a tap between them, wired on met2 over the cells, with SDI and SDO at opposite ends for the chain up the column.
 
 ![Pixel leaves as drawn, with the finger maps of the mirror and the pulser pair](pixel_layout.png)
 
@@ -148,11 +193,11 @@ The specification names nfet_01v8_lvt for the pixel mirror. In HOLSI only the mi
 | `pix_mirror`: matched units about 560, select device, cascodes and bias branch about 185 | 746.1 | 20.88 x 35.73 |
 | `pulser`: matched pair about 385, switches about 105, drive about 180 | 670.7 | 20.69 x 32.42 |
 | select inverter (kit inv_1, placed at the pixel's level) | 3.75 | |
-| select stage of the column's select chain (reserved) | 37 | |
-| total | 1,457.6 | |
+| `pix_select`: shift flip-flop, tap and shadow latch (kit cells) | 45.4 | 14.18 x 3.20 |
+| total | 1,466.0 | |
 | budget | 750 | |
 
-The matched gate is 398 um2 (eleven units of 21.6 um2 and two pulser devices of 80 um2), against 608 um2 before the cascode bias moved into the pixel. At these short channels a finger's contacts and spacing make a matched array about 2.4 times its gate area, and the small devices, the drive and the select stage take about 490 um2 without any matched gate. The 750 um2 would leave about 260 um2 for both arrays, or about 110 um2 of matched gate, which would raise the pixel-to-pixel sigma to about 4 %. The area stays open (`signoff/pending`, row pixel_area) and the count of the INL yield below holds.
+The matched gate is 398 um2 (eleven units of 21.6 um2 and two pulser devices of 80 um2), against 608 um2 before the cascode bias moved into the pixel. At these short channels a finger's contacts and spacing make a matched array about 2.4 times its gate area, and the small devices, the drive and the select stage take about 500 um2 without any matched gate. The 750 um2 would leave about 260 um2 for both arrays, or about 110 um2 of matched gate, which would raise the pixel-to-pixel sigma to about 4 %. The area stays open (`signoff/pending`, row pixel_area) and the count of the INL yield below holds.
 
 | matching figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
@@ -229,8 +274,7 @@ These items of the specification are not met or not built; `signoff/pending` lis
 |---|---|---|
 | noise_stretch (stretch row noise, gates nothing) | the output noise at 1 MHz misses 5 pA/rtHz; the pixel's output unit runs near weak inversion, which row inl needs, and three attempts on the pixel either missed or brought the INL bow back | see the performance table |
 | pixel_sigma | the untrimmed pixel-to-pixel sigma of the full scale misses the 1.1 % budget; a per-pixel reading at DUMPP holds every pixel within 2 % | 2.35, 2.67 and 2.07 % (tt, ss_cold, ff_hot; error model, 64 pixels x 1,000 samples); 2.47, 2.80 and 2.17 % over 300 samples of the extracted pixel |
-| pixel_area | the drawn pixel misses the 750 um2 budget after three recorded attempts; see "In-pixel area and matching" | 1,457.6 um2 drawn (398 um2 of matched gate) |
-| kill_mask_column | the 64 kill-mask stages and their shadow latches are built in the controller in the periphery, one SEL line a pixel; the select stage that the plan puts in each pixel has no netlist or layout of its own | 37 um2 of kit cells a pixel reserved in the drawn area |
+| pixel_area | the drawn pixel misses the 750 um2 budget after three recorded attempts; see "In-pixel area and matching" | 1,466.0 um2 drawn (398 um2 of matched gate) |
 | linearity_dc_sweep | the linearity sweep is a transient, because DC points do not reconverge along the codes; it costs more CPU than the plan's 1.5 min a sample | about 4.4 min of CPU a sample at ss_cold with the pixel drawn |
 
-The DAC array and the pixel's two leaves are extracted in every bench; refgen, the OTAs and the cascodes are schematic.
+The DAC array and the pixel's leaves are extracted in every bench; refgen, the OTAs and the cascodes are schematic.
