@@ -237,6 +237,11 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - high
      - The cascodes take their gate VC from a branch fed by the pixel's own current (XBN, a fifth of a unit on IN, a 1:1 PMOS pair and the diode XC), so they shrink to W=4 L=0.5; every source stays on VSSL and nothing is distributed. The units went to W=48 L=0.45 and the pulser pair to W=160 L=0.5: 398 um2 of matched gate. The units now sit about 0.1 V above VDSAT (0.04 V before). The bow of the pixel alone on nominal devices (``pixel_inl_tb``, nominal) went from 0.169, 0.217 and 0.128 LSB (tt, ss_cold, ff_hot, schematic, before) to 0.104, 0.114 and 0.083 LSB on the extracted pixel. The output noise of the pixel alone at 1 MHz rose from 6.49, 6.55 and 6.42 to 7.18, 7.41 and 6.97 pA/rtHz (a scratch ``.noise`` deck of the schematic pixel, not in the repository), nearly all of it XOB's flicker noise on 21.6 um2 of gate instead of 32: the area was bought with noise, and the stretch row noise moves further from its goal (G5). Drawn, the pixel is 1,457.6 um2 after three recorded attempts (2,251.4, 1,460.1 and 1,431.1 um2, then 1,457.6 with the select device in wide fingers, G1), and 1,466.0 um2 with the select stage drawn in place of its 37 um2 reserve; the row stays open.
      - the areas printed by ``layout/pixel.py``; ``pixel_inl_tb`` over 300 samples a corner outside CI and 30 in CI (row pixel_inl); the error model's record of 64 pixels x 1,000 samples (``doc/results.md``)
+   * - F3
+     - Switching column lines couple into COL, a high-impedance node at low codes (about 30 uS against 3.2 pF at code 0). The mirror passes a tenth of that charge and the pulser sends it into FE: 10 fF from a 1.8 V edge is +2.5 % of a code-0 pulse. No bench modelled line-to-line capacitance, and with 64 SEL lines up the column there was no routing that kept them away from COL.
+     - medium
+     - Four column lines replace the 64 SEL lines (the select chain), and shifts and strobes run only while INJ is low. COL runs between VSSL shields 1 um away under the pixel's m5 ground strap, and INJ, SUPD, SCLK, SRST_N and SDATA run at least 5 um beyond a shield (the datasheet's "Column routing"). A cross-section field solution (``tools/column_coupling.py``) gives 0.164 aF/um from INJ to COL (0.57 fF over the column) against 142 aF/um for INJ at minimum spacing beside an unshielded COL, and the column model of every bench carries the coupling of each line to COL. In ``whole`` at tt the code-0 pulse carries 59.08 fC with the coupling and 59.02 fC with it set to zero (+0.11 %), and the code-8 pulse 545.89 fC either way. Shields at minimum spacing would have raised COL's capacitance from 0.20 to 0.37 fF/um and slowed the select settling at code 0.
+     - ``whole`` at every corner in CI (charge of the code-0 and code-8 slots, printed); ``whole`` at tt with the coupling set to zero (a scratch copy of the generator, not in the repository); the column walk at code 8
    * - F4
      - Drawing the pixel breaks every bench that reads a pixel device by instance name (``linearity`` and ``column`` read XOT's vdsat, ``pixel_inl_tb`` XIB0, XOB, XOT, XP1 and XP3, the model XIB0 to XIB9, XOB, XP1 and XP3), since extracted devices are renumbered, and the planted ground fault patches a schematic that no bench simulates any more.
      - medium

@@ -50,6 +50,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The trim bench stopped on an unknown inv_1 once the pulser was drawn.** Its command lists the cells that signoff writes into its netlist, and the kit cells of the drive (inv_1, nand2_1, nor2_1, a21oi_1) had come in only with the pulser's schematic, which the periphery's test-switch inverter also used. The trim benches now list them, as the model bench does.
 - **Readings of the pixel's devices by instance name broke on the extraction**, whose devices are renumbered and cut into fingers. Benches and the error model now read nets: a 0 V source at MID, gm/Id from ln I against a gate voltage, margins against V* = 2 Id/gm. V* lies above the kit's VDSAT near weak inversion, so the margins read 31 to 39 mV lower than before for the same circuit.
 
+- **The select stage first took 102.2 um2 for 38.8 um2 of kit cells.** It was wired in channels above and below its cell row, as the pulser's drive is. Its six nets now run on met2 tracks over the row, with one tap between the two cells, and it takes 45.4 um2; the kit cells' own rails and wells set what is left.
+
 ## Testbenches
 
 - **The trim benches simulated the schematic array.** `trim`, `trim_range_low` and `trim_range_high` included `spice/dac_array.spice` in their decks and did not list `dac_array` among their cells, so they ran the array without its extracted wire capacitance while the README said that every bench simulates the extraction. They now list it and drop the include; row fs_trimmed stays met at every corner (25.37 to 25.66 uA in the clean-clone CI run of the commit "Design failures, review rows B1 to B5, results of the runs outside CI, datasheet sections").
@@ -75,8 +77,14 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **A failed `.meas` inside a loop would have kept the previous slot's value.** Each measure in `whole`'s slot loop now first sets its value to 1 A (0 s for the INJ edges), so a miss fails every row instead of copying a neighbour.
 - **The whole bench's check on the controller's timing did not stop anything.** It measured slot 0's INJ rise and relied on the error of the next line to stop the run, but ngspice goes on after a failed `meas` and a failed `let`. Every slot's INJ edges and the low time between pulses are now checked, from presets that count as misplaced, and a misplaced pulse fails every row of `whole` (review row E3).
 
+- **The whole bench's select chain lost its bit at the first idle pixel.** The idle pixels' stages were XSPICE logic fed from the first pixel's transistor SDO, which changes about 0.5 ns after SCLK. An analog time step that spans both crossings hands the logic stage its clock and its new data at one instant, and it took the new bit, so the last pixel was never selected (whole read 0 uA in every slot). The logic chain now runs on its own from SDATA at the foot, which changes 20 ns away from a clock edge, and each complete pixel's transistor stage takes its SDI from the logic stage below it. The chain through 64 transistor stages is the chain bench's.
+
 ## Error model
 
 - **An EKV law for the pixel's mirrors missed the transistors by 0.14 LSB** at tt (two samples, -0.14 and -0.09 LSB) and got the sign of the bow wrong in one of them. The mirror and pulser pair now turn each device's own threshold offset into a ratio through the gm/Id that the deck measures along the codes, with the drain step between input and output, and the nine samples of row model_inl agree within 0.023 LSB. The EKV fit stays only for the noise's gamma.
 - **The low-gain slot of the model deck was still settling** by about 1 % of a quarter slot, which read the gain ratio 0.0006 high. Slot 0 is now code 0 in low gain, taken from the operating point.
 - **The noise deck of the model broke three ways.** Names in its comments were replaced by the `alter` lines meant for the netlist, its save list dropped the noise vectors, and ngspice would not index a one-point noise result.
+
+## Controller
+
+- **The controller's first chain cut had 2.03 ns of setup slack.** It compared the 64-bit pattern with the column's copy in the same cycle as the trigger's decision. The compare is now registered, which costs one CLK of busy time after an apply, and the slack is back at 7.24 ns.
