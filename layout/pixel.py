@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the pixel's leaf blocks pix_mirror and pulser into build/gds/{cell}.gds."""
+"""Draws the pixel's leaf blocks pix_mirror, pulser and pix_select into build/gds/{cell}.gds."""
 
 import argparse
 import collections
@@ -44,9 +44,6 @@ PULSER_DEVICES = {
 }
 PAIR_ROWS = 2
 
-# the select stage's kit cells are reserved, not drawn yet
-SELECT_STAGE_UM2 = 37.0
-
 # the select inverter of spice/pixel.spice, an inv_1 placed at the pixel's level (1.38 x 2.72 um)
 SELECT_INVERTER_UM2 = 3.75
 PIXEL_BUDGET_UM2 = 750.0
@@ -80,6 +77,26 @@ DRIVE = [
     ("nand2_1", {"A": "OFFF", "B": "SEL", "Y": "PARKF"}),
 ]
 
+# select stage, left to right: kit cell and its pins' nets
+# One tap cell between the two keeps every device within 7.4 um of a well tie.
+SELECT = [
+    ("dfxtp_1", {"CLK": "SCLK", "D": "SDI", "Q": "SDO"}),
+    ("tapvpwrvgnd_1", {}),
+    ("dlrtp_1", {"D": "SDO", "GATE": "SUPD", "RESET_B": "RST_N", "Q": "SEL"}),
+]
+# Each net runs on a met2 track over the row to its pin at one end: edge and height (um). The
+# chain's pins sit at opposite ends, where the stages of the pixels below and above meet them.
+# The heights keep every contact's met1 pad clear of the rails and of the cells' own met1
+# straps, which hold both D contacts below 1.1 um, and tracks that reach one end 0.4 um apart.
+SELECT_TRACKS = {
+    "SCLK": ("left", 1.5),
+    "SDI": ("left", 1.07),
+    "SDO": ("right", 1.07),
+    "SUPD": ("right", 1.5),
+    "RST_N": ("right", 0.6),
+    "SEL": ("right", 1.95),
+}
+
 # GDS layer and datatype
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -95,6 +112,7 @@ LI = (67, 20)
 LI_LABEL = (67, 5)
 MCON = (67, 44)
 MET1 = (68, 20)
+MET1_LABEL = (68, 5)
 VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
@@ -478,6 +496,7 @@ class Band:
 def pin_spots(layout, kit, pins):
     """A contact point inside each pin's li1 shape, and whether its strap leaves upwards."""
     shapes = kdb.Region(kit.begin_shapes_rec(layout.layer(*LI))).merged()
+    metal = kdb.Region(kit.begin_shapes_rec(layout.layer(*MET1))).merged()
     points = collections.defaultdict(list)
     for shape in kit.shapes(layout.layer(*LI_LABEL)).each():
         if shape.is_text():
@@ -490,10 +509,12 @@ def pin_spots(layout, kit, pins):
                 for sign in (1, -1):
                     cy = snap(y + sign * 0.02 * step)
                     cut = kdb.Region(dbox(x - 0.085, cy - 0.085, x + 0.085, cy + 0.085))
-                    # met1 pads clear of both rails and of the pads already placed
+                    # met1 pads clear of both rails, of the cell's own met1 and of the pads already placed
                     crowded = any(abs(x - other_x) < 0.4 and abs(cy - other_y) < 0.5
                                   for other_x, other_y in spots.values())
-                    if 0.55 <= cy <= 2.1 and not crowded and (cut - shapes).is_empty():
+                    pad = kdb.Region(dbox(x - 0.13, cy - 0.17, x + 0.13, cy + 0.17)).sized(139)
+                    if (0.55 <= cy <= 2.1 and not crowded and (cut - shapes).is_empty()
+                            and (pad & metal).is_empty()):
                         if best is None or abs(cy - 1.19) < best[2]:
                             best = (snap(x), cy, abs(cy - 1.19))
         assert best, f"no contact point on pin {pin}"
@@ -508,6 +529,26 @@ def pin_spots(layout, kit, pins):
                 forced = "down" if other_y > y else "up"
         result[pin] = (x, y, forced)
     return result
+
+
+def pin_contact(layout, kit, pin, y):
+    """x of a contact on the pin's li1 at height y whose met1 pad clears the cell's own met1."""
+    shapes = kdb.Region(kit.begin_shapes_rec(layout.layer(*LI))).merged()
+    metal = kdb.Region(kit.begin_shapes_rec(layout.layer(*MET1))).merged()
+    labels = [kdb.Point(shape.text.x, shape.text.y) for shape in kit.shapes(layout.layer(*LI_LABEL)).each()
+              if shape.is_text() and shape.text.string == pin]
+    pin_shape = kdb.Region([polygon for polygon in shapes.each()
+                            if any(polygon.inside(point) for point in labels)])
+    box = pin_shape.bbox()
+    fits = []
+    for step in range(box.width() // 5 + 1):
+        x = snap(box.left / 1000 + 0.005 * step)
+        cut = kdb.Region(dbox(x - 0.085, y - 0.085, x + 0.085, y + 0.085))
+        pad = kdb.Region(dbox(x - 0.13, y - 0.17, x + 0.13, y + 0.17)).sized(139)
+        if (cut - pin_shape).is_empty() and (pad & metal).is_empty():
+            fits.append(x)
+    assert fits, f"no contact on pin {pin} at {y} um"
+    return fits[len(fits) // 2]
 
 
 class Block:
@@ -778,6 +819,37 @@ def pulser_bands(grid):
     return bands
 
 
+def select_block(layout):
+    """The select stage's kit cells in one row with their nets on met2 over the row."""
+    cell = layout.create_cell("pix_select")
+    paint = Painter(layout, cell)
+    contacts = collections.defaultdict(list)
+    x = 0.0
+    for name, pins in SELECT:
+        kit = layout.cell(f"sky130_fd_sc_hd__{name}")
+        cell.insert(kdb.DCellInstArray(kit.cell_index(), kdb.DTrans(x, 0)))
+        for pin, net in pins.items():
+            contacts[net].append(x + pin_contact(layout, kit, pin, SELECT_TRACKS[net][1]))
+        x += round(kit.dbbox().width() - 0.38, 3)
+
+    # Tracks end at the ends of the kit cells' n-well, which bound the block.
+    left, right = -0.19, x + 0.19
+    for net, (edge, y) in SELECT_TRACKS.items():
+        xs = contacts[net]
+        for contact_x in xs:
+            paint.square(MCON, contact_x - 0.085, y - 0.085, 0.17)
+            paint.box(MET1, contact_x - 0.13, y - 0.17, contact_x + 0.13, y + 0.17)
+            paint.square(VIA, contact_x - 0.075, y - 0.075, 0.15)
+        low, high = (left, max(xs) + 0.2) if edge == "left" else (min(xs) - 0.2, right)
+        paint.box(MET2, low, y - 0.13, high, y + 0.13)
+        paint.label(MET2_LABEL, net, low + 0.1 if edge == "left" else high - 0.1, y)
+
+    # supplies on the cells' rails
+    paint.label(MET1_LABEL, "VSSL", x / 2, 0.0)
+    paint.label(MET1_LABEL, "VDDP", x / 2, CELL_HEIGHT)
+    return cell
+
+
 def print_map(title, grid):
     print(title)
     for line in reversed(grid):
@@ -791,35 +863,41 @@ def main():
     args.output.mkdir(parents=True, exist_ok=True)
 
     areas = {}
-    for name in ("pix_mirror", "pulser"):
+    for name in ("pix_mirror", "pulser", "pix_select"):
         layout = kdb.Layout()
         layout.dbu = 0.001
+        grid = None
         if name == "pulser":
             layout.read(str(KIT_CELLS))
             grid = pair_map()
-            block = build_block(layout, name, pulser_bands(grid), PULSER_PORTS, PULSER_PROBES)
+            top = build_block(layout, name, pulser_bands(grid), PULSER_PORTS, PULSER_PROBES).cell
             print_map("pulser pair, finger pairs by drain, top row first (A: XP1, B: XP3, d: dummy)", grid)
-        else:
+        elif name == "pix_mirror":
             grid = mirror_map()
-            block = build_block(layout, name, mirror_bands(grid), MIRROR_PORTS, MIRROR_PROBES)
+            top = build_block(layout, name, mirror_bands(grid), MIRROR_PORTS, MIRROR_PROBES).cell
             print_map("pix_mirror units, finger pairs by drain, top row first (A: inputs, B: output, d: dummy)", grid)
-        for drain in ("A", "B"):
-            dx, dy = centroid(grid, drain)
-            print(f"  {drain} centroid offset from the centre: {dx:+.3f} {dy:+.3f} pairs")
+        else:
+            layout.read(str(KIT_CELLS))
+            top = select_block(layout)
+        if grid:
+            for drain in ("A", "B"):
+                dx, dy = centroid(grid, drain)
+                print(f"  {drain} centroid offset from the centre: {dx:+.3f} {dy:+.3f} pairs")
 
         # drop the kit cells that are not placed
         for index in list(layout.each_top_cell()):
-            if index != block.cell.cell_index():
+            if index != top.cell_index():
                 layout.cell(index).prune_cell()
-        box = block.cell.dbbox()
+        box = top.dbbox()
         areas[name] = (box.width(), box.height())
         layout.write(str(args.output / f"{name}.gds"))
 
     for name, (width, height) in areas.items():
         print(f"{name} drawn: {width * height:.1f} um2, bounding box {width:.2f} x {height:.2f} um")
-    total = sum(width * height for width, height in areas.values()) + SELECT_STAGE_UM2 + SELECT_INVERTER_UM2
-    print(f"pixel drawn: {total:.1f} um2 with {SELECT_STAGE_UM2:.0f} um2 reserved for the select stage "
-          f"and {SELECT_INVERTER_UM2:.2f} um2 for the select inverter, against {PIXEL_BUDGET_UM2:.0f} um2")
+    total = sum(width * height for width, height in areas.values()) + SELECT_INVERTER_UM2
+    print(f"pixel drawn: {total:.1f} um2 with {SELECT_INVERTER_UM2:.2f} um2 for the select inverter, "
+          f"against {PIXEL_BUDGET_UM2:.0f} um2")
+
 
 if __name__ == "__main__":
     main()
