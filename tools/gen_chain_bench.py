@@ -26,15 +26,18 @@ TAIL_NS = 300
 # The clock line carries 0.64 pF: 525 fF of wire and 64 dfxtp_1 clock pins. clkbuf_16 is the
 # smallest kit buffer whose max_capacitance at ss, -40 C, 1.60 V (0.75 pF) covers it, and its edge
 # there (1.3 ns into 0.64 pF) stays inside the flip-flop's 1.5 ns max_transition on CLK. buf_8
-# gives 2.1 ns and clkbuf_8 stops at 0.43 pF. SUPD and RST_N carry the same wire with the latch
-# pins on a line of half the width, and take the same cell for edges inside the latch's own
-# 1.5 ns. SDATA goes one pitch to the first flip-flop.
+# gives 2.1 ns and clkbuf_8 stops at 0.43 pF. SUPD and SRST_N carry the same wire with the
+# latch pins on a line of half the width, and take the same cell for edges inside the latch's
+# own 1.5 ns. SDATA goes one pitch to the first flip-flop.
 DRIVERS = {
     "sclk": "sky130_fd_sc_hd__clkbuf_16",
     "supd": "sky130_fd_sc_hd__clkbuf_16",
-    "rst_n": "sky130_fd_sc_hd__clkbuf_16",
+    "srst_n": "sky130_fd_sc_hd__clkbuf_16",
     "sdata": "sky130_fd_sc_hd__buf_2",
 }
+
+# SEL's load in the pixel: the mirror's select device, the pulser's gates and some wire
+SEL_LOAD_FF = 60
 
 
 def alternating(first):
@@ -108,12 +111,12 @@ def pwl(name, node, points, high="{vdd}"):
     return lines
 
 
-def edges(levels):
-    """PWL points from (time, level) steps, each step a ramp of EDGE_NS."""
+def edges(levels, edge=EDGE_NS):
+    """PWL points from (time, level) steps, each step a ramp of edge ns."""
     points = [(0, 0)]
-    for time, level in levels:
+    for time, level in sorted(levels):
         if level != points[-1][1]:
-            points += [(time, points[-1][1]), (time + EDGE_NS, level)]
+            points += [(time, points[-1][1]), (time + edge, level)]
     return points
 
 
@@ -142,7 +145,7 @@ def netlist():
     segment_cap = LINE_CAP_FF_UM * SEGMENT_UM
     out = ["* column lines: m3 segments a pitch long, wire capacitance at each pixel; the kit cells",
            "* bring their own pin capacitance"]
-    for line in ("sclk", "supd", "rst_n"):
+    for line in ("sclk", "supd", "srst_n"):
         out += ["", f"* {line.upper()}"]
         for k in range(1, PIXELS + 1):
             before = line if k == 1 else f"{line}_{k - 1}"
@@ -160,9 +163,10 @@ def netlist():
         out.append(f"rgnd{k} gnd_{k - 1} gnd_{k} sky130_fd_pr__res_generic_m5 "
                    f"w={GROUND_WIDTH_UM} l={SEGMENT_UM:.4f}")
         out.append(f"ife{k} vddfe gnd_{k} {FRONT_END_UA}u")
-    out += ["vgnd_foot gnd_0 0 0", "", "* select stages; SEL is left unloaded, so that any glitch shows at full size"]
+    out += ["vgnd_foot gnd_0 0 0", "", "* select stages, each SEL with its load in the pixel"]
     for k in range(1, PIXELS + 1):
-        out.append(f"xstage{k} sclk_{k} d_{k} supd_{k} rst_n_{k} vdd gnd_{k} q_{k} sel_{k} pix_select")
+        out.append(f"xstage{k} sclk_{k} d_{k} supd_{k} srst_n_{k} vdd gnd_{k} q_{k} sel_{k} pix_select")
+        out.append(f"csel{k} sel_{k} gnd_{k} {SEL_LOAD_FF}f")
     return out
 
 
@@ -202,13 +206,20 @@ def control(windows, stages, stop):
         "  let powerup_high = powerup_high + (level gt half)",
         "  if level gt powerup_max",
         "    let powerup_max = level",
+        "    set worst = $k",
         "  end",
         "end",
+        "let powerup_at = -1",
+        f"meas tran powerup_at max_at v(sel_$worst) from=0 to={first_strobe}n",
+        "let powerup_at_us = powerup_at * 1e6",
         'echo "powerup_sel_high = $&powerup_high"',
         'echo "powerup_sel_max_v = $&powerup_max"',
+        'echo "powerup_sel_max_at_us = $&powerup_at_us"',
         "",
-        "* SEL after each strobe, through the next shift up to the next strobe",
-        "* A level reads as wrong until its meas succeeds.",
+        "* SEL after each strobe, through the next shift up to the next strobe, within 10 % of VDD",
+        "* of its rail. A level reads as wrong until its meas succeeds.",
+        "let low = 0.2 * half",
+        "let high = 1.8 * half",
         "let errors = 0",
     ]
     for window in windows:
@@ -220,11 +231,11 @@ def control(windows, stages, stop):
             "  if expected[index] gt 0",
             "    let level = 0",
             f"    meas tran level min v(sel_$k) from={window['strobe_end'] + 10}n to={window['until']}n",
-            "    let errors = errors + (level lt half)",
+            "    let errors = errors + (level lt high)",
             "  else",
             "    let level = 10",
             f"    meas tran level max v(sel_$k) from={window['strobe_end'] + 10}n to={window['until']}n",
-            "    let errors = errors + (level gt half)",
+            "    let errors = errors + (level gt low)",
             "  end",
             "  let index = index + 1",
             "end",
@@ -290,8 +301,6 @@ def control(windows, stages, stop):
         'echo "sclk_skew_neighbours_ps = $&skew_ps"',
         "",
         "* SCLK at the foot and at the top of the column, last edge of the last alternating pattern",
-        "let low = 0.2 * half",
-        "let high = 1.8 * half",
         "let foot_at = 0",
         "let top_at = 0",
         "let rise_start = 0",
@@ -338,7 +347,7 @@ def deck(kind):
         "",
         "* controller outputs at CLK period 20 ns, into the kit buffers at the foot",
     ]
-    out += pwl("rst_n", "rst_n_drive", [(0, 0), (RESET_RELEASE_NS, 0), (RESET_RELEASE_NS + EDGE_NS, 1)])
+    out += pwl("srst_n", "srst_n_drive", [(0, 0), (RESET_RELEASE_NS, 0), (RESET_RELEASE_NS + EDGE_NS, 1)])
     out += pwl("sclk", "sclk_drive", sclk)
     out += pwl("sdata", "sdata_drive", sdata)
     out += pwl("supd", "supd_drive", supd)
