@@ -117,3 +117,18 @@ ground-drop: $(GDS)
 .PHONY: ground-drop plots
 plots:
 	python3 tools/plot_datasheet.py --spec build/signoff/holsi/spec --extra build/ground_drop/spec
+
+# select chain and column walk: the full versions, outside CI (make chain CORNER=ss_cold),
+# the short ones as CI runs them, and the four decks written again from the column's
+# geometry and the controller's HOLD_SELECT
+.PHONY: chain chain-short column-walk column-walk-short chain-benches
+
+chain chain-short: $(GDS)
+	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
+
+column-walk column-walk-short: $(GDS) $(CTRL_COSIM)
+	signoff sim $(CONFIG) $(subst -,_,$@) --corner $(CORNER)
+
+chain-benches:
+	python3 tools/gen_chain_bench.py
+	python3 tools/gen_column_walk.py
