@@ -73,11 +73,11 @@ make main
 bash .ci/run
 ```
 
-`bash .ci/run` installs what the project uses and then calls `make test`, which draws the DAC array and the pixel's two leaves (`make gds`), runs the product-code tests and then `signoff run` on `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml` and `signoff/holsi.toml`. Single benches run as `make BENCH CORNER=ss_cold` (for example `make whole CORNER=ff_hot`). Runs outside the sign-off run are make targets: `make retarget` (settling after CODE, GAIN, TRIM and SEL changes), `make trim-range` (the production trim with IBIAS 13 % low and 17 % high) and `make block DECK=ota_tb` for the block decks under `benches/blocks/`, `make ground-drop` (the last pixel's LSB against the column ground drop, beside a voltage-mode comparison), `make -j3 model-parameters` followed by `make model-records` (the error model's long records: DNL and INL over 1,000 samples, the production trim with IBIAS spread, the pixel-to-pixel spread) and `make plots` (the datasheet's plots from the last `signoff run` and `make ground-drop`). `make logic`, `make reset` and `make flow` run the controller's Icarus benches and its OpenROAD flow alone. Adding `CONFIG=benches/crossings.toml` runs a block deck at the crossings of the supply and temperature ranges (`doc/crossings.md`). The project needs ngspice with its Icarus co-simulation shim (`ivlng`), Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`, Magic, Netgen, KLayout's Python module (through `PYTHON_EXE`), Python 3.11 with NumPy, pytest and matplotlib, and `signoff`.
+`bash .ci/run` installs what the project uses and then calls `make test`, which draws the DAC array and the pixel's three leaves (`make gds`), runs the product-code tests and then `signoff run` on `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml`. Single benches run as `make BENCH CORNER=ss_cold` (for example `make whole CORNER=ff_hot`). Runs outside the sign-off run are make targets: `make retarget` (settling after CODE, GAIN, TRIM and SEL changes), `make trim-range` (the production trim with IBIAS 13 % low and 17 % high) and `make block DECK=ota_tb` for the block decks under `benches/blocks/`, `make ground-drop` (the last pixel's LSB against the column ground drop, beside a voltage-mode comparison), `make -j3 model-parameters` followed by `make model-records` (the error model's long records: DNL and INL over 1,000 samples, the production trim with IBIAS spread, the pixel-to-pixel spread) and `make plots` (the datasheet's plots from the last `signoff run` and `make ground-drop`). `make chain` (the 64 select stages as kit transistors on the column's lines) and `make column-walk` (the co-simulated controller selecting the first, middle and last pixel, killing and un-killing the last) are the full versions of the short benches that CI runs; `make chain-benches` writes their decks again. `make logic`, `make reset` and `make flow` run the controller's Icarus benches and its OpenROAD flow alone. Adding `CONFIG=benches/crossings.toml` runs a block deck at the crossings of the supply and temperature ranges (`doc/crossings.md`). The project needs ngspice with its Icarus co-simulation shim (`ivlng`), Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`, Magic, Netgen, KLayout's Python module (through `PYTHON_EXE`), Python 3.11 with NumPy, pytest and matplotlib, and `signoff`.
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that this project needs and does not contain (`signoff help`). The configuration is `signoff/holsi.toml`, which includes an unchanged copy of the specification's locked limits, `signoff/holsi.limits.toml`. Each drawn block has a configuration of its own of kind analog (`signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`), with DRC in KLayout and Magic, LVS, extraction, one row on that block alone and a planted layout fault. Every bench of `signoff/holsi.toml` simulates the extractions of the three drawn blocks. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Every row not met yet, and every part not built yet, stands in `signoff/pending` with its reason, and the test command prints that list.
+The project is judged by `signoff`, a tool that this project needs and does not contain (`signoff help`). The configuration is `signoff/holsi.toml`, which includes an unchanged copy of the specification's locked limits, `signoff/holsi.limits.toml`. Each drawn block has a configuration of its own of kind analog (`signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml`), with DRC in KLayout and Magic, LVS, extraction, one row on that block alone and a planted layout fault. Every bench of `signoff/holsi.toml` simulates the extractions of the drawn blocks that it holds. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Every row not met yet, and every part not built yet, stands in `signoff/pending` with its reason, and the test command prints that list.
 
 ## Layout of the repository
 
