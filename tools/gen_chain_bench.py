@@ -193,7 +193,10 @@ def control(windows, stages, stop):
     out = [".control", "set num_threads=1"]
     for start in range(0, len(saves), 12):
         out.append("save " + " ".join(saves[start:start + 12]))
-    out += [f"tran 0.05n {stop}n 0 5n", ""]
+    out += [f"tran 0.05n {stop}n 0 5n",
+            "* the datasheet's plot: the lines at the foot and the top, the last stage's D, a few SELs",
+            "wrdata chain_waves.txt v(sclk) v(sclk_64) v(d_64) v(supd_64) v(sel_1) v(sel_2) v(sel_63) v(sel_64)",
+            ""]
 
     first_strobe = windows[0]["strobe"]
     out += [

@@ -89,7 +89,11 @@ def control(events, stop, early):
            "set xtrtol=7"]
     for start in range(0, len(saves), 10):
         out.append("save " + " ".join(saves[start:start + 10]))
-    out += [f"tran 1n {stop}n 0 5n", ""]
+    out += [f"tran 1n {stop}n 0 5n",
+            "* the datasheet's plot: each complete pixel's front-end current and SEL, INJ and SUPD",
+            "wrdata walk_waves.txt " + " ".join(f"i(vfe_{name})" for name in complete)
+            + " " + " ".join(f"v({sel_nodes[k]})" for k in COMPLETE.values()) + " v(inj) v(supd)",
+            ""]
 
     first_update = events[0]["update"]
     out += [

@@ -143,6 +143,65 @@ def plot_pulses(spec, out, corner="tt"):
     save(figure, "pulses.png", out)
 
 
+# select chain: the last shift edge along the column, and the latches taking the pattern
+def plot_chain(spec, out):
+    chosen = runs(spec, "chain_short", "chain_waves.txt")
+    figure, (edge_axis, sel_axis) = plt.subplots(1, 2, figsize=(10, 3.6))
+    for corner, path in chosen:
+        data = table(path)
+        time, foot, top, data_in = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+        high = foot > 0.5 * foot.max()
+        rises = np.nonzero(high[1:] & ~high[:-1])[0]
+        if len(rises) == 0:
+            raise PlotError(f"{path}: SCLK never rises")
+        last = time[rises[-1] + 1]
+        near = (time > last - 2e-9) & (time < last + 3e-9)
+        colour = COLOURS[corner]
+        edge_axis.plot((time[near] - last) * 1e9, foot[near], color=colour, lw=1, label=f"{corner} SCLK, foot")
+        edge_axis.plot((time[near] - last) * 1e9, top[near], color=colour, lw=1, ls="--", label=f"{corner} SCLK, pixel 64")
+        edge_axis.plot((time[near] - last) * 1e9, data_in[near], color=colour, lw=1, ls=":", label=f"{corner} D, pixel 64")
+        if corner == "tt":
+            for column, name in ((4, "SUPD, pixel 64"), (5, "SEL 1"), (6, "SEL 2"), (7, "SEL 63"), (8, "SEL 64")):
+                sel_axis.plot(time * 1e6, data[:, column], lw=1, label=name)
+    edge_axis.set_xlabel("time from the last SCLK rise at the foot (ns)")
+    edge_axis.set_ylabel("V")
+    edge_axis.set_title("last shift edge", fontsize=9)
+    edge_axis.legend(fontsize=6, ncol=1)
+    edge_axis.grid(alpha=0.3)
+    sel_axis.set_xlabel("time (us)")
+    sel_axis.set_title("strobes and SELs at tt, alternating pattern", fontsize=9)
+    sel_axis.legend(fontsize=7)
+    sel_axis.grid(alpha=0.3)
+    save(figure, "chain.png", out)
+
+
+# column walk: only the selected pixel's front end takes the pulse
+def plot_walk(spec, out, corner="tt"):
+    chosen = [(c, p) for c, p in runs(spec, "column_walk_short", "walk_waves.txt") if c == corner]
+    if not chosen:
+        chosen = [(c, p) for c, p in runs(spec, "column_walk", "walk_waves.txt") if c == corner]
+    if not chosen:
+        raise PlotError(f"no column walk at {corner}")
+    data = table(chosen[0][1])
+    time = data[:, 0] * 1e6
+    names = ("first", "middle", "last")
+    figure, (current_axis, line_axis) = plt.subplots(2, 1, figsize=(10, 4.6), sharex=True,
+                                                     gridspec_kw={"height_ratios": [3, 2]})
+    for column, name in enumerate(names, start=1):
+        current_axis.plot(time, data[:, column] * 1e6, lw=1, label=f"front end, {name} pixel")
+        line_axis.plot(time, data[:, column + 3] + 2.2 * (column - 1), lw=1, label=f"SEL, {name} pixel")
+    line_axis.plot(time, data[:, 7] + 6.6, lw=1, color="0.3", label="INJ")
+    line_axis.plot(time, data[:, 8] + 8.8, lw=1, color="0.6", label="SUPD")
+    current_axis.set_ylabel("current (uA)")
+    current_axis.legend(fontsize=7)
+    current_axis.grid(alpha=0.3)
+    line_axis.set_yticks([])
+    line_axis.set_xlabel("time (us)")
+    line_axis.legend(fontsize=6, ncol=5, loc="upper left")
+    line_axis.grid(alpha=0.3)
+    save(figure, "column_walk.png", out)
+
+
 # full scale under the supply ripple
 def plot_ripple(spec, out, corner="tt"):
     quiet = [p for c, p in runs(spec, "ripple", "ripple_quiet.txt") if c == corner]
@@ -222,6 +281,8 @@ PLOTS = {
     "pulses": plot_pulses,
     "ripple": plot_ripple,
     "noise": plot_noise,
+    "chain": plot_chain,
+    "walk": plot_walk,
 }
 
 
