@@ -1,7 +1,7 @@
 HOLSI design review
 ===================
 
-The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, findings from building and reviewing the error model, the controller and their benches as E rows, the review of the plan's steps beyond the specification as F rows, and findings from drawing the pixel as G rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
+The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, findings from building and reviewing the error model, the controller and their benches as E rows, the review of the plan's steps beyond the specification as F rows, findings from drawing the pixel as G rows, and findings from building the column's select chain as H rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,13 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - medium
      - Open. The full-scale step (row settle) stays within 8.4 ns, and the select and configuration hold-offs are not affected (``retarget``). The short-pulse step of the plan measures the charge of short pulses at low codes (F5) and will show what the slower code-8 edge costs; the coupling path of the drawn pulser (VDDP and INJ wiring beside GF and FE) is to be traced there.
      - ``step`` at every corner in CI (settle_ns_code8, printed, not a row)
+   * - H1
+     - Selecting a pixel puts a bipolar spike into its front end at SUPD while INJ is low: a peak of 683, 221 and 1,157 nA for a few ns and a net -0.29, -0.29 and +0.16 fC over 0.15 us (tt, ss_cold, ff_hot; the CI run's ``whole``, read from its saved front-end current). The select edge moves the pulser's FE switch gate from VDDP to A, and its overlap charge reaches FE. A front end with a threshold near 1,000 electrons (0.16 fC) may take it as a hit.
+     - low
+     - None in the injector: the spike falls inside the select hold-off, so no pulse carries it. The datasheet tells the integrator to ignore a channel's hits while BUSY is high after a selection.
+     - ``whole`` at every corner in CI (front-end current saved over the prelude); not a printed figure
+   * - H2
+     - The idle pixels' select stages in the whole bench, logic fed from the first pixel's transistor SDO, lost the bit: an analog time step that spans the clock's and the data's crossings gives the logic stage both at one instant, and the last pixel was never selected.
+     - medium (bench)
+     - The logic chain runs from SDATA at the foot, which moves 20 ns away from any SCLK edge, and each complete pixel's transistor stage takes its SDI from the logic stage below it. The chain through 64 transistor stages is the chain bench's. ``whole`` now fails every row when the last pixel's SEL is not high or the first pixel's is not low over the slots.
+     - ``whole`` at every corner in CI (first_sel_max, last_sel_min); ``chain_short`` at every corner in CI (row chain_errors)

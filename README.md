@@ -38,20 +38,20 @@ The tester reads the pixel current at the DUMPP pin. DUMPP is one column line sh
 
 ## Results
 
-All figures come from the clean-clone CI run of the commit "Pulse plot from the main job on the drawn pixel" at the three locked corners, as in the datasheet's performance table. It ended in SIGNOFF PASS for `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml` and `signoff/holsi.toml`, with all six planted faults caught. The DAC array and the pixel's two leaves are their extractions (capacitance only), refgen, the OTAs and the cascodes are schematic, and the model_inl row compares the error model with the transistors of the same deck.
+All figures come from the clean-clone CI run of the commit "Chain and column walk decks write the waveforms of the datasheet's two new plots" at the three locked corners, as in the datasheet's performance table. It ended in SIGNOFF PASS for `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml`, with all eight planted faults caught. The DAC array, the pixel's leaves and its select stage are their extractions (capacitance only), refgen, the OTAs and the cascodes are schematic, and the model_inl row compares the error model with the transistors of the same deck.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| injected full scale, last pixel, high gain, trim 16 (uA) | 25.78 | | | `whole` |
+| injected full scale, last pixel, high gain, trim 16 (uA) | 25.77 | | | `whole` |
 | full scale after the production trim (uA) | 25.53 | 25.43 | 25.63 | `trim` |
-| worst code error against the endpoint line, 10 codes (LSB) | 0.14 | 0.14 | 0.09 | `whole` |
+| worst code error against the endpoint line, 10 codes (LSB) | 0.18 | 0.17 | 0.15 | `whole` |
 | largest DNL over 256 codes, worst of 5 samples (LSB) | 0.11 | 0.12 | 0.10 | `linearity` |
 | largest INL over 256 codes, worst of 5 samples (LSB) | 0.40 | 0.50 | 0.37 | `linearity` |
 | largest INL of the pixel alone, worst of 30 samples (LSB) | 0.36 | 0.46 | 0.37 | `pixel_inl_tb` |
 | low gain over high gain | 0.501 | 0.501 | 0.501 | `whole` |
 | pixel LSB, last pixel against first (%) | -0.013 | -0.016 | -0.012 | `column` |
 | shift of the full scale under the 10 MHz ripple (%) | 0.003 | 0.002 | 0.004 | `ripple` |
-| settling of the full-scale step, worse edge (ns) | 7.2 | 8.4 | 6.5 | `step` |
+| settling of the full-scale step, worse edge (ns) | 8.0 | 9.3 | 7.3 | `step` |
 | power (mW) | 0.78 | | | `power` |
 | worse phase margin of the two regulation loops (deg) | 71.8 | 73.2 | 70.2 | `loop` |
 | start-up to 1 % after a 1 us VDD ramp (us) | 2.76 | 2.80 | 2.76 | `startup` |
@@ -59,10 +59,12 @@ All figures come from the clean-clone CI run of the commit "Pulse plot from the 
 | charge into a deselected front end over 100 us (fC) | 0.36 | 0.33 | 0.48 | `pixel_deselect_tb` |
 | output noise at 1 MHz, stretch row, missed (pA/rtHz) | 7.56 | 7.80 | 7.36 | `noise` |
 | controller: bench failures, unknown outputs after reset, route violations | 0, 0, 0 | | | `logic`, `reset`, `flow` |
-| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | 7.18, 0.086 | | | `flow` |
-| drawn area of the pixel's injection circuit with the select stage reserved (um2) | 1,457.6 | | | `layout/pixel.py` |
+| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | 7.24, 0.087 | | | `flow` |
+| select chain: SEL levels off a shifted pattern, SELs high from power-up | 0, 0 | 0, 0 | 0, 0 | `chain_short` |
+| column walk: wrong selections, charge into an unselected pixel over a code-8 pulse (fC) | 0, -0.046 | 0, -0.039 | 0, 0.031 | `column_walk_short` |
+| drawn area of the pixel with its select stage (um2) | 1,466.0 | | | `layout/pixel.py` |
 
-Every binding row is met at every corner. The stretch row noise is missed, and rows L10 and G5 of `doc/design_review.rst` give the analysis. The items that stand open (the drawn pixel's area and the untrimmed pixel-to-pixel sigma against their budgets, the select stage in the pixel, the DC linearity sweep) are in `signoff/pending` and in the datasheet's "Open rows". The runs outside CI (the pixel's INL yield over 300 samples, retarget, trim range, ground drop, the error model's records over 1,000 samples) are in `doc/results.md`, the crossings in `doc/crossings.md`.
+Every binding row is met at every corner. The stretch row noise is missed, and rows L10 and G5 of `doc/design_review.rst` give the analysis. The items that stand open (the drawn pixel's area and the untrimmed pixel-to-pixel sigma against their budgets, the DC linearity sweep) are in `signoff/pending` and in the datasheet's "Open rows". The runs outside CI (the pixel's INL yield over 300 samples, the full select chain and column walk, retarget, trim range, ground drop, the error model's records over 1,000 samples) are in `doc/results.md`, the crossings in `doc/crossings.md`.
 
 ## Commands
 

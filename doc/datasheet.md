@@ -132,6 +132,8 @@ Shifts and strobes run only while INJ is low, because every edge on a column lin
 | SUPD | high for 1 CLK (20 ns), 1 CLK after the last SCLK fall |
 | SRST_N | low at once with RST_N, high on the second CLK edge after RST_N rises |
 
+Selecting a pixel puts a short bipolar spike into its front end at SUPD, at most about 0.3 fC net (review row H1). It falls inside the select hold-off, so no pulse carries it, but a readout should ignore that channel's hits while BUSY is high after a selection.
+
 A configuration frame that changes the address applies on the 4th CLK edge after SLOAD rises, SUPD rises on the 135th, and the first pulse can start 593 CLK cycles after SUPD (about 14.6 us after SLOAD). A frame that changes only CODE, GAIN or TRIM starts no shift.
 
 | pixel stage delay (pix_select extracted, `pix_select` bench) | tt | ss_cold | ff_hot |
@@ -211,32 +213,36 @@ Neither the area nor the untrimmed sigma meets its budget, and both stay open. T
 
 ## Performance
 
-Figures from the clean-clone CI run of the commit "Pulse plot from the main job on the drawn pixel" (`signoff run`, SIGNOFF PASS; `doc/results.md`, "Sign-off run"). "extracted" means the DAC array and the pixel's two leaves as their extractions, with refgen, the OTAs, the cascodes and the kit cells as kit transistors ("met on the schematic" in `signoff`'s words, because those blocks have no layout); "model" is the error model of `model/holsi_model.py`. Mismatch rows give the range over their fixed-seed samples.
+Figures from the clean-clone CI run of the commit "Chain and column walk decks write the waveforms of the datasheet's two new plots" (`signoff run`, SIGNOFF PASS; `doc/results.md`, "Sign-off run"). "extracted" means the DAC array, the pixel's leaves and the select stage as their extractions, with refgen, the OTAs, the cascodes and the kit cells as kit transistors ("met on the schematic" in `signoff`'s words, because those blocks have no layout); "model" is the error model of `model/holsi_model.py`. Mismatch rows give the range over their fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| injected full scale, high gain, trim 16, last pixel (uA) | 24.225 to 26.775, tt | 25.775 | | | `whole` | extracted |
-| worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.137 | 0.138 | 0.091 | `whole` | extracted |
-| low gain over high gain | 0.49 to 0.51 | 0.5011 | 0.5011 | 0.5009 | `whole` | extracted |
+| injected full scale, high gain, trim 16, last pixel (uA) | 24.225 to 26.775, tt | 25.772 | | | `whole` | extracted |
+| worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.183 | 0.165 | 0.149 | `whole` | extracted |
+| low gain over high gain | 0.49 to 0.51 | 0.5013 | 0.5011 | 0.5011 | `whole` | extracted |
 | full scale after the production trim (uA) | 24.99 to 26.01 | 25.534 | 25.434 | 25.634 | `trim` | extracted |
 | largest DNL, 256 codes, 5 samples (LSB) | at most 0.5 (stretch 0.25) | 0.026 to 0.111 | 0.030 to 0.120 | 0.023 to 0.102 | `linearity` | extracted |
 | largest INL, 256 codes, 5 samples (LSB) | at most 1 | 0.061 to 0.397 | 0.081 to 0.502 | 0.068 to 0.369 | `linearity` | extracted |
 | largest INL of the pixel alone, 30 samples (LSB) | at most 1 (HOLSI's own row) | 0.030 to 0.359 | 0.016 to 0.457 | 0.016 to 0.372 | `pixel_inl_tb` | extracted pixel |
 | pixel LSB, last pixel against first, 10 mV ground drop (%) | -1 to 1 | -0.013 | -0.016 | -0.012 | `column` | extracted |
 | shift of the full scale under 50 mV, 10 MHz ripple on VDD (%) | -0.5 to 0.5 | 0.0030 | 0.0022 | 0.0042 | `ripple` | extracted |
-| settling of the full-scale step, worse INJ edge (ns) | at most 100 | 7.2 | 8.4 | 6.5 | `step` | extracted |
+| settling of the full-scale step, worse INJ edge (ns) | at most 100 | 8.0 | 9.3 | 7.3 | `step` | extracted |
 | power from VDD, high gain, full scale (mW) | at most 1.6, tt | 0.777 | | | `power` | extracted |
 | phase margin of the regulation loops, worst condition (deg) | at least 60 | 71.8 | 73.2 | 70.2 | `loop` | extracted |
 | start-up after a 1 us VDD ramp, to 1 % (us) | at most 10 | 2.76 | 2.80 | 2.76 | `startup` | extracted |
 | model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | 0.0002 to 0.0031 | -0.0034 to 0.0015 | 0.0000 to 0.0026 | `model` | model against extracted |
 | charge into a deselected front end, 100 us after deselection (fC) | -2 to 2 (HOLSI's own row) | 0.364 | 0.327 | 0.477 | `pixel_deselect_tb` | extracted |
 | output current noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 5, stretch | 7.56, missed | 7.80, missed | 7.36, missed | `noise` | extracted |
-| controller: failures of the self-checking bench | 0 | 0 in 59,089 cycles | | | `logic` | RTL in Icarus |
+| controller: failures of the self-checking bench | 0 | 0 in 88,351 cycles | | | `logic` | RTL in Icarus |
 | controller: unknown outputs after reset | 0 | 0 in 2,082 checks | | | `reset` | RTL in Icarus |
 | controller: route violations | 0 | 0 | | | `flow` | stock OpenROAD flow, sky130hd |
-| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 7.180 and 0.086 | | | `flow` | routed, stock flow |
+| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 7.240 and 0.087 | | | `flow` | routed, stock flow |
+| select chain: SEL levels off a shifted pattern, 64 stages on the column's lines | 0 (HOLSI's own row) | 0 | 0 | 0 | `chain_short` | extracted select stages |
+| select chain: SELs above VDD/2 from power-up to the first strobe | 0 (HOLSI's own row) | 0 | 0 | 0 | `chain_short` | extracted select stages |
+| column walk: SEL levels off the selection, 64 pixels, controller co-simulated | 0 (HOLSI's own row) | 0 | 0 | 0 | `column_walk_short` | extracted |
+| column walk: charge into an unselected complete pixel over a code-8 pulse (fC) | -2 to 2 (HOLSI's own row) | -0.046 | -0.039 | 0.031 | `column_walk_short` | extracted |
 
-Other figures of the same run: the pulse charge lies within 0.3 % of I x T from code 8 up, and a 0.6 us pulse at code 0 (about 59 fC) carries 3.9, 5.2 and 3.0 % less (tt, ss_cold, ff_hot; review row G6); the code-0 current at ff_hot is 0.090 uA (0.1 LSB low). The full-scale step settles in 6.5 to 8.4 ns, but the code-8 step takes 85 to 91 ns on its rising edge and 256 and 416 ns on its falling edge at tt and ss_cold (25 and 10 ns at ff_hot), against 19 to 21 ns before the pixel was drawn (review row G7). The error model's records over 1,000 mismatch samples are in "In-pixel area and matching" above and in `doc/results.md`.
+Other figures of the same run: the pulse charge lies within 0.3 % of I x T from code 8 up (code 8: -0.10, -0.08 and -0.13 %), and a 0.6 us pulse at code 0 (about 59 fC) carries 3.5, 4.7 and 2.3 % less (tt, ss_cold, ff_hot; review row G6), with the column lines' coupling to COL in the column model (review row F3); the code-0 current at ff_hot is 0.089 uA (0.1 LSB low). The full-scale step settles in 7.3 to 9.3 ns, but the code-8 step takes 75, 85 and 25 ns on its rising edge and 256, 8 and 11 ns on its falling edge (tt, ss_cold, ff_hot), against 19 to 21 ns before the pixel was drawn (review row G7). In `chain_short` the worst hold margin between neighbouring stages is 0.43, 0.69 and 0.31 ns against less than 2 ps of SCLK skew between them. The error model's records over 1,000 mismatch samples are in "In-pixel area and matching" above and in `doc/results.md`.
 
 ## Plots
 
@@ -252,7 +258,15 @@ The last pixel's LSB error against the ground drop at the last pixel, from about
 
 ![Pulses at codes 8, 64 and 255](pulses.png)
 
-Injected pulses of 0.6 us at codes 8, 64 and 255 at tt, with their charge error against I x T (`whole`, the DAC array and the pixel extracted, INJ and SEL from the controller's RTL by d_cosim through the kit's output cells).
+Injected pulses of 0.6 us at codes 8, 64 and 255 at tt, with their charge error against I x T (`whole`, the DAC array, the pixel and its select stage extracted, INJ from the controller's RTL by d_cosim through the kit's output cells, read at the last pixel, and SEL from the pixel's own latch after the chain's shift and strobe).
+
+![Select chain](chain.png)
+
+The select chain's 64 stages on the column's lines (`chain_short`, the select stages extracted, from the sign-off run above). Left, the last shift edge at the three corners: SCLK at the foot and at pixel 64, and the data arriving at pixel 64's D from pixel 63's flip-flop a few hundred ps after the edge, against less than 2 ps of skew between neighbours. Right, the strobe and four SELs at tt: every SEL stays low from the VDD ramp until SUPD, and the alternating pattern appears whole at the strobe.
+
+![Column walk](column_walk.png)
+
+The controller selects the last pixel from power-up and gives one 0.6 us pulse at code 8 (`column_walk_short` at tt, from the sign-off run above). Only the last pixel's front end takes the pulse; the spike at SUPD is the selection's own charge into that front end (review row H1), well before the pulse.
 
 ![Full scale under the 10 MHz ripple](ripple.png)
 

@@ -6,15 +6,13 @@ Every figure of the sign-off run has the DAC array and the pixel's two leaves (`
 
 ## Sign-off run
 
-One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Pulse plot from the main job on the drawn pixel", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 44.7 min wall on 8 cores (spec group 31.0 min, faults group 12.3 min, the set-up, the tests and the three leaf configurations the rest). `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml` and `signoff/holsi.toml` each ended in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all six planted faults were caught (pedestal_steered_to_dump by row bit_weight of the array's configuration, mirror_output_twins_on_inputs and pulser_fe_switch_on_dump_gate by the leaves' ratio rows, mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only by row logic_bench).
-
-A second such run, of the commit "Pixel layout picture reuses the array picture's KLayout view instead of a copy of it" (the benches' tree unchanged since the run above), exited 0 after 54 min wall, with other simulations sharing the 8 cores. All four configurations ended in SIGNOFF PASS with every row's worst figure equal to the table below.
+One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Chain and column walk decks write the waveforms of the datasheet's two new plots", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 70 min wall on 8 cores, with the full chain and column walk runs of the results below sharing the cores for most of it (spec group 51.3 min, faults group 17.3 min, the set-up, the tests and the four leaf configurations the rest). `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml` each ended in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all eight planted faults were caught (pedestal_steered_to_dump by row bit_weight of the array's configuration, mirror_output_twins_on_inputs and pulser_fe_switch_on_dump_gate by the leaves' ratio rows, select_latch_reset_on_vddp by the select stage's row levels, mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only and trigger_during_column_shift by row logic_bench).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.775 | | |
-| function, worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.137 | 0.138 | 0.091 |
-| gain_bit, low over high gain | 0.49 to 0.51 | 0.5011 | 0.5011 | 0.5009 |
+| function_tt, injected full scale at trim 16 (uA) | 24.225 to 26.775, tt | 25.772 | | |
+| function, worst code error against the endpoint line, 10 codes (LSB) | at most 1 | 0.183 | 0.165 | 0.149 |
+| gain_bit, low over high gain | 0.49 to 0.51 | 0.5013 | 0.5011 | 0.5011 |
 | fs_trimmed, after the tester's trim (uA) | 24.99 to 26.01 | 25.534 | 25.434 | 25.634 |
 | dnl, 5 samples (LSB) | at most 0.5 | 0.026 to 0.111 | 0.030 to 0.120 | 0.023 to 0.102 |
 | dnl_stretch, same figure | at most 0.25 | met | met | met |
@@ -22,41 +20,45 @@ A second such run, of the commit "Pixel layout picture reuses the array picture'
 | pixel_inl, the pixel alone, 30 samples (LSB) | at most 1 (our own row) | 0.030 to 0.359 | 0.016 to 0.457 | 0.016 to 0.372 |
 | lsb_last_vs_first (%) | -1 to 1 | -0.013 | -0.016 | -0.012 |
 | ripple_shift (%) | -0.5 to 0.5 | 0.0030 | 0.0022 | 0.0042 |
-| settle, worse INJ edge at full scale (ns) | at most 100 | 7.2 | 8.4 | 6.5 |
+| settle, worse INJ edge at full scale (ns) | at most 100 | 8.0 | 9.3 | 7.3 |
 | power (mW) | at most 1.6, tt | 0.777 | | |
 | loop_pm, worst of the conditions stepped (deg) | at least 60 | 71.8 | 73.2 | 70.2 |
 | startup, worse of trim 0 and 16 (us) | at most 10 | 2.76 | 2.80 | 2.76 |
 | model_inl, model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | 0.0002 to 0.0031 | -0.0034 to 0.0015 | 0.0000 to 0.0026 |
 | deselect_charge, into a deselected front end over 100 us (fC) | -2 to 2 (our own row) | 0.364 | 0.327 | 0.477 |
+| chain_errors, SEL levels off a shifted pattern, 64 stages (our own row) | 0 | 0 | 0 | 0 |
+| chain_powerup, SELs above VDD/2 from power-up to the first strobe (our own row) | 0 | 0 | 0 | 0 |
+| walk_selection, SEL levels off the selection, 64 pixels (our own row) | 0 | 0 | 0 | 0 |
+| walk_unselected_charge, into an unselected complete pixel over a code-8 pulse (fC) | -2 to 2 (our own row) | -0.046 | -0.039 | 0.031 |
 | noise at 1 MHz, estimate from .noise, stretch, missed (pA/rtHz) | at most 5 | 7.56 | 7.80 | 7.36 |
 
 | row (no corner: Icarus and the stock flow) | limit | figure |
 |---|---|---|
-| logic_bench, failures of the self-checking bench | 0 | 0 in 59,089 cycles |
+| logic_bench, failures of the self-checking bench | 0 | 0 in 88,351 cycles |
 | logic_reset, unknown outputs after reset | 0 | 0 in 2,082 checks |
 | flow_routed, route violations | 0 | 0 |
-| slack_setup, worst of the slow and fast corners with a 5 % derate (ns) | at least 0 | 7.180 |
-| slack_hold, the same (ns) | at least 0 | 0.086 |
+| slack_setup, worst of the slow and fast corners with a 5 % derate (ns) | at least 0 | 7.240 |
+| slack_hold, the same (ns) | at least 0 | 0.087 |
 
-The leaves' own rows: the mirror's ratio error at codes 1, 16 and 255 at most 0.61 % (limit 1.5 %) and the pulser pair's ratio 2.84 % (limit 3.5 %), drawn areas 746.15 and 670.71 um2.
+The leaves' own rows: the mirror's ratio error at codes 1, 16 and 255 at most 1.18 % (limit 1.5 %), the pulser pair's ratio 2.84 % (limit 3.5 %) and the select stage's wrong levels 0 at every corner, drawn areas 746.1, 670.7 and 45.4 um2.
 
 ## Other figures of the same run
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| current at code 0, 5 samples (uA) | 0.097 to 0.110 | 0.096 to 0.110 | 0.092 to 0.103 | linearity |
 | idle leakage from the column, last pixel selected, full scale (nA) | 0.25 | 0.22 | 2.30 | column |
 | VDS less VDSAT of a bit-7 cascode M2 at code 255 (V) | 0.146 | 0.100 | 0.183 | column |
 | drop across a bit-7 steering switch M3 at code 255 (mV) | 10.7 | 24.6 | 6.5 | column |
 | VSD less VDSAT of MC at code 255 (V) | 0.391 | 0.333 | 0.432 | column |
 | VDS less V* of the last pixel's output cascode at code 255 (V) | 0.509 | 0.317 | 0.722 | column |
-| settling of the code-8 step, rising and falling edge (ns) | 85.0, 255.5 | 90.6, 415.5 | 24.6, 10.3 | step |
-| pulse charge against I x T at codes 0, 8 and 255 (%) | -3.85, -0.28, -0.08 | -5.19, -0.22, 0.07 | -3.03, -0.13, -0.10 | whole |
-| the same in low gain at code 255 (%) | 0.10 | 0.12 | 0.16 | whole |
+| settling of the code-8 step, rising and falling edge (ns) | 74.9, 255.5 | 85.3, 7.9 | 25.4, 10.7 | step |
+| pulse charge against I x T at codes 0, 8 and 255 (%) | -3.46, -0.10, 0.08 | -4.75, -0.08, 0.08 | -2.34, -0.13, 0.07 | whole |
+| the same in low gain at code 255 (%) | 0.22 | 0.27 | 0.17 | whole |
 | full scale at trim 0 after start-up (uA) | 21.68 | 21.59 | 21.77 | startup |
 | charge into the deselected front end over a later 1 us pulse (fC) | 0.0052 | 0.0046 | 0.0069 | pixel_deselect_tb |
+| worst hold margin between neighbouring select stages (ns) | 0.43 | 0.69 | 0.31 | chain_short |
 
-The output cascode's margin is now its VDS less its own V* = 2 Id/gm (gm/Id 11.8, 12.9 and 10.9 /V), read from nets, where the earlier runs took the kit's VDSAT of the device by name. The code-8 step and the code-0 charge are review rows G6 and G7. The earlier clean-clone CI runs, of the tree before the pixel was drawn (last of them of the commit "Whole bench: every INJ pulse checked in place, a misplaced one fails every row"), took 35.6 to 38.9 min; where this run's figures differ from theirs, the README and the datasheet give the new ones, and the review rows F1 and G1 to G7 say why.
+Against the previous clean-clone run (of the commit "Pulse plot from the main job on the drawn pixel", 44.7 min, and again of the commit "Pixel layout picture reuses the array picture's KLayout view instead of a copy of it", 54 min with other runs beside it, with the same figures), `whole`, `step` and the new benches moved. `whole` now selects its pixel through the chain, which moves its pulses 2.6 us later against the seeded supply noise and puts the column lines' coupling into the column model: the code error rose from 0.137 to 0.183 LSB at tt, and the code-0 charge error went from -3.85 to -3.46 % (review row F3 gives the coupling's own share, +0.11 %). INJ now reaches the pixels along its own line instead of at once, and the full-scale step settles 0.8 to 0.9 ns later. The code-8 step's figures are dominated by the supply noise on the front-end current (review row G7), whose samples moved with the prelude.
 
 ## Runs outside the sign-off run
 
@@ -108,6 +110,40 @@ The selections settle about twice as fast, because IN now carries the units' 238
 
 The model's sigma sits 4 to 5 % below the 300 transistor samples above (2.47, 2.80 and 2.17 %); the model draws the thresholds of the matched devices only, not those of the cascodes. Scaled by that ratio, the worst pixel after its reading would be about 1.73 % at ss_cold, still within 2 %. That figure is mostly the drift of each pixel's offset from the reading at 27 C to the corner. More trims are refused than before (2 of 1,000 at each corner) because the trimmed last pixel's own mismatch now adds more to the IBIAS spread that the 32 trim codes must cover.
 
+
+### The column of 64 with its select chain
+
+Every pixel holds its select stage (`pix_select`, drawn as placed kit cells), and the controller drives the chain on SCLK, SDATA, SUPD and SRST_N. Unless a figure says otherwise, it comes from `signoff sim` with the DAC array, the pixel's leaves and the select stage as their extractions, on the tree of the commit "Column walk: the co-simulated controller selects the first, middle and last pixel, kills and un-kills the last, with each complete pixel's charge over every pulse; short version, rows and make targets" or its successor "Chain bench: margins, skew and edges as trig-targ differences, since meas keeps absolute times to 7 digits".
+
+**Select stage alone.** `signoff run signoff/pix_select.toml` ended in SIGNOFF PASS (DRC in KLayout and Magic, LVS of 44 devices and 8 ports, extraction with 21 fF of wiring, row levels at 0 wrong levels at every corner, the latch reset strapped to VDDP caught with 2 wrong levels at every corner). Drawn area 45.4 um2 (14.18 x 3.20 um). The stage's delays with the pixel's 60 fF of SEL load are in the datasheet's "Select chain".
+
+**Chain of 64 stages** (all 64 select stages as their extraction, whose kit cells come from the kit's netlists, on the column's RC lines, SCLK from a clkbuf_16 at the foot, from a 1 us VDD ramp with SRST_N low). The full version (`make chain`, an alternating pattern and two one-hot patterns) ran at ss_cold on the tree named above; the short version (the alternating pattern only) is the clean-clone CI run's.
+
+| figure | ss_cold, full | tt, short | ss_cold, short | ff_hot, short |
+|---|---|---|---|---|
+| SEL levels off the pattern | 0 | 0 | 0 | 0 |
+| SELs above VDD/2 from power-up to the first strobe (largest SEL, V) | 0 (0.017) | 0 (0.031) | 0 (0.025) | 0 (0.036) |
+| worst hold margin between neighbours, D's change after SCLK at the next stage (ns) | 0.690 | 0.431 | 0.695 | 0.315 |
+| worst setup, D's change before the next SCLK rise (ns) | 39.22 | 39.49 | 39.21 | 39.63 |
+| SCLK skew between neighbouring stages (ps) | 1.75 | 1.71 | 1.74 | 1.80 |
+| SCLK delay from the foot to pixel 64 (ps) | 56.0 | 62.6 | 56.0 | 56.5 |
+| SCLK and SUPD rise time at pixel 64 (ns) | 0.99, 1.14 | 0.72, 0.87 | 0.99, 1.16 | 0.63, 0.76 |
+
+The hold margin is the flip-flop's own clock-to-Q against less than 2 ps of clock skew between neighbours, and the setup side has the whole 40 ns period less that.
+
+**Column walk** (`make column-walk` at tt, the controller's RTL co-simulated, complete pixels first, middle and last with their front ends, the others with their select stages as logic). The controller selects pixel 0, 31 and 63 in turn, each with one 0.6 us pulse at code 8 in high gain, then kills pixel 63 and triggers, then un-kills it and triggers. Charge into each front end over each pulse:
+
+| pulse | first pixel (fC) | middle pixel (fC) | last pixel (fC) |
+|---|---|---|---|
+| pixel 0 selected | 544.84 | 0.131 | 0.131 |
+| pixel 31 selected | 0.055 | 544.64 | 0.055 |
+| pixel 63 selected | -0.0003 | -0.0005 | 544.80 |
+| pixel 63 killed | 0.00003 | 0.00004 | 0.00004 |
+| pixel 63 un-killed | -0.0002 | -0.0003 | 544.84 |
+
+No SEL was off the selection at any time (wrong_selections 0), no idle pixel's SEL rose (largest 0 V), and every SEL stayed below 0.12 V from power-up to the first strobe. The short version in CI selects only pixel 63 from power-up; in the clean-clone CI run its pulse put 544.64, 541.04 and 537.72 fC into the last pixel and at most 0.046, 0.039 and 0.031 fC into the first and middle ones (tt, ss_cold, ff_hot), with no SEL off the selection.
+
+**Coupling of the column lines to COL.** `whole` at tt, once as committed and once from a scratch copy of `tools/gen_bench_env.py` with every line's coupling to COL set to zero (commit "Column environment: the chain's logic stages run from SDATA at the foot, each complete pixel's transistor stage taps it; whole takes its pixel's SEL from the select chain that the controller shifts and strobes"): the code-0 pulse carried 59.084 fC with the coupling and 59.018 fC without (+0.11 %), the code-8 pulse 545.892 and 545.893 fC. Beside that, the prelude shows what selecting a pixel puts into its front end while INJ is low: a bipolar spike at SUPD with a peak of 683, 221 and 1,157 nA and a net charge of -0.29, -0.29 and +0.16 fC over 0.15 us (tt, ss_cold, ff_hot, read from `whole_pulses.txt` of the clean-clone CI run below; not a printed figure).
 
 ### Settling after a change (retarget)
 
