@@ -117,31 +117,31 @@ Every pixel holds its select stage (`pix_select`, drawn as placed kit cells), an
 
 **Select stage alone.** `signoff run signoff/pix_select.toml` ended in SIGNOFF PASS (DRC in KLayout and Magic, LVS of 44 devices and 8 ports, extraction with 21 fF of wiring, row levels at 0 wrong levels at every corner, the latch reset strapped to VDDP caught with 2 wrong levels at every corner). Drawn area 45.4 um2 (14.18 x 3.20 um). The stage's delays with the pixel's 60 fF of SEL load are in the datasheet's "Select chain".
 
-**Chain of 64 stages** (all 64 select stages as their extraction, whose kit cells come from the kit's netlists, on the column's RC lines, SCLK from a clkbuf_16 at the foot, from a 1 us VDD ramp with SRST_N low). The full version (`make chain`, an alternating pattern and two one-hot patterns) ran at ss_cold on the tree named above; the short version (the alternating pattern only) is the clean-clone CI run's.
+**Chain of 64 stages** (all 64 select stages as their extraction, whose kit cells come from the kit's netlists, on the column's RC lines, SCLK from a clkbuf_16 at the foot, from a 1 us VDD ramp with SRST_N low). The full version (`make chain`: an alternating pattern and two one-hot patterns) ran at the three corners on the tree named above; the short version (the alternating pattern only) gave the same figures within a few ps in the clean-clone CI run.
 
-| figure | ss_cold, full | tt, short | ss_cold, short | ff_hot, short |
-|---|---|---|---|---|
-| SEL levels off the pattern | 0 | 0 | 0 | 0 |
-| SELs above VDD/2 from power-up to the first strobe (largest SEL, V) | 0 (0.017) | 0 (0.031) | 0 (0.025) | 0 (0.036) |
-| worst hold margin between neighbours, D's change after SCLK at the next stage (ns) | 0.690 | 0.431 | 0.695 | 0.315 |
-| worst setup, D's change before the next SCLK rise (ns) | 39.22 | 39.49 | 39.21 | 39.63 |
-| SCLK skew between neighbouring stages (ps) | 1.75 | 1.71 | 1.74 | 1.80 |
-| SCLK delay from the foot to pixel 64 (ps) | 56.0 | 62.6 | 56.0 | 56.5 |
-| SCLK and SUPD rise time at pixel 64 (ns) | 0.99, 1.14 | 0.72, 0.87 | 0.99, 1.16 | 0.63, 0.76 |
+| figure (full version) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SEL levels off the pattern | 0 | 0 | 0 |
+| SELs above VDD/2 from power-up to the first strobe (largest SEL, V) | 0 (0.019) | 0 (0.017) | 0 (0.022) |
+| worst hold margin between neighbours, D's change after SCLK at the next stage (ns) | 0.428 | 0.690 | 0.315 |
+| worst setup, D's change before the next SCLK rise (ns) | 39.49 | 39.22 | 39.63 |
+| SCLK skew between neighbouring stages (ps) | 1.71 | 1.75 | 1.80 |
+| SCLK delay from the foot to pixel 64 (ps) | 62.6 | 56.0 | 56.5 |
+| SCLK and SUPD rise time at pixel 64 (ns) | 0.72, 0.84 | 0.99, 1.14 | 0.64, 0.74 |
 
 The hold margin is the flip-flop's own clock-to-Q against less than 2 ps of clock skew between neighbours, and the setup side has the whole 40 ns period less that.
 
-**Column walk** (`make column-walk` at tt, the controller's RTL co-simulated, complete pixels first, middle and last with their front ends, the others with their select stages as logic). The controller selects pixel 0, 31 and 63 in turn, each with one 0.6 us pulse at code 8 in high gain, then kills pixel 63 and triggers, then un-kills it and triggers. Charge into each front end over each pulse:
+**Column walk** (`make column-walk` at tt and ss_cold, the controller's RTL co-simulated, complete pixels first, middle and last with their front ends, the others with their select stages as logic). The controller selects pixel 0, 31 and 63 in turn, each with one 0.6 us pulse at code 8 in high gain, then kills pixel 63 and triggers, then un-kills it and triggers. Charge into each front end over each pulse, tt and ss_cold:
 
 | pulse | first pixel (fC) | middle pixel (fC) | last pixel (fC) |
 |---|---|---|---|
-| pixel 0 selected | 544.84 | 0.131 | 0.131 |
-| pixel 31 selected | 0.055 | 544.64 | 0.055 |
-| pixel 63 selected | -0.0003 | -0.0005 | 544.80 |
-| pixel 63 killed | 0.00003 | 0.00004 | 0.00004 |
-| pixel 63 un-killed | -0.0002 | -0.0003 | 544.84 |
+| pixel 0 selected | 544.84, 541.45 | 0.131, 0.013 | 0.131, 0.013 |
+| pixel 31 selected | 0.055, 0.057 | 544.64, 541.23 | 0.055, 0.057 |
+| pixel 63 selected | -0.0003, -0.0003 | -0.0005, -0.0005 | 544.80, 541.12 |
+| pixel 63 killed | 0.00003, -0.00009 | 0.00004, -0.00009 | 0.00004, -0.00009 |
+| pixel 63 un-killed | -0.0002, -0.0002 | -0.0003, -0.0004 | 544.84, 541.09 |
 
-No SEL was off the selection at any time (wrong_selections 0), no idle pixel's SEL rose (largest 0 V), and every SEL stayed below 0.12 V from power-up to the first strobe. The short version in CI selects only pixel 63 from power-up; in the clean-clone CI run its pulse put 544.64, 541.04 and 537.72 fC into the last pixel and at most 0.046, 0.039 and 0.031 fC into the first and middle ones (tt, ss_cold, ff_hot), with no SEL off the selection.
+No SEL was off the selection at any time (wrong_selections 0), no idle pixel's SEL rose, and every SEL stayed below 0.14 V from power-up to the first strobe. The run at ff_hot had not ended when these results were written. The short version in CI selects only pixel 63 from power-up; in the clean-clone CI run its pulse put 544.64, 541.04 and 537.72 fC into the last pixel and at most 0.046, 0.039 and 0.031 fC into the first and middle ones (tt, ss_cold, ff_hot), with no SEL off the selection.
 
 **Coupling of the column lines to COL.** `whole` at tt, once as committed and once from a scratch copy of `tools/gen_bench_env.py` with every line's coupling to COL set to zero (commit "Column environment: the chain's logic stages run from SDATA at the foot, each complete pixel's transistor stage taps it; whole takes its pixel's SEL from the select chain that the controller shifts and strobes"): the code-0 pulse carried 59.084 fC with the coupling and 59.018 fC without (+0.11 %), the code-8 pulse 545.892 and 545.893 fC. Beside that, the prelude shows what selecting a pixel puts into its front end while INJ is low: a bipolar spike at SUPD with a peak of 683, 221 and 1,157 nA and a net charge of -0.29, -0.29 and +0.16 fC over 0.15 us (tt, ss_cold, ff_hot, read from `whole_pulses.txt` of the clean-clone CI run below; not a printed figure).
 
