@@ -134,6 +134,8 @@ Shifts and strobes run only while INJ is low, because every edge on a column lin
 
 Selecting a pixel puts a short bipolar spike into its front end at SUPD, at most about 0.3 fC net (review row H1). It falls inside the select hold-off, so no pulse carries it, but a readout should ignore that channel's hits while BUSY is high after a selection.
 
+SCLK, SUPD and SRST_N each carry about 0.64 pF (0.53 pF of line and 64 cell pins), and each must be driven at the column's foot by a kit clkbuf_16 or a stronger cell. That is the smallest kit buffer whose maximum load at ss, -40 C and 1.60 V covers the line, and its edge at the top (1.0 ns at ss_cold in `chain`) stays inside the flip-flop's and the latch's 1.5 ns maximum transition. SDATA goes one pitch to pixel 0 and takes a buf_2.
+
 A configuration frame that changes the address applies on the 4th CLK edge after SLOAD rises, SUPD rises on the 135th, and the first pulse can start 593 CLK cycles after SUPD (about 14.6 us after SLOAD). A frame that changes only CODE, GAIN or TRIM starts no shift.
 
 | pixel stage delay (pix_select extracted, `pix_select` bench) | tt | ss_cold | ff_hot |
