@@ -131,17 +131,17 @@ Every pixel holds its select stage (`pix_select`, drawn as placed kit cells), an
 
 The hold margin is the flip-flop's own clock-to-Q against less than 2 ps of clock skew between neighbours, and the setup side has the whole 40 ns period less that.
 
-**Column walk** (`make column-walk` at tt and ss_cold, the controller's RTL co-simulated, complete pixels first, middle and last with their front ends, the others with their select stages as logic). The controller selects pixel 0, 31 and 63 in turn, each with one 0.6 us pulse at code 8 in high gain, then kills pixel 63 and triggers, then un-kills it and triggers. Charge into each front end over each pulse, tt and ss_cold:
+**Column walk** (`make column-walk` at the three corners, the controller's RTL co-simulated, complete pixels first, middle and last with their front ends, the others with their select stages as logic). The controller selects pixel 0, 31 and 63 in turn, each with one 0.6 us pulse at code 8 in high gain, then kills pixel 63 and triggers, then un-kills it and triggers. Charge into each front end over each pulse, tt, ss_cold and ff_hot:
 
 | pulse | first pixel (fC) | middle pixel (fC) | last pixel (fC) |
 |---|---|---|---|
-| pixel 0 selected | 544.84, 541.45 | 0.131, 0.013 | 0.131, 0.013 |
-| pixel 31 selected | 0.055, 0.057 | 544.64, 541.23 | 0.055, 0.057 |
-| pixel 63 selected | -0.0003, -0.0003 | -0.0005, -0.0005 | 544.80, 541.12 |
-| pixel 63 killed | 0.00003, -0.00009 | 0.00004, -0.00009 | 0.00004, -0.00009 |
-| pixel 63 un-killed | -0.0002, -0.0002 | -0.0003, -0.0004 | 544.84, 541.09 |
+| pixel 0 selected | 544.84, 541.45, 537.49 | 0.131, 0.013, 0.048 | 0.131, 0.013, 0.048 |
+| pixel 31 selected | 0.055, 0.057, 0.075 | 544.64, 541.23, 537.56 | 0.055, 0.057, 0.075 |
+| pixel 63 selected | -0.0003, -0.0003, -0.0006 | -0.0005, -0.0005, -0.0010 | 544.80, 541.12, 537.80 |
+| pixel 63 killed | 0.00003, -0.00009, -0.00006 | 0.00004, -0.00009, -0.00006 | 0.00004, -0.00009, -0.00006 |
+| pixel 63 un-killed | -0.0002, -0.0002, -0.0005 | -0.0003, -0.0004, -0.0008 | 544.84, 541.09, 537.80 |
 
-No SEL was off the selection at any time (wrong_selections 0), no idle pixel's SEL rose, and every SEL stayed below 0.14 V from power-up to the first strobe. The run at ff_hot had not ended when these results were written. The short version in CI selects only pixel 63 from power-up; in the clean-clone CI run its pulse put 544.64, 541.04 and 537.72 fC into the last pixel and at most 0.046, 0.039 and 0.031 fC into the first and middle ones (tt, ss_cold, ff_hot), with no SEL off the selection.
+No SEL was off the selection at any time (wrong_selections 0), no idle pixel's SEL rose, and every SEL stayed below 0.14 V from power-up to the first strobe. The short version in CI selects only pixel 63 from power-up; in the clean-clone CI run its pulse put 544.64, 541.04 and 537.72 fC into the last pixel and at most 0.046, 0.039 and 0.031 fC into the first and middle ones (tt, ss_cold, ff_hot), with no SEL off the selection.
 
 **Coupling of the column lines to COL.** `whole` at tt, once as committed and once from a scratch copy of `tools/gen_bench_env.py` with every line's coupling to COL set to zero (commit "Column environment: the chain's logic stages run from SDATA at the foot, each complete pixel's transistor stage taps it; whole takes its pixel's SEL from the select chain that the controller shifts and strobes"): the code-0 pulse carried 59.084 fC with the coupling and 59.018 fC without (+0.11 %), the code-8 pulse 545.892 and 545.893 fC. Beside that, the prelude shows what selecting a pixel puts into its front end while INJ is low: a bipolar spike at SUPD with a peak of 683, 221 and 1,157 nA and a net charge of -0.29, -0.29 and +0.16 fC over 0.15 us (tt, ss_cold, ff_hot, read from `whole_pulses.txt` of the clean-clone CI run below; not a printed figure).
 
