@@ -293,7 +293,12 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - The logic chain runs from SDATA at the foot, which moves 20 ns away from any SCLK edge, and each complete pixel's transistor stage takes its SDI from the logic stage below it. The chain through 64 transistor stages is the chain bench's. ``whole`` now fails every row when the last pixel's SEL is not high or the first pixel's is not low over the slots.
      - ``whole`` at every corner in CI (first_sel_max, last_sel_min); ``chain_short`` at every corner in CI (row chain_errors)
    * - H3
-     - The whole bench drives SCLK, SUPD and SRST_N through kit buf_4 cells at the foot, where the chain bench sizes clkbuf_16 for the 0.64 pF lines (a buf_8 gives a 2.1 ns edge at ss_cold, past the cells' 1.5 ns maximum transition). The selection in ``whole`` still arrived at every corner, but its bench does not show the driver that the datasheet asks for.
+     - The whole bench drives SCLK, SUPD and SRST_N through kit buf_4 cells at the foot, where the chain bench sizes clkbuf_16 for the 0.64 pF lines (a buf_8 gives a 2.1 ns edge at ss_cold, past the cells' 1.5 ns maximum transition). Its INJ line (about 0.8 pF with every pixel's drive inputs) hangs on a buf_4, and the column walk's on a buf_2, both beyond the cells' Liberty maximum load, so INJ's edge and with it the pulses' edge charge lie outside the characterised range. The selection in ``whole`` still arrived at every corner, but its bench does not show the drivers that the datasheet asks for.
      - low (bench)
-     - Open: ``whole`` is to take the chain bench's drivers at its next change, with a clean-clone CI run after it. The datasheet's "Select chain" gives the driver.
+     - Open: ``whole`` and the column walk are to take the chain bench's drivers for SCLK, SUPD and SRST_N and a clkbuf_16 for INJ at their next change, with a clean-clone CI run after it. The datasheet's "Select chain" gives the chain's drivers.
      - ``chain_short`` at every corner in CI (the drivers as the datasheet gives them); ``whole`` (last_sel_min at every corner)
+   * - H4
+     - ngspice keeps a control-mode ``meas`` result to 7 digits and a ``$&`` substitution to 6, so an absolute time beyond 10 us loses 10 to 100 ps. The chain bench's margins first read as whole ns steps.
+     - low
+     - The chain bench takes every time as a trig and targ difference. ``whole`` still takes each pulse's INJ width from two absolute crossings near 20 to 40 us, which puts up to about 0.02 % into the printed charge errors; not changed yet.
+     - ``chain_short`` (margins as differences); ``whole`` not covered

@@ -129,7 +129,7 @@ Every pixel holds its select stage (`pix_select`, drawn as placed kit cells), an
 | SCLK delay from the foot to pixel 64 (ps) | 62.6 | 56.0 | 56.5 |
 | SCLK and SUPD rise time at pixel 64 (ns) | 0.72, 0.84 | 0.99, 1.14 | 0.64, 0.74 |
 
-The hold margin is the flip-flop's own clock-to-Q against less than 2 ps of clock skew between neighbours, and the setup side has the whole 40 ns period less that.
+The margins are the measured times between D's change and the clock edge at the pins, with the flip-flop's own setup and hold not taken off. Against the kit's Liberty hold of dfxtp_1 at these edge rates (about 0.1 ns in ss_n40C_1v60, at most 0.064 ns at tt and about 0.04 ns at ff) at least 0.27 ns of hold margin is left at every corner, and the setup side has the whole 40 ns period less the clock-to-Q. CPU a corner: 1,154 to 1,320 s for the full chain, 293 to 420 s for the short one, 1,803 to 1,885 s for the full walk and 416 to 463 s for the short one (user time, two runs at a time beside a CI run).
 
 **Column walk** (`make column-walk` at the three corners, the controller's RTL co-simulated, complete pixels first, middle and last with their front ends, the others with their select stages as logic). The controller selects pixel 0, 31 and 63 in turn, each with one 0.6 us pulse at code 8 in high gain, then kills pixel 63 and triggers, then un-kills it and triggers. Charge into each front end over each pulse, tt, ss_cold and ff_hot:
 
