@@ -43,6 +43,14 @@ def runs(spec: pathlib.Path, bench: str, name: str):
     return [(corner_of(path.relative_to(spec)), path) for path in found]
 
 
+def run_at(spec: pathlib.Path, bench: str, name: str, corner: str) -> pathlib.Path:
+    """The file NAME of the bench's run at one corner."""
+    chosen = [path for found, path in runs(spec, bench, name) if found == corner]
+    if not chosen:
+        raise PlotError(f"no {bench} run at {corner}")
+    return chosen[0]
+
+
 def figures(log: pathlib.Path) -> dict:
     return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
 
@@ -112,11 +120,9 @@ def plot_ground_drop(spec, out):
 
 # injected pulses at codes 8, 64 and 255
 def plot_pulses(spec, out, corner="tt"):
-    chosen = [(c, p) for c, p in runs(spec, "whole", "whole_pulses.txt") if c == corner]
-    if not chosen:
-        raise PlotError(f"no whole run at {corner}")
-    folder = chosen[0][1].parent
-    data = table(chosen[0][1])
+    path = run_at(spec, "whole", "whole_pulses.txt", corner)
+    folder = path.parent
+    data = table(path)
     values = figures(folder / "run.log")
     time, current, inj = data[:, 0], data[:, 1], data[:, 2]
     # INJ gets its own axis under each current, so that it never reads as a second current
@@ -177,12 +183,12 @@ def plot_chain(spec, out):
 
 # column walk: only the selected pixel's front end takes the pulse
 def plot_walk(spec, out, corner="tt"):
-    chosen = [(c, p) for c, p in runs(spec, "column_walk_short", "walk_waves.txt") if c == corner]
-    if not chosen:
-        chosen = [(c, p) for c, p in runs(spec, "column_walk", "walk_waves.txt") if c == corner]
-    if not chosen:
-        raise PlotError(f"no column walk at {corner}")
-    data = table(chosen[0][1])
+    # the CI run's short walk, or else the full walk of make column-walk
+    try:
+        path = run_at(spec, "column_walk_short", "walk_waves.txt", corner)
+    except PlotError:
+        path = run_at(spec, "column_walk", "walk_waves.txt", corner)
+    data = table(path)
     time = data[:, 0] * 1e6
     names = ("first", "middle", "last")
     figure, (current_axis, line_axis) = plt.subplots(2, 1, figsize=(10, 4.6), sharex=True,
@@ -204,11 +210,8 @@ def plot_walk(spec, out, corner="tt"):
 
 # full scale under the supply ripple
 def plot_ripple(spec, out, corner="tt"):
-    quiet = [p for c, p in runs(spec, "ripple", "ripple_quiet.txt") if c == corner]
-    rippled = [p for c, p in runs(spec, "ripple", "ripple_rippled.txt") if c == corner]
-    if not quiet or not rippled:
-        raise PlotError(f"no ripple run at {corner}")
-    quiet, rippled = table(quiet[0]), table(rippled[0])
+    quiet = table(run_at(spec, "ripple", "ripple_quiet.txt", corner))
+    rippled = table(run_at(spec, "ripple", "ripple_rippled.txt", corner))
     figure, (supply, current) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     window = (rippled[:, 0] >= 1e-6) & (rippled[:, 0] <= 1.5e-6)
     supply.plot(rippled[window, 0] * 1e6, rippled[window, 2], color="0.3")
