@@ -2,7 +2,8 @@ HOLSI whole circuit: injected pulses over the code sequence at the last pixel
 * The controller (d_cosim of rtl/holsi_ctrl.sv in Icarus) leaves reset, takes one frame that
 * selects the last pixel with 0.6 us pulses, shifts that pattern up the column's select chain,
 * strobes it into the pixels' latches and waits out its select hold-off: that prelude ends at
-* {prelude}. Every pixel holds its select stage, the two complete ones as transistors. Slot s then lasts 2 us: the code changes at its start, the trigger gives
+* {prelude}. Every pixel holds its select stage, the two complete ones as transistors.
+* Slot s then lasts 2 us: the code changes at its start, the trigger gives
 * INJ high from 1.2 to 1.8 us, and the injected current is the front-end current in 1.5..1.8 us
 * less that in 0.9..1.2 us.
 * Each pulse's charge, read over 1.19..1.95 us less the same span at the idle current, is also

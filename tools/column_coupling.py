@@ -12,8 +12,8 @@ MET3 = (2.7861, 3.6311)
 MET5 = (5.3711, 6.6311)
 
 # The column's tracks, x in um from COL's centre. COL runs between two VSSL shields 1 um away
-# (at minimum spacing they would double COL's capacitance), and the
-# switching lines run on m3 at least 5 um beyond the shield on one side, DUMPP on the other.
+# (at minimum spacing they would double COL's capacitance), and the switching lines run on m3
+# at least 5 um beyond the shield on one side, DUMPP on the other.
 # The pixel's m5 ground strap (15 um, the local ground) lies over COL and both shields.
 SHIELDED = {
     "col": (-1.0, 1.0, MET3),
