@@ -1,4 +1,4 @@
-HOLSI power: mean current from VDD at full scale in high gain, injecting half the time
+HOLSI power: mean power of the analog blocks at full scale in high gain, injecting half the time
 
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/dac_array.spice
@@ -31,14 +31,19 @@ vinj inj_drive 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
 
 .control
 set num_threads=1
-save i(vsupply) v(vdd_clean)
+save i(vsupply) v(vdd_clean) v(ibias)
 tran 0.2n 3u 0 2n
+* VDD feeds the pixels' VDDP too; IBIAS takes its source's current less the 100 Mohm's share
 let delivered = -i(vsupply) * v(vdd_clean)
+let biased = v(ibias) * (10e-6 - v(ibias) / 100e6)
 meas tran supply avg i(vsupply) from=1u to=3u
 meas tran drawn avg delivered from=1u to=3u
-let power = drawn * 1e3
+meas tran bias_drawn avg biased from=1u to=3u
+let power = (drawn + bias_drawn) * 1e3
+let bias_power = bias_drawn * 1e3
 let current = -supply * 1e6
-echo "p_mw = $&power"
+echo "analog_mw = $&power"
+echo "ibias_mw = $&bias_power"
 echo "idd_ua = $&current"
 .endc
 .end
