@@ -97,9 +97,9 @@ CTRL_COSIM := build/ctrl/holsi_ctrl_whole.vvp build/ctrl/whole_serial.inc
 
 ctrl-cosim: $(CTRL_COSIM)
 
-build/ctrl/holsi_ctrl_whole.vvp: rtl/holsi_ctrl.sv benches/lib/holsi_ctrl_whole.sv
+build/ctrl/holsi_ctrl_whole.vvp: rtl/holsi_ctrl.sv rtl/holsi_clock_gate.sv benches/lib/holsi_ctrl_whole.sv
 	mkdir -p build/ctrl
-	iverilog -g2012 -o $@ benches/lib/holsi_ctrl_whole.sv rtl/holsi_ctrl.sv
+	iverilog -g2012 -o $@ benches/lib/holsi_ctrl_whole.sv rtl/holsi_ctrl.sv rtl/holsi_clock_gate.sv
 
 build/ctrl/whole_serial.inc: tools/gen_whole_serial.py rtl/holsi_ctrl.sv
 	$(PYTHON_EXE) tools/gen_whole_serial.py --out $@

@@ -3,7 +3,7 @@ export DESIGN_NAME = holsi_ctrl
 export DESIGN_NICKNAME = holsi_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(HOLSI_ROOT)/rtl/holsi_ctrl.sv
+export VERILOG_FILES = $(HOLSI_ROOT)/rtl/holsi_ctrl.sv $(HOLSI_ROOT)/rtl/holsi_clock_gate.sv
 export SDC_FILE = $(HOLSI_ROOT)/flow/holsi_ctrl.sdc
 
 # the flow repairs both ends: ss at -40 C and 1.60 V, ff at -40 C and 1.95 V

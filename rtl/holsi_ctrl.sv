@@ -5,6 +5,8 @@
 // pattern is shifted up the column's chain on SCLK and SDATA and taken by every latch at SUPD.
 // Frames, shifts and strobes wait for INJ low, and a trigger gives one INJ pulse of the loaded
 // width once the column is up to date and the hold-off that follows every change has run out.
+// Between frames almost nothing changes, so every register group that changes only on a serial
+// edge, a frame, an apply, a shift, a count or a pulse takes CLK through a kit clock gate.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -71,8 +73,11 @@ module holsi_ctrl #(
   // shift register: its 64 low stages are the kill-mask stages
   logic [KILL_BITS-1:0] shifter;
   logic [6:0]           bit_count;
+  wire                  serial_clk;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  holsi_clock_gate serial_gate (.CLK(CLK), .ENABLE(sck_rise || sload_rise), .GCLK(serial_clk));
+
+  always_ff @(posedge serial_clk or negedge reset_n)
     if (!reset_n) begin
       shifter   <= '0;
       bit_count <= '0;
@@ -111,18 +116,16 @@ module holsi_ctrl #(
   localparam logic [1:0] CHAIN_WAIT   = 2'd2;
   localparam logic [1:0] CHAIN_UPDATE = 2'd3;
 
-  logic [1:0]  chain_state;
-  logic [5:0]  chain_bit;
-  logic [63:0] column;  // what the pixels' latches hold
+  logic [1:0] chain_state;
+  logic [5:0] chain_bit;
 
-  logic [63:0] pattern;
-  always_comb begin
-    pattern = '0;
-    if (addressed) pattern[address] = 1'b1;
-    pattern = pattern & ~killed;
-  end
+  // The pattern is one-hot(address) and not killed, so it is either one pixel or none, and the
+  // image of what the pixels' latches hold needs only that pixel's address and a flag.
+  wire        selected = addressed && !killed[address];
+  logic [5:0] column_address;
+  logic       column_selected;
 
-  // The compare is registered to keep the 64-bit decode off the trigger's path. The pattern
+  // The compare is registered to keep the kill-mask lookup off the trigger's path. The pattern
   // moves only when a frame applies, and the cycle after an apply counts as busy, so the lag
   // is never seen by a trigger.
   logic column_stale, applied;
@@ -137,33 +140,42 @@ module holsi_ctrl #(
       column_stale <= 1'b0;
       applied      <= 1'b0;
     end else begin
-      column_stale <= pattern != column;
+      column_stale <= selected != column_selected
+                      || (selected && address != column_address);
       applied      <= apply;
     end
 
+  wire config_shadow_clk, kill_shadow_clk;
+
+  holsi_clock_gate config_shadow_gate (.CLK(CLK), .ENABLE(config_frame), .GCLK(config_shadow_clk));
+  holsi_clock_gate kill_shadow_gate (.CLK(CLK), .ENABLE(kill_frame), .GCLK(kill_shadow_clk));
+
+  always_ff @(posedge config_shadow_clk or negedge reset_n)
+    if (!reset_n) config_shadow <= '0;
+    else          config_shadow <= shifter[29:0];
+
+  always_ff @(posedge kill_shadow_clk or negedge reset_n)
+    if (!reset_n) kill_shadow <= '0;
+    else          kill_shadow <= shifter[63:0];
+
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
-      config_shadow  <= '0;
-      kill_shadow    <= '0;
       config_pending <= 1'b0;
       kill_pending   <= 1'b0;
     end else begin
-      if (config_frame) begin
-        config_shadow  <= shifter[29:0];
-        config_pending <= 1'b1;
-      end else if (apply) begin
-        config_pending <= 1'b0;
-      end
-      if (kill_frame) begin
-        kill_shadow  <= shifter[63:0];
-        kill_pending <= 1'b1;
-      end else if (apply) begin
-        kill_pending <= 1'b0;
-      end
+      if (config_frame) config_pending <= 1'b1;
+      else if (apply)   config_pending <= 1'b0;
+      if (kill_frame)   kill_pending <= 1'b1;
+      else if (apply)   kill_pending <= 1'b0;
     end
 
   // live registers and kill latches
-  always_ff @(posedge CLK or negedge reset_n)
+  wire live_clk, killed_clk;
+
+  holsi_clock_gate live_gate (.CLK(CLK), .ENABLE(apply && config_pending), .GCLK(live_clk));
+  holsi_clock_gate killed_gate (.CLK(CLK), .ENABLE(apply && kill_pending), .GCLK(killed_clk));
+
+  always_ff @(posedge live_clk or negedge reset_n)
     if (!reset_n) begin
       CODE      <= '0;
       GAIN      <= 1'b0;
@@ -171,37 +183,43 @@ module holsi_ctrl #(
       width     <= '0;
       address   <= '0;
       addressed <= 1'b0;
-      killed    <= '0;
-    end else if (apply) begin
-      if (config_pending) begin
-        CODE      <= config_shadow[29:22];
-        GAIN      <= config_shadow[21];
-        TRIM      <= config_shadow[20:16];
-        width     <= config_shadow[15:6];
-        address   <= config_shadow[5:0];
-        addressed <= 1'b1;
-      end
-      if (kill_pending) killed <= kill_shadow;
+    end else begin
+      CODE      <= config_shadow[29:22];
+      GAIN      <= config_shadow[21];
+      TRIM      <= config_shadow[20:16];
+      width     <= config_shadow[15:6];
+      address   <= config_shadow[5:0];
+      addressed <= 1'b1;
     end
+
+  always_ff @(posedge killed_clk or negedge reset_n)
+    if (!reset_n) killed <= '0;
+    else          killed <= kill_shadow;
 
   // shift, bit 63 first, then the strobe
   // The pattern is frozen from the shift's start to the strobe, so SDATA is read from it bit by
   // bit instead of from a copy. SDATA moves only on the CLK edge where SCLK falls.
-  always_ff @(posedge CLK or negedge reset_n)
+  wire chain_clk;
+
+  holsi_clock_gate chain_gate (.CLK(CLK), .ENABLE(chain_state != CHAIN_IDLE || shift_start),
+                               .GCLK(chain_clk));
+
+  always_ff @(posedge chain_clk or negedge reset_n)
     if (!reset_n) begin
-      chain_state <= CHAIN_IDLE;
-      chain_bit   <= '0;
-      SCLK        <= 1'b0;
-      SDATA       <= 1'b0;
-      SUPD        <= 1'b0;
-      column      <= '0;
+      chain_state     <= CHAIN_IDLE;
+      chain_bit       <= '0;
+      SCLK            <= 1'b0;
+      SDATA           <= 1'b0;
+      SUPD            <= 1'b0;
+      column_address  <= '0;
+      column_selected <= 1'b0;
     end else begin
       case (chain_state)
         CHAIN_IDLE:
           if (shift_start) begin
             chain_state <= CHAIN_SHIFT;
             chain_bit   <= 6'd63;
-            SDATA       <= pattern[63];
+            SDATA       <= selected && address == 6'd63;
           end
         CHAIN_SHIFT:
           if (!SCLK) begin
@@ -213,15 +231,16 @@ module holsi_ctrl #(
               SDATA       <= 1'b0;
             end else begin
               chain_bit <= chain_bit - 6'd1;
-              SDATA     <= pattern[chain_bit - 6'd1];
+              SDATA     <= selected && address == chain_bit - 6'd1;
             end
           end
         // One CLK each for the wait and the strobe is ample, because the column's lines
         // settle within a few ns against the 20 ns period.
         CHAIN_WAIT: begin
-          chain_state <= CHAIN_UPDATE;
-          SUPD        <= 1'b1;
-          column      <= pattern;
+          chain_state     <= CHAIN_UPDATE;
+          SUPD            <= 1'b1;
+          column_address  <= address;
+          column_selected <= selected;
         end
         default: begin
           chain_state <= CHAIN_IDLE;
@@ -237,7 +256,11 @@ module holsi_ctrl #(
       apply && config_pending   ? HOLD_WIDTH'(HOLD_CONFIG) : '0;
 
   // hold-off: leaving reset counts as a SEL change
-  always_ff @(posedge CLK or negedge reset_n)
+  wire hold_clk;
+
+  holsi_clock_gate hold_gate (.CLK(CLK), .ENABLE(hold != 0 || hold_start != 0), .GCLK(hold_clk));
+
+  always_ff @(posedge hold_clk or negedge reset_n)
     if (!reset_n)
       hold <= HOLD_WIDTH'(HOLD_SELECT);
     else if (hold_start > hold)
@@ -253,19 +276,23 @@ module holsi_ctrl #(
     if (!reset_n) begin
       trigger_pending <= 1'b0;
       INJ             <= 1'b0;
-      remaining       <= '0;
     end else begin
       if (trig_rise && !INJ && !fire) trigger_pending <= 1'b1;
       else if (fire)                  trigger_pending <= 1'b0;
 
-      if (fire && width != 0) begin
-        INJ       <= 1'b1;
-        remaining <= width - 10'd1;
-      end else if (INJ) begin
-        if (remaining == 0) INJ <= 1'b0;
-        else                remaining <= remaining - 10'd1;
-      end
+      if (fire && width != 0)       INJ <= 1'b1;
+      else if (INJ && remaining == 0) INJ <= 1'b0;
     end
+
+  // the width count runs only from a trigger to the end of its pulse
+  wire pulse_clk;
+
+  holsi_clock_gate pulse_gate (.CLK(CLK), .ENABLE(fire || INJ), .GCLK(pulse_clk));
+
+  always_ff @(posedge pulse_clk or negedge reset_n)
+    if (!reset_n)                   remaining <= '0;
+    else if (fire && width != 0)    remaining <= width - 10'd1;
+    else if (INJ && remaining != 0) remaining <= remaining - 10'd1;
 
   assign BUSY = INJ || hold != 0 || config_pending || kill_pending || trigger_pending
                 || chain_busy;

@@ -16,7 +16,8 @@ for tool in iverilog vvp; do
   command -v $tool > /dev/null || { echo "error: $tool is not installed" >&2; exit 1; }
 done
 
-iverilog -g2012 -o "$work/$bench.vvp" "$root/tests/logic/$bench.sv" "$root/rtl/holsi_ctrl.sv"
+iverilog -g2012 -o "$work/$bench.vvp" "$root/tests/logic/$bench.sv" "$root/rtl/holsi_ctrl.sv" \
+  "$root/rtl/holsi_clock_gate.sv"
 (cd "$work" && vvp -n "$bench.vvp") | tee "$work/$bench.log"
 
 # a run that ends before its summary has not passed
