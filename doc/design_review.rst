@@ -1,7 +1,7 @@
 HOLSI design review
 ===================
 
-The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, findings from building and reviewing the error model, the controller and their benches as E rows, the review of the plan's steps beyond the specification as F rows, findings from drawing the pixel as G rows, and findings from building the column's select chain as H rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
+The plan was reviewed before any circuit existed (R1 to R9), and a second reading of the plan added two cases (C1 and C2). Findings from building the first cut are entered as D rows, the repairs that the review of the first cut asked for as L rows, the faults that a reading of the changed plan found as A rows, and the faults that a reading of the design as built found after the array was drawn as B rows, findings from building and reviewing the error model, the controller and their benches as E rows, the review of the plan's steps beyond the specification as F rows, findings from drawing the pixel as G rows, findings from building the column's select chain as H rows, and the controller's power as I rows. Each row keeps its failing case, its severity, the fix or the reason for none, and the bench, test or run that covers it. Figures are from the schematic, with the DAC array as its extraction once it was drawn (L rows onwards). A bench run named "tt" is a ``signoff sim`` of that bench at the typical corner; the figures of every corner are in ``doc/results.md``.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,8 @@ The plan was reviewed before any circuit existed (R1 to R9), and a second readin
      - low
      - The chain bench takes every time as a trig and targ difference. ``whole`` still takes each pulse's INJ width from two absolute crossings near 20 to 40 us, which puts up to about 0.02 % into the printed charge errors; not changed yet.
      - ``chain_short`` (margins as differences); ``whole`` not covered
+   * - I1
+     - The macro drew 2.3 mW at tt against 1.6 mW: the controller clocked every flop at 50 MHz, and row power omitted it.
+     - high
+     - Register groups on kit clock gates; row power adds the routed controller.
+     - ``power`` in CI

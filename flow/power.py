@@ -78,7 +78,7 @@ def report_power(results, vcd, work):
         "set_propagated_clock [all_clocks]\n"
         f"read_vcd -scope power_tb/dut {vcd}\n"
         "report_activity_annotation\n"
-        "report_power\n"
+        "report_power -digits 5\n"
     )
     text = run(["sta", "-no_init", "-exit", str(script)], work / f"{vcd.stem}_power.log", work)
     unannotated = re.search(r"^unannotated\s+(\d+)", text, re.M)

@@ -29,7 +29,7 @@ The column carries current, not a gate voltage. The ground drop along the column
 | `spice/pix_mirror.spice` | 10:1 cascoded mirror on VSSL (units W=48 L=0.45 under small lvt cascodes), whose cascode gate VC comes from a bias branch fed by the pixel's own current, with a standard-VT select device; drawn by `layout/pixel.py` |
 | `spice/pulser.spice` | cascoded 1:1 PMOS polarity mirror (W=160 L=0.5 pair), switch pair as the cascode, make-before-break drive gated by the pixel's own SEL; a deselected pulser holds its FE switch off at VDDP; drawn by `layout/pixel.py` with its drive as placed kit cells |
 | `spice/pix_select.spice` | the pixel's select stage: a kit flip-flop in the column's shift chain and a kit latch with reset whose output is the pixel's SEL; drawn by `layout/pixel.py` as placed kit cells |
-| `rtl/holsi_ctrl.sv` | controller: serial port into a shadow register, live CODE, GAIN, TRIM, pulse width, address and kill mask taken only while INJ is low, the selection shifted up the column's select chain and strobed while INJ is low, one INJ pulse a trigger, hold-offs after every change |
+| `rtl/holsi_ctrl.sv` | controller: serial port into a shadow register, live CODE, GAIN, TRIM, pulse width, address and kill mask taken only while INJ is low, the selection shifted up the column's select chain and strobed while INJ is low, one INJ pulse a trigger, hold-offs after every change; every register group that changes only on an event takes CLK through a kit clock gate (`rtl/holsi_clock_gate.sv`) |
 | `spice/periphery.spice`, `spice/pixel.spice` | levels above the leaves, included by the testbenches; the periphery also holds the keep-alive unit that keeps MD conducting at code 255, and the DUMPP holder with its test switch to the dump pin; `column_pixel` is the pixel as placed in the column, its select stage ahead of the injection circuit |
 
 `doc/datasheet.md` is the datasheet: pins, operating conditions, the controller's frames and timing, the trim procedure, the error model, every row with its figures, the main curves and the open rows.
@@ -52,7 +52,7 @@ All figures come from the clean-clone CI run of the commit "Chain and column wal
 | pixel LSB, last pixel against first (%) | -0.013 | -0.016 | -0.012 | `column` |
 | shift of the full scale under the 10 MHz ripple (%) | 0.003 | 0.002 | 0.004 | `ripple` |
 | settling of the full-scale step, worse edge (ns) | 8.0 | 9.3 | 7.3 | `step` |
-| power (mW) | 0.78 | | | `power` |
+| power of the whole macro: analog blocks and the routed controller at 50 MHz (mW) | 1.02 | | | `power` |
 | worse phase margin of the two regulation loops (deg) | 71.8 | 73.2 | 70.2 | `loop` |
 | start-up to 1 % after a 1 us VDD ramp (us) | 2.76 | 2.80 | 2.76 | `startup` |
 | error model's largest INL less the transistors', worst of 3 samples (LSB) | 0.003 | -0.003 | 0.003 | `model` |
@@ -75,7 +75,7 @@ make main
 bash .ci/run
 ```
 
-`bash .ci/run` installs what the project uses and then calls `make test`, which draws the DAC array and the pixel's three leaves (`make gds`), runs the product-code tests and then `signoff run` on `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml`. Single benches run as `make BENCH CORNER=ss_cold` (for example `make whole CORNER=ff_hot`). Runs outside the sign-off run are make targets: `make retarget` (settling after CODE, GAIN, TRIM and SEL changes), `make trim-range` (the production trim with IBIAS 13 % low and 17 % high) and `make block DECK=ota_tb` for the block decks under `benches/blocks/`, `make ground-drop` (the last pixel's LSB against the column ground drop, beside a voltage-mode comparison), `make -j3 model-parameters` followed by `make model-records` (the error model's long records: DNL and INL over 1,000 samples, the production trim with IBIAS spread, the pixel-to-pixel spread) and `make plots` (the datasheet's plots from the last `signoff run` and `make ground-drop`). `make chain` (the 64 select stages as kit transistors on the column's lines) and `make column-walk` (the co-simulated controller selecting the first, middle and last pixel, killing and un-killing the last) are the full versions of the short benches that CI runs; `make chain-benches` writes their decks again. `make logic`, `make reset` and `make flow` run the controller's Icarus benches and its OpenROAD flow alone. Adding `CONFIG=benches/crossings.toml` runs a block deck at the crossings of the supply and temperature ranges (`doc/crossings.md`). The project needs ngspice with its Icarus co-simulation shim (`ivlng`), Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`, Magic, Netgen, KLayout's Python module (through `PYTHON_EXE`), Python 3.11 with NumPy, pytest and matplotlib, and `signoff`.
+`bash .ci/run` installs what the project uses and then calls `make test`, which draws the DAC array and the pixel's three leaves (`make gds`), runs the product-code tests and then `signoff run` on `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml`. Single benches run as `make BENCH CORNER=ss_cold` (for example `make whole CORNER=ff_hot`). Runs outside the sign-off run are make targets: `make retarget` (settling after CODE, GAIN, TRIM and SEL changes), `make trim-range` (the production trim with IBIAS 13 % low and 17 % high) and `make block DECK=ota_tb` for the block decks under `benches/blocks/`, `make ground-drop` (the last pixel's LSB against the column ground drop, beside a voltage-mode comparison), `make -j3 model-parameters` followed by `make model-records` (the error model's long records: DNL and INL over 1,000 samples, the production trim with IBIAS spread, the pixel-to-pixel spread) and `make plots` (the datasheet's plots from the last `signoff run` and `make ground-drop`). `make chain` (the 64 select stages as kit transistors on the column's lines) and `make column-walk` (the co-simulated controller selecting the first, middle and last pixel, killing and un-killing the last) are the full versions of the short benches that CI runs; `make chain-benches` writes their decks again. `make logic`, `make reset` and `make flow` run the controller's Icarus benches and its OpenROAD flow alone. Adding `CONFIG=benches/crossings.toml` runs a block deck at the crossings of the supply and temperature ranges (`doc/crossings.md`). The project needs ngspice with its Icarus co-simulation shim (`ivlng`), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in `FLOW_HOME` and OpenSTA (`sta`, for the controller's power), Magic, Netgen, KLayout's Python module (through `PYTHON_EXE`), Python 3.11 with NumPy, pytest and matplotlib, and `signoff`.
 
 ## Sign-off
 
@@ -89,7 +89,7 @@ The project is judged by `signoff`, a tool that this project needs and does not 
 | `benches/` | whole-circuit testbenches, `benches/lib/` their shared environment, `benches/blocks/` block-level decks |
 | `model/` | INL and DNL extractor, production trim, error model |
 | `rtl/` | the controller |
-| `flow/` | the controller's stock OpenROAD flow on sky130hd |
+| `flow/` | the controller's stock OpenROAD flow on sky130hd, and its power from a gate-level run of the routed netlist |
 | `tests/` | tests of the product code, `tests/logic/` the controller's Icarus benches, `tests/cases/` synthetic inputs, `tests/faults/` planted faults |
 | `layout/` | the layout scripts of the DAC array and the pixel's leaves, and the scripts that draw their PNGs |
 | `tools/` | generators of the DAC array netlist, the testbench environment and the whole bench's serial prelude; the datasheet's plots; the pixel's area; the INL yield of a mismatch run |

@@ -94,6 +94,8 @@ The figures come from a two-dimensional field solution of the cross-section (`to
 
 `rtl/holsi_ctrl.sv` runs on CLK. The serial port shifts SDI on each rising edge of SCK, most significant bit first, and a rising edge of SLOAD ends the frame. A frame whose length and header match is kept in a shadow register, and any other frame is dropped. The live registers (CODE, GAIN, TRIM, width, address) and the kill mask take the shadow only while INJ is low and no column shift is running, so a load never changes a pulse in flight. After each change the controller waits a hold-off before it lets a trigger through, and a trigger that arrives during a load or a hold-off waits for it to end.
 
+Most of the controller's registers change only on a serial edge, a frame, an apply, a column shift, a hold-off count or a pulse. Each such group takes CLK through a kit clock gate (dlclkp_1, `rtl/holsi_clock_gate.sv`), so between frames only 19 of the 325 flops (the synchronisers, the reset stages, the pending and busy flags, the trigger and INJ) and the eight gates see every CLK edge. The routed controller draws about 0.23 mW at 50 MHz while it injects and 0.19 mW idle (see "Power" under "Performance").
+
 | frame | length | bits, first to last |
 |---|---|---|
 | configuration | 38 | header 0xC5 (8), CODE (8), GAIN (1, high gain = 1), TRIM (5), width (10, CLK cycles), address (6) |
@@ -229,7 +231,7 @@ Figures from the clean-clone CI run of the commit "Chain and column walk decks w
 | pixel LSB, last pixel against first, 10 mV ground drop (%) | -1 to 1 | -0.013 | -0.016 | -0.012 | `column` | extracted |
 | shift of the full scale under 50 mV, 10 MHz ripple on VDD (%) | -0.5 to 0.5 | 0.0030 | 0.0022 | 0.0042 | `ripple` | extracted |
 | settling of the full-scale step, worse INJ edge (ns) | at most 100 | 8.0 | 9.3 | 7.3 | `step` | extracted |
-| power from VDD, high gain, full scale (mW) | at most 1.6, tt | 0.777 | | | `power` | extracted |
+| power of the whole macro, high gain, full scale, injecting half the time (mW) | at most 1.6, tt | 1.016 | | | `power` | analog blocks extracted, controller routed |
 | phase margin of the regulation loops, worst condition (deg) | at least 60 | 71.8 | 73.2 | 70.2 | `loop` | extracted |
 | start-up after a 1 us VDD ramp, to 1 % (us) | at most 10 | 2.76 | 2.80 | 2.76 | `startup` | extracted |
 | model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | 0.0002 to 0.0031 | -0.0034 to 0.0015 | 0.0000 to 0.0026 | `model` | model against extracted |
@@ -245,6 +247,20 @@ Figures from the clean-clone CI run of the commit "Chain and column walk decks w
 | column walk: charge into an unselected complete pixel over a code-8 pulse (fC) | -2 to 2 (HOLSI's own row) | -0.046 | -0.039 | 0.031 | `column_walk_short` | extracted |
 
 Other figures of the same run: the pulse charge lies within 0.3 % of I x T from code 8 up (code 8: -0.10, -0.08 and -0.13 %), and a 0.6 us pulse at code 0 (about 59 fC) carries 3.5, 4.7 and 2.3 % less (tt, ss_cold, ff_hot; review row G6), with the column lines' coupling to COL in the column model (review row F3); the code-0 current at ff_hot is 0.089 uA (0.1 LSB low). The full-scale step settles in 7.3 to 9.3 ns, but the code-8 step takes 75, 85 and 25 ns on its rising edge and 256, 8 and 11 ns on its falling edge (tt, ss_cold, ff_hot), against 19 to 21 ns before the pixel was drawn (review row G7). In `chain_short` the worst hold margin between neighbouring stages is 0.43, 0.69 and 0.31 ns against less than 2 ps of SCLK skew between them. The error model's records over 1,000 mismatch samples are in "In-pixel area and matching" above and in `doc/results.md`.
+
+### Power
+
+Row power adds the analog blocks' mean power from a transient to the routed controller's. The transient (`benches/power.sp`) injects full scale in high gain at the last pixel, with 0.5 us pulses every 1 us. Its post script (`flow/power.py`) routes the controller with the stock flow, runs the routed netlist through the same pattern in Icarus with the kit's cell models, and reads OpenSTA's power at the tt library with the routed parasitics and the simulated activity on every pin.
+
+| part, tt, 1.8 V, high gain, full scale | power (mW) |
+|---|---|
+| analog blocks from VDD, which also feeds the pixels' VDDP | 0.777 |
+| IBIAS, 10 uA into the pin | 0.007 |
+| controller at 50 MHz, a 0.5 us pulse every 1 us | 0.231 |
+| whole macro (row power) | 1.016 |
+| controller at 50 MHz with no frame or trigger | 0.192 |
+
+Three quarters of the controller's power is its clock tree, which still reaches the eight clock gates and the 19 ungated flops on every edge.
 
 ## Plots
 

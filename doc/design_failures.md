@@ -88,3 +88,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 ## Controller
 
 - **The controller's first chain cut had 2.03 ns of setup slack.** It compared the 64-bit pattern with the column's copy in the same cycle as the trigger's decision. The compare is now registered, which costs one CLK of busy time after an apply, and the slack is back at 7.24 ns.
+- **The controller drew 1.51 mW with nothing to do, and the macro 2.3 mW against 1.6 mW.** Every one of its 377 flops was clocked at 50 MHz, so the flops and the 44 clkbuf_16 of the tree switched on every edge while almost no register changed between frames, and row power counted only the analog blocks from the transient. Row power now adds the routed controller from a gate-level run's activity at the tt library. Every register group that changes only on an event takes CLK through a kit clock gate, and the 64-bit image of the pixels' latches became an address and a flag. The controller draws 0.23 mW and the macro 1.02 mW.
+- **The first gated flow stopped in hold repair.** The gated registers load each other flop to flop with no enable mux between them, from one gated subtree into another, and each such bit needs a delay cell against the 0.25 ns uncertainty and the derate at the fast corner. The repair reached the default cap of 20 % of the instances in buffers (242) and stopped the flow. The cap is 40 % in `flow/post_cts.tcl`, and the routed controller holds 254 delay cells, against 339 before the gates.

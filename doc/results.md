@@ -62,6 +62,20 @@ Against the previous clean-clone run (of the commit "Pulse plot from the main jo
 
 ## Runs outside the sign-off run
 
+### Power of the whole macro
+
+`signoff sim signoff/holsi.toml power --corner tt`, the DAC array and the pixel extracted, the controller routed by `flow/run.sh` inside the bench's post script (`flow/power.py`) and read by OpenSTA at `sky130_fd_sc_hd__tt_025C_1v80` with its SPEF and the activity of a gate-level Icarus run of `6_final.v` over 20 us (20 pulses of 0.5 us, one a microsecond, CODE 255, high gain, the last pixel; and the same window with no trigger).
+
+| tree | analog blocks (mW) | controller injecting (mW) | controller idle (mW) | row power (mW) |
+|---|---|---|---|---|
+| commit "Power row: the whole macro, ...", every flop on CLK | 0.784 | 1.51 | 1.50 | 2.294, missed |
+| commit "Controller: register groups on kit clock gates, ...", report_power at 3 digits | 0.784 | 0.231 | 0.192 | 1.015 |
+| the same routed netlist, `flow/power.py --flow` by hand at 5 digits | 0.784 | 0.2312 | 0.1924 | 1.0156 |
+
+The analog share is 0.7774 mW from VDD (with the pixels' VDDP) and 0.0070 mW into IBIAS. OpenSTA's own estimate without the simulated activity, CLK at 50 MHz and every other input at zero activity, gives 1.50 mW for the first controller and 0.462 mW for the gated one, because it takes a 0.5 probability for every gate's enable. The gated controller as routed has 325 flops, of which 19 are on CLK, 8 dlclkp_1, 254 hold delay cells (339 before) and 65 clock buffers. Its flow gave 0 route violations, 8.25 ns of setup and 0.090 ns of hold slack (slow and fast corners, 5 % derate).
+
+The logic bench was also run by hand on the gated controller's routed netlist with the kit's functional models (its two hold-off counts typed in, because a netlist keeps no parameters): 0 failures in 88,351 cycles with a 0.1 ns unit delay. With a 1 ns unit delay the bench reports 3 failures, and the ungated netlist reports the same 3, because those checks sample 1 ns after RST_N falls, exactly when a 1 ns flop output moves. The reset test gave 0 unknown outputs in 2,082 checks on the same netlist. These runs are not in CI.
+
 ### The drawn pixel
 
 The pixel's leaves are drawn by `layout/pixel.py`, and every figure in this part comes from `signoff sim` runs with both leaves and the DAC array as their extractions, unless it says otherwise.
