@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Mean power of holsi_ctrl as routed, added to the analog blocks' power from the power deck.
-
-Runs after benches/power.sp (its post script) in the deck's run folder, or by hand with a routed
-flow folder: python3 flow/power.py --flow build/flow --analog-mw 0.79
-"""
+"""Mean power of the routed holsi_ctrl, added to the analog blocks' from the power deck."""
 import argparse
 import os
 import re

@@ -1,6 +1,4 @@
-// Activity of the routed holsi_ctrl for its power figure: full scale, high gain, last pixel,
-// 0.5 us pulses every 1 us, as the analog power bench injects. Runs on 6_final.v with the kit's
-// functional cell models, and dumps the nets only over the measured window.
+// Gate-level activity of the routed holsi_ctrl in the power deck's injection pattern.
 `timescale 1ns/1ps
 `default_nettype none
 
