@@ -38,7 +38,7 @@ The tester reads the pixel current at the DUMPP pin. DUMPP is one column line sh
 
 ## Results
 
-All figures come from the clean-clone CI run of the commit "Chain and column walk decks write the waveforms of the datasheet's two new plots" at the three locked corners, as in the datasheet's performance table. It ended in SIGNOFF PASS for `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml`, with all eight planted faults caught. The DAC array, the pixel's leaves and its select stage are their extractions (capacitance only), refgen, the OTAs and the cascodes are schematic, and the model_inl row compares the error model with the transistors of the same deck.
+All figures come from the clean-clone CI run of the commit "Power: datasheet, README, results, review row I1 and design failures for the whole macro's power with the gated controller; report_power at 5 digits; CI checks that sta is installed" at the three locked corners, as in the datasheet's performance table. It ended in SIGNOFF PASS for `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml`, with all eight planted faults caught. The DAC array, the pixel's leaves and its select stage are their extractions (capacitance only), refgen, the OTAs and the cascodes are schematic, and the model_inl row compares the error model with the transistors of the same deck.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ All figures come from the clean-clone CI run of the commit "Chain and column wal
 | charge into a deselected front end over 100 us (fC) | 0.36 | 0.33 | 0.48 | `pixel_deselect_tb` |
 | output noise at 1 MHz, stretch row, missed (pA/rtHz) | 7.56 | 7.80 | 7.36 | `noise` |
 | controller: bench failures, unknown outputs after reset, route violations | 0, 0, 0 | | | `logic`, `reset`, `flow` |
-| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | 7.24, 0.087 | | | `flow` |
+| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | 8.25, 0.090 | | | `flow` |
 | select chain: SEL levels off a shifted pattern, SELs high from power-up | 0, 0 | 0, 0 | 0, 0 | `chain_short` |
 | column walk: wrong selections, charge into an unselected pixel over a code-8 pulse (fC) | 0, -0.046 | 0, -0.039 | 0, 0.031 | `column_walk_short` |
 | drawn area of the pixel with its select stage (um2) | 1,466.0 | | | `layout/pixel.py` |

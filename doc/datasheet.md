@@ -53,11 +53,13 @@ COL, INJ, SCLK, SDATA, SUPD, SRST_N and DUMPP are column lines inside the macro 
 | CLK frequency | | 50 | 50 | MHz |
 | column ground drop at the last pixel, full scale | | 10 | 50 | mV |
 
+The full scale follows IBIAS one to one, and the trim is taken once at 27 C and 1.8 V. IBIAS must therefore keep the value it had at the trim over temperature and supply, or the 2 % after trim is lost; its range above is what the trim can absorb, not a drift that the macro tolerates.
+
 Every figure below was simulated with FE loaded by a front-end input cascode that sits near 0.5 V, with a column ground line that rises by 10 mV at the last pixel and with supply noise on VDD. The 50 mV of ground drop is covered by the ground-drop plot, not by a row.
 
 ## Operation
 
-A pulse starts with a rising edge on TRIG. The controller raises INJ for the loaded width in CLK cycles, and the selected pixel's pulser steers its mirror's current from DUMPP into FE for exactly that time, so the injected charge is I x T. While INJ is low the selected pixel's current flows into DUMPP, so the mirror and the column stay settled between pulses. Every pixel receives INJ, and each gates it with its own SEL in the pulser's drive logic. A deselected pulser holds its FE switch's gate at VDDP and sends whatever is left on its input to DUMPP.
+A pulse starts with a rising edge on TRIG. The controller raises INJ for the loaded width in CLK cycles, and the selected pixel's pulser steers its mirror's current from DUMPP into FE for exactly that time, so the injected charge is I x T. While INJ is low the selected pixel's current flows into DUMPP, so the mirror and the column stay settled between pulses. The selected pulser's FE switch, parked with its gate on A, still passes a small off current into FE for as long as the pixel stays selected. It grows with the code and with temperature: in `whole` it stays below 0.25 nA, within the supply noise, at tt and ss_cold, and at ff_hot it is 5.4 nA at code 0, 7.9 nA at code 8 and 18.8 nA at full scale in high gain. Every pixel receives INJ, and each gates it with its own SEL in the pulser's drive logic. A deselected pulser holds its FE switch's gate at VDDP and sends whatever is left on its input to DUMPP.
 
 The injected current in high gain is
 
@@ -119,7 +121,7 @@ Most of the controller's registers change only on a serial edge, a frame, an app
 | hold-off after a change of CODE, GAIN or TRIM (HOLD_CONFIG) | 144 CLK cycles (2.88 us at 50 MHz) |
 | hold-off after any change of a SEL, by address or by kill mask, counted from SUPD, and after reset (HOLD_SELECT) | 592 CLK cycles (11.84 us at 50 MHz) |
 
-The bench `logic` exercises exactly this timing. Both hold-offs come from the worst settling that `retarget` measured at the three corners, with about 25 % margin (see "Settling after a change" below).
+The bench `logic` exercises exactly this timing. Both hold-offs come from the worst settling that `retarget` measured at the three corners, with about 25 % margin, to the settling band that "Settling after a change" below defines.
 
 ### Select chain
 
@@ -134,7 +136,7 @@ Shifts and strobes run only while INJ is low, because every edge on a column lin
 | SUPD | high for 1 CLK (20 ns), 1 CLK after the last SCLK fall |
 | SRST_N | low at once with RST_N, high on the second CLK edge after RST_N rises |
 
-Selecting a pixel puts a short bipolar spike into its front end at SUPD, at most about 0.3 fC net (review row H1). It falls inside the select hold-off, so no pulse carries it, but a readout should ignore that channel's hits while BUSY is high after a selection.
+Selecting a pixel puts a short bipolar spike into its front end at SUPD (review row H1), and at the same moment the selected pixel's off current (see "Operation") starts to flow into FE. In `whole`, which selects the last pixel at code 0 in high gain, the spike's net charge over its first 120 ns is -0.27, -0.29 and +0.15 fC (tt, ss_cold, ff_hot), counted above the off current that follows it. At ff_hot that off current starts at about 6.7 nA and settles to 5.5 nA over 2 us, so over the same 120 ns the front end takes 0.30 fC above the later level and 0.98 fC in all. The off current grows with the code, so a selection at a higher code steps the front end's baseline further. The spike falls inside the select hold-off, so no pulse carries it, but a readout should ignore that channel's hits while BUSY is high after a selection.
 
 SCLK, SUPD and SRST_N each carry about 0.64 pF (0.53 pF of line and 64 cell pins), and each must be driven at the column's foot by a kit clkbuf_16 or a stronger cell. That is the smallest kit buffer whose maximum load at ss, -40 C and 1.60 V covers the line, and its edge at the top (1.0 ns at ss_cold in `chain`) stays inside the flip-flop's and the latch's 1.5 ns maximum transition. SDATA goes one pitch to pixel 0 and takes a buf_2.
 
@@ -162,6 +164,8 @@ The same reading at DUMP_PIN with any other pixel selected gives that pixel's ow
 ## Settling after a change
 
 A change of CODE, GAIN or TRIM moves the reference and the column, and the next pulse must wait until the injected current has settled. A change of SEL is slower, because the newly selected pixel's mirror and pulser input must charge from the column current, which is only 0.1 uA at code 0 in high gain and 0.05 uA in low gain. `retarget` runs 18 such events at each corner (schematic, DAC array extracted), and the controller's counts cover the worst of each kind with 25 % margin.
+
+A current counts as settled once its 100 ns mean stays within 1 % of its final value or within 10 nA, whichever is wider. At the lowest codes the 10 nA is the wider band (5 % of the code-1 current in high gain, 20 % of code 0 in low gain), so the first pulse after a hold-off there is settled to 10 nA rather than to 1 %. The hold-offs are not sized for a 1 % band at those codes.
 
 | event | worst | corner | count |
 |---|---|---|---|
@@ -217,7 +221,7 @@ Neither the area nor the untrimmed sigma meets its budget, and both stay open. T
 
 ## Performance
 
-Figures from the clean-clone CI run of the commit "Chain and column walk decks write the waveforms of the datasheet's two new plots" (`signoff run`, SIGNOFF PASS; `doc/results.md`, "Sign-off run"). "extracted" means the DAC array, the pixel's leaves and the select stage as their extractions, with refgen, the OTAs, the cascodes and the kit cells as kit transistors ("met on the schematic" in `signoff`'s words, because those blocks have no layout); "model" is the error model of `model/holsi_model.py`. Mismatch rows give the range over their fixed-seed samples.
+Figures from the clean-clone CI run of the commit "Power: datasheet, README, results, review row I1 and design failures for the whole macro's power with the gated controller; report_power at 5 digits; CI checks that sta is installed" (`signoff run`, SIGNOFF PASS; `doc/results.md`, "Sign-off run"). "extracted" means the DAC array, the pixel's leaves and the select stage as their extractions, with refgen, the OTAs, the cascodes and the kit cells as kit transistors ("met on the schematic" in `signoff`'s words, because those blocks have no layout); "model" is the error model of `model/holsi_model.py`. Mismatch rows give the range over their fixed-seed samples.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
@@ -240,13 +244,13 @@ Figures from the clean-clone CI run of the commit "Chain and column walk decks w
 | controller: failures of the self-checking bench | 0 | 0 in 88,351 cycles | | | `logic` | RTL in Icarus |
 | controller: unknown outputs after reset | 0 | 0 in 2,082 checks | | | `reset` | RTL in Icarus |
 | controller: route violations | 0 | 0 | | | `flow` | stock OpenROAD flow, sky130hd |
-| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 7.240 and 0.087 | | | `flow` | routed, stock flow |
+| controller: setup and hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 8.255 and 0.090 | | | `flow` | routed, stock flow |
 | select chain: SEL levels off a shifted pattern, 64 stages on the column's lines | 0 (HOLSI's own row) | 0 | 0 | 0 | `chain_short` | extracted select stages |
 | select chain: SELs above VDD/2 from power-up to the first strobe | 0 (HOLSI's own row) | 0 | 0 | 0 | `chain_short` | extracted select stages |
 | column walk: SEL levels off the selection, 64 pixels, controller co-simulated | 0 (HOLSI's own row) | 0 | 0 | 0 | `column_walk_short` | extracted |
 | column walk: charge into an unselected complete pixel over a code-8 pulse (fC) | -2 to 2 (HOLSI's own row) | -0.046 | -0.039 | 0.031 | `column_walk_short` | extracted |
 
-Other figures of the same run: the pulse charge lies within 0.3 % of I x T from code 8 up (code 8: -0.10, -0.08 and -0.13 %), and a 0.6 us pulse at code 0 (about 59 fC) carries 3.5, 4.7 and 2.3 % less (tt, ss_cold, ff_hot; review row G6), with the column lines' coupling to COL in the column model (review row F3); the code-0 current at ff_hot is 0.089 uA (0.1 LSB low). The full-scale step settles in 7.3 to 9.3 ns, but the code-8 step takes 75, 85 and 25 ns on its rising edge and 256, 8 and 11 ns on its falling edge (tt, ss_cold, ff_hot), against 19 to 21 ns before the pixel was drawn (review row G7). In `chain_short` the worst hold margin between neighbouring stages is 0.43, 0.69 and 0.31 ns against less than 2 ps of SCLK skew between them. The error model's records over 1,000 mismatch samples are in "In-pixel area and matching" above and in `doc/results.md`.
+Other figures of the same run: the pulse charge lies within 0.3 % of I x T from code 8 up (code 8: -0.10, -0.08 and -0.13 %), and a 0.6 us pulse at code 0 (about 59 fC) carries 3.5, 4.7 and 2.3 % less (tt, ss_cold, ff_hot; review row G6), with the column lines' coupling to COL in the column model (review row F3); the code-0 current at ff_hot is 0.089 uA (0.1 LSB low). These charges and currents are counted above the off current that flows into FE while INJ is low (see "Operation"), and I is the current step that INJ makes (`off` and `pulse` in `benches/whole.sp`). Against the pixel's DC current with INJ high, the code-8 pulse at ff_hot carries about 1.0 % less, because the off current is 0.87 % of that current, and a DC-coupled front end also sees the off current itself. The full-scale step settles in 7.3 to 9.3 ns, but the code-8 step takes 75, 85 and 25 ns on its rising edge and 256, 8 and 11 ns on its falling edge (tt, ss_cold, ff_hot), against 19 to 21 ns before the pixel was drawn (review row G7). In `chain_short` the worst hold margin between neighbouring stages is 0.43, 0.69 and 0.31 ns against less than 2 ps of SCLK skew between them. The error model's records over 1,000 mismatch samples are in "In-pixel area and matching" above and in `doc/results.md`.
 
 ### Power
 

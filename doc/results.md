@@ -6,7 +6,7 @@ Every figure of the sign-off run has the DAC array and the pixel's two leaves (`
 
 ## Sign-off run
 
-One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Chain and column walk decks write the waveforms of the datasheet's two new plots", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 70 min wall on 8 cores, with the full chain and column walk runs of the results below sharing the cores for most of it (spec group 51.3 min, faults group 17.3 min, the set-up, the tests and the four leaf configurations the rest). `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml` each ended in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all eight planted faults were caught (pedestal_steered_to_dump by row bit_weight of the array's configuration, mirror_output_twins_on_inputs and pulser_fe_switch_on_dump_gate by the leaves' ratio rows, select_latch_reset_on_vddp by the select stage's row levels, mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only and trigger_during_column_shift by row logic_bench).
+One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit "Power: datasheet, README, results, review row I1 and design failures for the whole macro's power with the gated controller; report_power at 5 digits; CI checks that sta is installed", with a copy of the shared folder beside it, read from `build/signoff/holsi/spec/` (table.md, values.csv and each run folder's log). It took 52.9 min wall on 8 cores with no other run beside it (spec group 34.3 min, faults group 17.3 min, the set-up, the tests and the four leaf configurations the rest). `signoff/dac_array.toml`, `signoff/pix_mirror.toml`, `signoff/pulser.toml`, `signoff/pix_select.toml` and `signoff/holsi.toml` each ended in SIGNOFF PASS: every binding row was met at every corner, the stretch row noise was missed (it gates nothing), and all eight planted faults were caught (pedestal_steered_to_dump by row bit_weight of the array's configuration, mirror_output_twins_on_inputs and pulser_fe_switch_on_dump_gate by the leaves' ratio rows, select_latch_reset_on_vddp by the select stage's row levels, mirror_source_on_periphery_ground by row lsb_last_vs_first, gain_stack_always_on by row gain_bit, select_holdoff_on_address_only and trigger_during_column_shift by row logic_bench).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -21,7 +21,7 @@ One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit
 | lsb_last_vs_first (%) | -1 to 1 | -0.013 | -0.016 | -0.012 |
 | ripple_shift (%) | -0.5 to 0.5 | 0.0030 | 0.0022 | 0.0042 |
 | settle, worse INJ edge at full scale (ns) | at most 100 | 8.0 | 9.3 | 7.3 |
-| power (mW) | at most 1.6, tt | 0.777 | | |
+| power, the whole macro with the routed controller (mW) | at most 1.6, tt | 1.016 | | |
 | loop_pm, worst of the conditions stepped (deg) | at least 60 | 71.8 | 73.2 | 70.2 |
 | startup, worse of trim 0 and 16 (us) | at most 10 | 2.76 | 2.80 | 2.76 |
 | model_inl, model's largest INL less the transistors', 3 samples (LSB) | -0.2 to 0.2 | 0.0002 to 0.0031 | -0.0034 to 0.0015 | 0.0000 to 0.0026 |
@@ -37,8 +37,8 @@ One `bash .ci/run` with an empty HOME and CI=true in a fresh clone of the commit
 | logic_bench, failures of the self-checking bench | 0 | 0 in 88,351 cycles |
 | logic_reset, unknown outputs after reset | 0 | 0 in 2,082 checks |
 | flow_routed, route violations | 0 | 0 |
-| slack_setup, worst of the slow and fast corners with a 5 % derate (ns) | at least 0 | 7.240 |
-| slack_hold, the same (ns) | at least 0 | 0.087 |
+| slack_setup, worst of the slow and fast corners with a 5 % derate (ns) | at least 0 | 8.255 |
+| slack_hold, the same (ns) | at least 0 | 0.090 |
 
 The leaves' own rows: the mirror's ratio error at codes 1, 16 and 255 at most 1.18 % (limit 1.5 %), the pulser pair's ratio 2.84 % (limit 3.5 %) and the select stage's wrong levels 0 at every corner, drawn areas 746.1, 670.7 and 45.4 um2.
 
@@ -57,8 +57,14 @@ The leaves' own rows: the mirror's ratio error at codes 1, 16 and 255 at most 1.
 | full scale at trim 0 after start-up (uA) | 21.68 | 21.59 | 21.77 | startup |
 | charge into the deselected front end over a later 1 us pulse (fC) | 0.0052 | 0.0046 | 0.0069 | pixel_deselect_tb |
 | worst hold margin between neighbouring select stages (ns) | 0.43 | 0.69 | 0.31 | chain_short |
+| off current into FE while INJ is low, the last pixel selected, at codes 0, 8 and 255 in high gain (nA) | -0.06, -0.00, -0.02 | -0.07, -0.02, -0.08 | 5.38, 7.89, 18.79 | whole |
+| the same at code 255 in low gain (nA) | 0.20 | 0.13 | 14.74 | whole |
+| net charge into FE over 120 ns from the selection at SUPD, code 0, high gain, counted above the off current 0.12 to 0.3 us after it (fC) | -0.27 | -0.29 | 0.15 | whole |
+| off current 0.12 to 0.3 us and 2.0 to 2.3 us after the selection (nA) | -0.02, 0.05 | 0.04, 0.04 | 6.70, 5.48 | whole |
 
-Against the previous clean-clone run (of the commit "Pulse plot from the main job on the drawn pixel", 44.7 min, and again of the commit "Pixel layout picture reuses the array picture's KLayout view instead of a copy of it", 54 min with other runs beside it, with the same figures), `whole`, `step` and the new benches moved. `whole` now selects its pixel through the chain, which moves its pulses 2.6 us later against the seeded supply noise and puts the column lines' coupling into the column model: the code error rose from 0.137 to 0.183 LSB at tt, and the code-0 charge error went from -3.85 to -3.46 % (review row F3 gives the coupling's own share, +0.11 %). INJ now reaches the pixels along its own line instead of at once, and the full-scale step settles 0.8 to 0.9 ns later. The code-8 step's figures are dominated by the supply noise on the front-end current (review row G7), whose samples moved with the prelude.
+The off current is `whole`'s `idle` reading of each slot (the front-end current over 0.9 to 1.2 us of the slot, INJ low). The selection's figures were read from the saved front-end current (`whole_pulses.txt`) from 5 ns before its first excursion past 100 nA, with the trapezoid rule. Over the same 120 ns at ff_hot the front end takes 0.30 fC counted above the later level (5.48 nA) and 0.98 fC counted from zero. At tt and ss_cold the off current stays within the supply noise's 0.2 nA, and the three ways of counting agree within 0.01 fC.
+
+Against the previous clean-clone run (of the commit "Chain and column walk decks write the waveforms of the datasheet's two new plots", 70 min with other runs beside it), only row power and the controller's slack moved, every other figure above being equal to its printed digits. Row power counts the whole macro now: 0.777 mW from VDD alone before, 1.016 mW with IBIAS and the routed controller. The gated controller moved the setup slack from 7.240 to 8.255 ns and the hold slack from 0.087 to 0.090 ns. `whole` and `column_walk_short` co-simulate the gated RTL and gave the same figures.
 
 ## Runs outside the sign-off run
 
@@ -74,7 +80,7 @@ Against the previous clean-clone run (of the commit "Pulse plot from the main jo
 
 The analog share is 0.7774 mW from VDD (with the pixels' VDDP) and 0.0070 mW into IBIAS. OpenSTA's own estimate without the simulated activity, CLK at 50 MHz and every other input at zero activity, gives 1.50 mW for the first controller and 0.462 mW for the gated one, because it takes a 0.5 probability for every gate's enable. The gated controller as routed has 325 flops, of which 19 are on CLK, 8 dlclkp_1, 254 hold delay cells (339 before) and 65 clock buffers. Its flow gave 0 route violations, 8.25 ns of setup and 0.090 ns of hold slack (slow and fast corners, 5 % derate).
 
-The logic bench was also run by hand on the gated controller's routed netlist with the kit's functional models (its two hold-off counts typed in, because a netlist keeps no parameters): 0 failures in 88,351 cycles with a 0.1 ns unit delay. With a 1 ns unit delay the bench reports 3 failures, and the ungated netlist reports the same 3, because those checks sample 1 ns after RST_N falls, exactly when a 1 ns flop output moves. The reset test gave 0 unknown outputs in 2,082 checks on the same netlist. These runs are not in CI.
+The logic bench was also run by hand on the gated controller's routed netlist with the kit's functional models (its two hold-off counts typed in, because a netlist keeps no parameters): 0 failures in 88,351 cycles with a 0.1 ns unit delay. With a 1 ns unit delay the bench reports 3 failures, and the ungated netlist reports the same 3, because those checks sample 1 ns after RST_N falls, exactly when a 1 ns flop output moves. The reset test gave 0 unknown outputs in 2,082 checks on the same netlist. These runs are not in CI. The sign-off run above gave the same power figures at 5 digits (analog 0.7844, controller 0.2312 and 0.1924 idle, row power 1.0156 mW).
 
 ### The drawn pixel
 
